@@ -1,0 +1,34 @@
+OCVOLT = bin/ocvolt
+CHECK_STAGES = test sample check-variants check-mapping check-pending signoff
+
+.PHONY: all sample check stages test check-variants check-mapping check-pending signoff clean
+
+all: sample
+
+sample:
+	$(OCVOLT) sample
+
+# stages run in this order and stop at the first failure
+check:
+	@for stage in $(CHECK_STAGES); do $(MAKE) --no-print-directory $$stage || exit 1; done
+
+stages:
+	@echo $(CHECK_STAGES)
+
+test:
+	tclsh tests/all.tcl
+
+check-variants:
+	$(OCVOLT) check variants
+
+check-mapping:
+	$(OCVOLT) check mapping
+
+check-pending:
+	$(OCVOLT) check pending
+
+signoff:
+	signoff run signoff/sample.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+name buf_1
+inputs {A}
+outputs {X}
+function {X {A}}
+support 1

@@ -1,0 +1,44 @@
+Design
+======
+
+Ocvolt characterises sky130_fd_sc_hd cells and their mixed-threshold variants with ngspice 45 and the kit's combined device models, and writes Liberty for each flavour and operating point. The method is the one of "Mixed-threshold and mixed-oxide gates", sections 4.1 and 4.3. This page describes the measurement as it is built. Where it departs from the plan, the reason is given and the finding is entered in the design review.
+
+Sessions
+--------
+
+One ngspice control script is written for each cell, flavour and process from the templates under ``decks/``. The script loops over the operating points of its process, the arcs, their side states, the slews and the loads, and writes every figure with its key to ``results.txt``. Sources are changed with ``alter`` and the temperature with ``option temp``.
+
+The deck includes the FET part of the process's section of ``libs.tech/combined/sky130.lib.spice``: its ``.param`` lines, the three parameter files, ``models_global.spice`` and ``models_fet.spice``. These define every device of the cells built so far, and the four FET models are defined nowhere else in the combined set. A deck loads in 0.2 s this way, against about 9 s for the whole section, with equal results (nor3_1 at ff_100C_1v95, every source current of two leakage states equal to six digits). A cell with a device from another file of the section (the special_nfet_01v8 of dfrtp_1) will need that file added.
+
+Every run has its own folder under ``build/run/``, its own ``.spiceinit`` with ``set num_threads=1``, and one worker. The number of workers is set with ``-jobs`` (default: the number of cores). A session whose key is in ``build/cache/`` is not run again. The key is the SHA-256 of the deck, the netlist, and the path and size of each model file. A session that stops early, exits with an error, or prints an ngspice error other than a failed measure is kept under ``build/failed/`` and never cached.
+
+Delay, slew and energy
+----------------------
+
+Each table point is two transients, one for each input edge. Each starts from the DC operating point of the state before its edge, with the input ramping over ``slew * derate / (upper - lower)`` (slew/0.6 on this kit), and runs for ten times the expected delay after the ramp. The time step is bounded by a thirtieth of the expected output slew of that edge. Both expectations come from the previous point of the row, scaled by the load ratio, or from a first estimate. A first estimate is a coarse transient of 200 ns in 2,000 steps, run at the first point of each row and wherever the load grows more than threefold from the previous point.
+
+An edge is accepted when its delay and slew were measured and its output sat within 2% of the swing of the starting rail at the ramp's start and of the final rail at the window's end. Otherwise it is run once more with a window four times as long. An edge that still fails has no value, its tables are not written, and the cell is left out of that library. The integration method is trapezoidal with ``reltol=1e-4`` and ``trtol=1``.
+
+Energy is the charge drawn from VPWR and VPB over the window times the supply, less the static current (the mean over the last fifth of the window) times the window, less the load's C V\ :sup:`2` on an output rise. Pin capacitance is the charge drawn from the input source over the same window divided by the swing, rise and fall apart, at the grid's centre point.
+
+Leakage
+-------
+
+Each input vector is a DC operating point with ``gmin=1e-15`` and ``abstol=1e-16``. Its power is the sum over every source (VPWR, VPB, VGND, VNB and the inputs) of voltage times the current it delivers. Gate current is the sum of each device's ``igs``, ``igd``, ``igcs``, ``igcd`` and ``igb``, junction current the sum of the magnitudes of ``ibd`` and ``ibs``, and subthreshold current the supply current (power over the supply) less those two. The currents of the four pg_pins and the inputs must sum to zero within 1% of the supply current or 1 pA, or the state fails and the cell is left out.
+
+Grid
+----
+
+The grid starts from the kit's index of the cell. Before the first characterisation the kit flavour is run at tt_025C_1v80 and ss_n40C_1v10 on that grid and at the midpoint of every interval along each axis, on the first, middle and last rows and columns. An index point is added wherever the linear interpolation between the two neighbours misses the simulated midpoint by more than 2.5% and 1 ps, in any delay or slew table. The refined grid is kept in ``build/grids/CELL.tcl`` and used for every flavour and operating point.
+
+Side states
+-----------
+
+Every side state that sensitises an arc is run on the full grid, and a table without ``when`` holds the slowest state at each point, for each edge apart. The cells built so far have one side state for each arc. The screening of side states at the five screening points, which keeps the full grid to the slowest state, comes with a222oi_1, and so do ``when`` groups for the fastest state, which early paths need (a table of the slowest state alone makes hold analysis optimistic). Non-unate arcs, split by ``when``, come with mux2i_2 and fa_1.
+
+Variants
+--------
+
+``ocvolt variants`` writes the twin (every device on the fastest flavour with a model bin at its size) and, for each device that has a faster flavour, a netlist with that device alone moved. All of them, with the kit cell, are run at the five screening points (the four corners and the centre of the refined grid) at tt_025C_1v80 and ss_n40C_1v10. A device sets a worst edge when, at some screening point, moving it shortens that arc's worst-edge delay by at least 0.5% and by a larger fraction than it shortens the other edge. Those devices take the fast flavour in the variant, and all others keep the kit's.
+
+The variant is accepted when, for every arc and at every table point of every operating point of the run, the larger of its rise and fall delay is at most 1% above the kit cell's. A rejected variant gives back its fast devices one at a time, the one whose move helped least first, and each candidate is characterised in full at the corners of the run. The claim (``variants/CELL.tcl``) holds each device's kit, twin and variant flavour, the screening figures, the acceptance figures, the variant's mean leakage at each corner and its leakage in every state at ff_100C_1v95.

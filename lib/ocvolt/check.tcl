@@ -1,0 +1,372 @@
+package provide ocvolt::check 1.0
+package require ocvolt
+package require csv
+package require json
+
+namespace eval ocvolt::check {
+    variable forbidden {
+        *:reference*
+        *:arcs:*/delay/*
+        *:arcs:*/slew/*
+        plan:miss:kit_median*
+        plan:miss:unseen*
+        plan:miss:path*
+    }
+    variable yosys_seconds 120
+}
+
+proc ocvolt::check::main {{name ""} args} {
+    switch -- $name {
+        pending {return [pending {*}$args]}
+        mapping {return [mapping {*}$args]}
+        variants {
+            if {[catch {package require ocvolt::checkvariants} message]} {
+                ocvolt::fail "check variants can't be loaded: $message"
+            }
+            return [variants {*}$args]
+        }
+        default {ocvolt::fail "unknown check '$name': variants, mapping or pending"}
+    }
+}
+
+# helpers shared by every check
+
+proc ocvolt::check::options {arguments defaults} {
+    set values $defaults
+    while {[llength $arguments] > 0 && [string match -* [lindex $arguments 0]]} {
+        set option [lindex $arguments 0]
+        if {$option eq "--"} {
+            set arguments [lrange $arguments 1 end]
+            break
+        }
+        if {![dict exists $defaults $option]} {
+            ocvolt::fail "unknown option $option (one of [join [dict keys $defaults] {, }])"
+        }
+        if {[llength $arguments] < 2} {
+            ocvolt::fail "option $option needs a value"
+        }
+        dict set values $option [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    return [list $values $arguments]
+}
+
+proc ocvolt::check::shown {path} {
+    set full [file normalize $path]
+    set root [file normalize [ocvolt::path]]
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return $path
+}
+
+proc ocvolt::check::report {folder name header rows} {
+    file mkdir $folder
+    set path [file join $folder $name.csv]
+    set channel [open $path w]
+    puts $channel [csv::join $header]
+    foreach row $rows {
+        puts $channel [csv::join $row]
+    }
+    close $channel
+    return $path
+}
+
+proc ocvolt::check::verdict {name passed detail} {
+    if {$passed} {
+        ocvolt::say "check $name: PASS $detail"
+        return 0
+    }
+    ocvolt::say "check $name: FAIL $detail"
+    return 1
+}
+
+# pending
+
+proc ocvolt::check::forbidden_pattern {key} {
+    variable forbidden
+    foreach pattern $forbidden {
+        if {[string match $pattern $key]} {
+            return $pattern
+        }
+    }
+    return ""
+}
+
+proc ocvolt::check::pending {args} {
+    lassign [options $args [list -reports [ocvolt::path build reports]]] settings files
+    set reports [dict get $settings -reports]
+    if {[llength $files] > 1} {
+        ocvolt::fail "check pending takes one file, got [llength $files]"
+    }
+    set file [expr {[llength $files] ? [lindex $files 0] : [ocvolt::path signoff pending]}]
+    set header {key reason result}
+
+    if {![file isfile $file]} {
+        report $reports pending $header [list [list [shown $file] {} "missing file"]]
+        return [verdict pending 0 "[shown $file] not found"]
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set rows {}
+    set failures {}
+    set count 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        incr count
+        regexp {^(\S+)\s*(.*)$} $line -> key reason
+        ocvolt::say [string trimright [format {  %-34s %s} $key $reason]]
+
+        set pattern [forbidden_pattern $key]
+        if {$pattern ne ""} {
+            set result "accuracy figure ($pattern)"
+        } elseif {[string first : $key] < 0} {
+            set result "garbled key"
+        } elseif {$reason eq ""} {
+            set result "no reason"
+        } else {
+            set result allowed
+        }
+        if {$result ne "allowed"} {
+            lappend failures "$key: $result"
+        }
+        lappend rows [list $key $reason $result]
+    }
+
+    report $reports pending $header $rows
+    if {[llength $failures] > 0} {
+        return [verdict pending 0 "[llength $failures] of $count rows: [join $failures {; }]"]
+    }
+    return [verdict pending 1 "$count rows, none names an accuracy figure"]
+}
+
+# mapping
+
+proc ocvolt::check::library_cells {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {whole name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^\s")]+)"?\s*\)} $text] {
+        lappend names $name
+    }
+    return [lsort -unique $names]
+}
+
+# Yosys's abc pass hangs when TERM is unset or dumb and the path of the temporary folder is long (about
+# 50 characters). TMPDIR is dropped for the run, so yosys falls back on its short default, and TERM is set.
+proc ocvolt::check::yosys {script log} {
+    variable yosys_seconds
+    if {[auto_execok yosys] eq ""} {
+        return "yosys not found"
+    }
+    if {[auto_execok timeout] eq ""} {
+        return "timeout not found"
+    }
+    set term [expr {[info exists ::env(TERM)] && $::env(TERM) ni {"" dumb} ? $::env(TERM) : "xterm"}]
+    set command [list env -u TMPDIR TERM=$term timeout $yosys_seconds yosys -s $script]
+    if {[catch {exec {*}$command >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            return "yosys timed out after $yosys_seconds s"
+        }
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return "yosys exited with [lindex $code 2]"
+        }
+        return "yosys did not run: $message"
+    }
+    return ""
+}
+
+proc ocvolt::check::log_errors {log} {
+    if {![file isfile $log]} {
+        return {}
+    }
+    set channel [open $log r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set yosys {}
+    set abc {}
+    set aborted {}
+    foreach line $lines {
+        if {[regexp {(^|:\s)ERROR:} $line]} {
+            lappend yosys [string trim $line]
+        } elseif {[regexp -nocase {^ABC:.*\merror\M} $line]} {
+            lappend abc [string trim $line]
+        } elseif {[regexp {^\*\* cmd error} $line]} {
+            lappend aborted [string trim $line]
+        }
+    }
+    if {[llength $abc] == 0} {
+        set abc $aborted
+    }
+    return [concat [lrange $yosys 0 0] [lrange $abc 0 0]]
+}
+
+proc ocvolt::check::cell_counts {statfile} {
+    if {![file isfile $statfile]} {
+        error "yosys wrote no statistics"
+    }
+    set channel [open $statfile r]
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} stat]} {
+        error "statistics unreadable: $stat"
+    }
+    if {![dict exists $stat design num_cells_by_type]} {
+        error "statistics hold no cell count"
+    }
+    return [dict get $stat design num_cells_by_type]
+}
+
+proc ocvolt::check::quoted {path} {
+    if {[regexp {["\s]} $path]} {
+        ocvolt::fail "a path with spaces or quotes can't be passed to yosys: $path"
+    }
+    return "\"$path\""
+}
+
+proc ocvolt::check::has_flops {design top folder} {
+    set script [file join $folder flops.ys]
+    set log [file join $folder flops.log]
+    set stat [file join $folder flops.json]
+    file delete $stat
+    set channel [open $script w]
+    puts $channel "read_verilog [quoted $design]"
+    puts $channel "synth -top $top"
+    puts $channel "tee -q -o [quoted $stat] stat -json"
+    close $channel
+
+    set problem [yosys $script $log]
+    set errors [log_errors $log]
+    if {[llength $errors] > 0} {
+        error "[join $errors {, }] while synthesising [shown $design] ([shown $log])"
+    }
+    if {$problem ne ""} {
+        error "$problem while synthesising [shown $design] ([shown $log])"
+    }
+    foreach {type count} [cell_counts $stat] {
+        if {[string match {$_*FF*} $type] || [string match {$_DLATCH*} $type] || [string match {$_SR_*} $type]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc ocvolt::check::map_library {library design top flops folder} {
+    file mkdir $folder
+    set script [file join $folder map.ys]
+    set log [file join $folder yosys.log]
+    set stat [file join $folder stat.json]
+    file delete $stat
+    set channel [open $script w]
+    puts $channel "read_verilog [quoted $design]"
+    puts $channel "synth -top $top"
+    if {$flops} {
+        puts $channel "dfflibmap -liberty [quoted $library]"
+    }
+    puts $channel "abc -liberty [quoted $library]"
+    puts $channel "opt_clean"
+    puts $channel "tee -q -o [quoted $stat] stat -json -liberty [quoted $library]"
+    puts $channel "stat -liberty [quoted $library]"
+    close $channel
+
+    set problem [yosys $script $log]
+    set errors [log_errors $log]
+    if {[llength $errors] > 0} {
+        return [list {} "[join $errors {, }] ([shown $log])"]
+    }
+    if {$problem ne ""} {
+        return [list {} "$problem ([shown $log])"]
+    }
+    if {[catch {cell_counts $stat} counts]} {
+        return [list {} "$counts ([shown $log])"]
+    }
+
+    set known [library_cells $library]
+    set foreign {}
+    foreach {type count} $counts {
+        if {$type ni $known} {
+            lappend foreign $type
+        }
+    }
+    if {[llength $foreign] > 0} {
+        return [list $counts "cells not from the library: [join $foreign { }]"]
+    }
+    if {[dict size $counts] == 0} {
+        return [list $counts "the mapped design holds no cell"]
+    }
+    return [list $counts pass]
+}
+
+proc ocvolt::check::mapping {args} {
+    set defaults [list \
+        -reports [ocvolt::path build reports] \
+        -libdir [ocvolt::path build lib] \
+        -design [ocvolt::path designs sample.v] \
+        -top sample]
+    lassign [options $args $defaults] settings libraries
+    set reports [dict get $settings -reports]
+    set design [dict get $settings -design]
+    set top [dict get $settings -top]
+    set header {library cells result}
+
+    if {[llength $libraries] == 0} {
+        set libraries [lsort [glob -nocomplain -types f -directory [dict get $settings -libdir] */*.lib]]
+    }
+    if {[llength $libraries] == 0} {
+        set where [shown [file join [dict get $settings -libdir] */*.lib]]
+        report $reports mapping $header [list [list $where {} "no library found"]]
+        return [verdict mapping 0 "no library found in $where"]
+    }
+    if {![file isfile $design]} {
+        report $reports mapping $header [list [list [shown $design] {} "missing design"]]
+        return [verdict mapping 0 "design [shown $design] not found"]
+    }
+
+    set work [file join $reports mapping]
+    file mkdir $work
+    if {[catch {has_flops [file normalize $design] $top $work} flops]} {
+        report $reports mapping $header [list [list [shown $design] {} $flops]]
+        return [verdict mapping 0 $flops]
+    }
+
+    set rows {}
+    set failures {}
+    set folders {}
+    foreach library $libraries {
+        set folder [file rootname [file tail $library]]
+        while {$folder in $folders} {
+            append folder _
+        }
+        lappend folders $folder
+
+        if {![file isfile $library]} {
+            set counts {}
+            set result "missing library"
+        } else {
+            lassign [map_library [file normalize $library] [file normalize $design] $top $flops \
+                [file join $work $folder]] counts result
+        }
+        set used {}
+        foreach {type count} $counts {
+            lappend used $type:$count
+        }
+        ocvolt::say [format {  %-48s %s} [shown $library] $result]
+        lappend rows [list [shown $library] [join $used { }] $result]
+        if {$result ne "pass"} {
+            lappend failures "[shown $library]: $result"
+        }
+    }
+
+    report $reports mapping $header $rows
+    if {[llength $failures] > 0} {
+        return [verdict mapping 0 "[llength $failures] of [llength $libraries] libraries: [join $failures {; }]"]
+    }
+    set count [llength $libraries]
+    set noun [expr {$count == 1 ? "library maps" : "libraries map"}]
+    return [verdict mapping 1 "$count $noun [shown $design]"]
+}

@@ -1,0 +1,784 @@
+package provide ocvolt::liberty 1.0
+package require ocvolt
+package require ocvolt::table
+
+namespace eval ocvolt::liberty {
+    variable flavours {kit lvt mvt}
+    variable kit_prefix sky130_fd_sc_hd__
+    variable usage "usage: ocvolt liberty \[-corners LIST\] \[-flavours LIST\] \[-build DIR\] \[-pending FILE\]"
+    variable result_keys {cell base flavour corner vdd temp index_1 index_2 timing capacitance leakage}
+    variable timing_keys {related_pin pin timing_sense timing_type when missing}
+    variable tables {cell_rise rise_transition cell_fall fall_transition rise_energy fall_energy}
+    variable leakage_keys {when power current subthreshold gate junction balance}
+    variable senses {positive_unate negative_unate non_unate}
+}
+
+proc ocvolt::liberty::main {args} {
+    package require ocvolt::corners
+    package require ocvolt::cell
+    package require ocvolt::extract
+
+    set options [options $args]
+    set build [file normalize [dict get $options -build]]
+    set corners [dict get $options -corners]
+    set flavours [dict get $options -flavours]
+    foreach corner $corners {
+        ocvolt::corners::get $corner
+    }
+    set excluded [pending_parts [dict get $options -pending]]
+
+    # every results file is read before anything is written
+    set libraries {}
+    foreach flavour $flavours {
+        foreach corner $corners {
+            set folder [file join $build results $flavour $corner]
+            if {![file isdirectory $folder]} {
+                ocvolt::fail "no results folder [show $build $folder]"
+            }
+            set cells {}
+            set read {}
+            set left {}
+            foreach file [lsort [glob -nocomplain -directory $folder *.tcl]] {
+                set result [read_result $file $flavour $corner [show $build $file]]
+                lappend read [show $build $file]
+                set name [dict get $result cell]
+                set reasons [left_out $result $excluded]
+                if {[llength $reasons]} {
+                    ocvolt::say "left out $name at $corner: [join $reasons {; }]"
+                    lappend left $name [join $reasons {; }]
+                    continue
+                }
+                lappend cells $result
+            }
+            lappend libraries [dict create flavour $flavour corner $corner \
+                cells $cells read $read left $left]
+        }
+    }
+
+    set models {}
+    foreach library $libraries {
+        dict with library {}
+        set name ocvolt_hd_${flavour}__$corner
+        set file [file join $build lib $corner $name.lib]
+        if {[llength $cells] == 0} {
+            file delete $file
+            ocvolt::say "$name not written: no cell left"
+            continue
+        }
+        set text [comment $read $left]
+        append text [format_group [library $name $corner $cells]]
+        save $file $text
+        set count [llength $cells]
+        ocvolt::say "wrote [show $build $file] ($count [expr {$count == 1 ? "cell" : "cells"}])"
+        foreach result $cells {
+            if {![kit_cell [dict get $result cell]]} {
+                dict set models [dict get $result cell] [dict get $result base]
+            }
+        }
+    }
+
+    dict for {name base} $models {
+        set file [file join $build verilog $name.v]
+        save $file [verilog $name $base]
+        ocvolt::say "wrote [show $build $file]"
+    }
+    return 0
+}
+
+proc ocvolt::liberty::options {arguments} {
+    variable usage
+    variable flavours
+    set options [dict create -flavours $flavours -build [ocvolt::path build] \
+        -pending [ocvolt::path signoff pending]]
+    if {[llength $arguments] % 2} {
+        ocvolt::fail $usage
+    }
+    foreach {option value} $arguments {
+        if {$option ni {-corners -flavours -build -pending}} {
+            ocvolt::fail "unknown option $option; $usage"
+        }
+        dict set options $option $value
+    }
+    if {![dict exists $options -corners]} {
+        dict set options -corners [ocvolt::corners::sample]
+    }
+    if {[llength [dict get $options -corners]] == 0} {
+        ocvolt::fail "no corner given"
+    }
+    if {[llength [dict get $options -flavours]] == 0} {
+        ocvolt::fail "no flavour given"
+    }
+    foreach flavour [dict get $options -flavours] {
+        if {$flavour ni $flavours} {
+            ocvolt::fail "unknown flavour $flavour (known: $flavours)"
+        }
+    }
+    return $options
+}
+
+proc ocvolt::liberty::show {build file} {
+    set prefix $build/
+    if {[string first $prefix $file] == 0} {
+        return [file join [file tail $build] [string range $file [string length $prefix] end]]
+    }
+    return $file
+}
+
+proc ocvolt::liberty::kit_cell {name} {
+    variable kit_prefix
+    return [string match $kit_prefix* $name]
+}
+
+proc ocvolt::liberty::save {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file.new w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $file.new $file
+}
+
+# cell/corner parts named by pending rows, where the locked wildcard rows
+# name no part and leave nothing out
+proc ocvolt::liberty::pending_parts {file} {
+    if {![file isfile $file]} {
+        ocvolt::fail "no pending list $file"
+    }
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set parts {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        regexp {^(\S+)\s*(.*)$} $line -> key description
+        if {![regexp {^(?:sample|release):liberty:([^/]+)/([^/]+)/present$} $key -> name corner]} {
+            continue
+        }
+        if {[regexp {[][*?\\]} $name$corner]} continue
+        dict set parts $name/$corner "pending row $key ($description)"
+    }
+    return $parts
+}
+
+proc ocvolt::liberty::left_out {result excluded} {
+    set reasons {}
+    set part [dict get $result cell]/[dict get $result corner]
+    if {[dict exists $excluded $part]} {
+        lappend reasons [dict get $excluded $part]
+    }
+    set points {}
+    foreach timing [dict get $result timing] {
+        foreach point [dict get $timing missing] {
+            set arc "[dict get $timing related_pin] to [dict get $timing pin]"
+            if {[dict get $timing when] ne ""} {
+                append arc " when [dict get $timing when]"
+            }
+            if {[llength $point] == 3} {
+                lassign $point table row column
+                lappend points "$arc $table row $row column $column"
+            } else {
+                lappend points "$arc $point"
+            }
+        }
+    }
+    if {[llength $points]} {
+        lappend reasons "incomplete tables, no value at [join $points {, }]"
+    }
+    if {[dict exists $result missing]} {
+        foreach part [dict get $result missing] {
+            switch -- [lindex $part 0] {
+                capacitance {
+                    lappend reasons "no capacitance of [lindex $part 1]"
+                }
+                leakage {
+                    lappend reasons "no leakage of state [lindex $part 1]: [lindex $part 2]"
+                }
+                default {
+                    lappend reasons "no value of [join $part { }]"
+                }
+            }
+        }
+    }
+    return $reasons
+}
+
+proc ocvolt::liberty::read_result {file flavour corner where} {
+    variable result_keys
+    variable timing_keys
+    variable tables
+    variable leakage_keys
+    variable senses
+
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    regsub -all -line {^\s*#.*$} $text "" text
+    if {[catch {dict size $text}]} {
+        ocvolt::fail "$where: not a dict"
+    }
+    foreach key $result_keys {
+        if {![dict exists $text $key]} {
+            ocvolt::fail "$where: no key $key"
+        }
+    }
+    set result $text
+
+    # identity against the folder and file
+    set base [dict get $result base]
+    foreach {key expected} [list flavour $flavour corner $corner \
+                                base [file rootname [file tail $file]]] {
+        if {[dict get $result $key] ne $expected} {
+            ocvolt::fail "$where: key $key is '[dict get $result $key]', expected '$expected'"
+        }
+    }
+    set expected [ocvolt::cell::name $base $flavour]
+    if {[dict get $result cell] ne $expected} {
+        ocvolt::fail "$where: key cell is '[dict get $result cell]', expected '$expected'"
+    }
+    set info [ocvolt::cell::load $base]
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $result $key]]} {
+            ocvolt::fail "$where: key $key is not a number"
+        }
+    }
+    foreach key {index_1 index_2} {
+        if {[catch {ocvolt::table::check_index [dict get $result $key] $key} message]} {
+            ocvolt::fail "$where: key $key: $message"
+        }
+    }
+
+    # arcs
+    set timings [dict get $result timing]
+    if {[catch {llength $timings}] || [llength $timings] == 0} {
+        ocvolt::fail "$where: key timing holds no arc"
+    }
+    set number -1
+    foreach timing $timings {
+        incr number
+        if {[catch {dict size $timing}]} {
+            ocvolt::fail "$where: key timing, arc $number is not a dict"
+        }
+        foreach key $timing_keys {
+            if {![dict exists $timing $key]} {
+                ocvolt::fail "$where: key timing, arc $number has no $key"
+            }
+        }
+        set arc "arc $number ([dict get $timing related_pin] to [dict get $timing pin])"
+        if {[dict get $timing pin] ni [dict get $info outputs]} {
+            ocvolt::fail "$where: key timing, $arc: pin is not an output of $base"
+        }
+        if {[dict get $timing related_pin] ni [dict get $info inputs]} {
+            ocvolt::fail "$where: key timing, $arc: related_pin is not an input of $base"
+        }
+        if {[dict get $timing timing_sense] ni $senses} {
+            ocvolt::fail "$where: key timing, $arc: timing_sense '[dict get $timing timing_sense]' is not one of $senses"
+        }
+        if {[dict get $timing timing_type] eq ""} {
+            ocvolt::fail "$where: key timing, $arc: empty timing_type"
+        }
+        if {[catch {llength [dict get $timing missing]}]} {
+            ocvolt::fail "$where: key timing, $arc: missing is not a list"
+        }
+        if {[llength [dict get $timing missing]]} continue
+        foreach key $tables {
+            if {![dict exists $timing $key]} {
+                ocvolt::fail "$where: key timing, $arc has no $key"
+            }
+            if {[catch {ocvolt::table::check [dict get $result index_1] \
+                            [dict get $result index_2] [dict get $timing $key]} message]} {
+                ocvolt::fail "$where: key timing, $arc, $key: $message"
+            }
+        }
+    }
+
+    # parts the characterisation could not measure leave the cell out
+    if {[dict exists $result missing]} {
+        if {[catch {llength [dict get $result missing]}]} {
+            ocvolt::fail "$where: key missing is not a list"
+        }
+        if {[llength [dict get $result missing]]} {
+            return $result
+        }
+    }
+
+    # pin capacitance
+    set capacitance [dict get $result capacitance]
+    if {[catch {dict size $capacitance}]} {
+        ocvolt::fail "$where: key capacitance is not a dict"
+    }
+    foreach pin [dict get $info inputs] {
+        foreach edge {rise fall} {
+            if {[catch {dict get $capacitance $pin $edge} value]} {
+                ocvolt::fail "$where: key capacitance has no $edge for $pin"
+            }
+            if {![string is double -strict $value]} {
+                ocvolt::fail "$where: key capacitance, $pin $edge is not a number"
+            }
+        }
+    }
+
+    # leakage states
+    set states [dict get $result leakage]
+    if {[catch {llength $states}] || [llength $states] == 0} {
+        ocvolt::fail "$where: key leakage holds no state"
+    }
+    set seen {}
+    foreach state $states {
+        if {[catch {dict size $state}]} {
+            ocvolt::fail "$where: key leakage, a state is not a dict"
+        }
+        foreach key $leakage_keys {
+            if {![dict exists $state $key]} {
+                ocvolt::fail "$where: key leakage, a state has no $key"
+            }
+        }
+        set when [dict get $state when]
+        if {![string is double -strict [dict get $state power]]} {
+            ocvolt::fail "$where: key leakage, state $when: power is not a number"
+        }
+        if {$when in $seen} {
+            ocvolt::fail "$where: key leakage, state $when is listed twice"
+        }
+        lappend seen $when
+    }
+    return $result
+}
+
+proc ocvolt::liberty::comment {read left} {
+    set lines [list "/* written by ocvolt liberty from the results"]
+    foreach file $read {
+        lappend lines "   $file"
+    }
+    foreach {name reason} $left {
+        lappend lines "   left out $name: $reason"
+    }
+    return "[string map {*/ {* /}} [join $lines \n]] */\n"
+}
+
+proc ocvolt::liberty::number {value} {
+    format %.6g $value
+}
+
+proc ocvolt::liberty::series {values factor} {
+    join [lmap value $values {number [expr {$value * $factor}]}] ", "
+}
+
+proc ocvolt::liberty::simple {name value} {
+    list simple $name $value
+}
+
+proc ocvolt::liberty::complex {name args} {
+    list complex $name $args
+}
+
+proc ocvolt::liberty::group {type arguments body} {
+    list group $type $arguments $body
+}
+
+proc ocvolt::liberty::library {name corner cells} {
+    set point [ocvolt::corners::get $corner]
+    set vdd [number [dict get $point vdd]]
+    set temp [number [dict get $point temp]]
+
+    set body [list \
+        [complex technology cmos] \
+        [simple delay_model table_lookup] \
+        [simple time_unit 1ns] \
+        [simple voltage_unit 1V] \
+        [simple current_unit 1mA] \
+        [simple leakage_power_unit 1nW] \
+        [complex capacitive_load_unit 1 pf] \
+        [simple pulling_resistance_unit 1kohm]]
+
+    # thresholds and derate of the corner's header
+    foreach {attribute key} {
+        input_threshold_pct_rise in_rise
+        input_threshold_pct_fall in_fall
+        output_threshold_pct_rise out_rise
+        output_threshold_pct_fall out_fall
+        slew_lower_threshold_pct_rise slew_lower_rise
+        slew_upper_threshold_pct_rise slew_upper_rise
+        slew_lower_threshold_pct_fall slew_lower_fall
+        slew_upper_threshold_pct_fall slew_upper_fall
+    } {
+        lappend body [simple $attribute [number [expr {[dict get $point $key] * 100}]]]
+    }
+    lappend body [simple slew_derate_from_library [number [dict get $point derate]]]
+
+    lappend body [simple nom_process 1] [simple nom_temperature $temp] [simple nom_voltage $vdd]
+    foreach {supply voltage} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
+        lappend body [complex voltage_map $supply $voltage]
+    }
+    lappend body [group operating_conditions [list $corner] [list \
+        [simple process 1] [simple temperature $temp] [simple voltage $vdd]]]
+    lappend body [simple default_operating_conditions $corner]
+
+    # one template pair a table shape
+    set shapes {}
+    foreach result $cells {
+        dict set shapes [shape $result] {}
+    }
+    foreach size [lsort [dict keys $shapes]] {
+        lappend body [group lu_table_template [list delay_template_$size] [list \
+            [simple variable_1 input_net_transition] \
+            [simple variable_2 total_output_net_capacitance]]]
+        lappend body [group power_lut_template [list power_template_$size] [list \
+            [simple variable_1 input_transition_time] \
+            [simple variable_2 total_output_net_capacitance]]]
+    }
+
+    foreach result $cells {
+        lappend body [cell_group $result]
+    }
+    return [group library [list $name] $body]
+}
+
+proc ocvolt::liberty::shape {result} {
+    return [llength [dict get $result index_1]]x[llength [dict get $result index_2]]
+}
+
+proc ocvolt::liberty::cell_group {result} {
+    set base [dict get $result base]
+    set info [ocvolt::cell::load $base]
+    set powers [lmap state [dict get $result leakage] {dict get $state power}]
+
+    set body [list \
+        [simple area [number [ocvolt::extract::area $base]]] \
+        [simple cell_leakage_power [number [expr {[ocvolt::table::mean $powers] * 1e9}]]]]
+    foreach {pin type bias} {VPWR primary_power VPB VGND primary_ground VNB VPB nwell {} VNB pwell {}} {
+        set pg [list [simple pg_type $type]]
+        if {$bias ne ""} {
+            lappend pg [simple related_bias_pin $bias]
+        }
+        lappend pg [simple voltage_name $pin]
+        lappend body [group pg_pin [list $pin] $pg]
+    }
+    foreach state [dict get $result leakage] {
+        lappend body [group leakage_power {} [list \
+            [simple when [dict get $state when]] \
+            [simple value [number [expr {[dict get $state power] * 1e9}]]]]]
+    }
+
+    # input pins
+    foreach pin [dict get $info inputs] {
+        set rise [dict get $result capacitance $pin rise]
+        set fall [dict get $result capacitance $pin fall]
+        lappend body [group pin [list $pin] [list \
+            [simple direction input] \
+            [simple capacitance [number [expr {($rise + $fall) / 2 * 1e12}]]] \
+            [simple rise_capacitance [number [expr {$rise * 1e12}]]] \
+            [simple fall_capacitance [number [expr {$fall * 1e12}]]] \
+            [simple related_power_pin VPWR] \
+            [simple related_ground_pin VGND]]]
+    }
+
+    # output pins
+    set size [shape $result]
+    foreach pin [dict get $info outputs] {
+        if {![dict exists $info function $pin]} {
+            ocvolt::fail "cell $base has no function for output $pin"
+        }
+        set pinbody [list \
+            [simple direction output] \
+            [simple function [dict get $info function $pin]] \
+            [simple related_power_pin VPWR] \
+            [simple related_ground_pin VGND]]
+        foreach timing [dict get $result timing] {
+            if {[dict get $timing pin] ne $pin} continue
+            set arc [list \
+                [simple related_pin [dict get $timing related_pin]] \
+                [simple timing_sense [dict get $timing timing_sense]] \
+                [simple timing_type [dict get $timing timing_type]]]
+            set power [list [simple related_pin [dict get $timing related_pin]]]
+            if {[dict get $timing when] ne ""} {
+                lappend arc [simple when [dict get $timing when]]
+                lappend power [simple when [dict get $timing when]]
+            }
+            foreach key {cell_rise rise_transition cell_fall fall_transition} {
+                lappend arc [table $key delay_template_$size $result [dict get $timing $key] 1e9]
+            }
+            foreach key {rise_power fall_power} source {rise_energy fall_energy} {
+                lappend power [table $key power_template_$size $result [dict get $timing $source] 1e12]
+            }
+            lappend pinbody [group timing {} $arc] [group internal_power {} $power]
+        }
+        lappend body [group pin [list $pin] $pinbody]
+    }
+    return [group cell [list [dict get $result cell]] $body]
+}
+
+proc ocvolt::liberty::table {type template result rows factor} {
+    set values [lmap row $rows {series $row $factor}]
+    return [group $type [list $template] [list \
+        [complex index_1 [series [dict get $result index_1] 1e9]] \
+        [complex index_2 [series [dict get $result index_2] 1e12]] \
+        [complex values {*}$values]]]
+}
+
+proc ocvolt::liberty::quote {value} {
+    if {[string is double -strict $value]} {
+        return $value
+    }
+    return "\"$value\""
+}
+
+proc ocvolt::liberty::format_group {item {depth 0}} {
+    set pad [string repeat "    " $depth]
+    lassign $item kind name arguments body
+    set text "$pad$name ([join [lmap argument $arguments {quote $argument}] {, }]) \{\n"
+    foreach entry $body {
+        switch -- [lindex $entry 0] {
+            simple {
+                append text "$pad    [lindex $entry 1] : [quote [lindex $entry 2]];\n"
+            }
+            complex {
+                set quoted [lmap argument [lindex $entry 2] {quote $argument}]
+                set separator ", "
+                if {[llength $quoted] > 1 && [lindex $entry 1] eq "values"} {
+                    set separator ", \\\n$pad        "
+                }
+                append text "$pad    [lindex $entry 1] ([join $quoted $separator]);\n"
+            }
+            group {
+                append text [format_group $entry [expr {$depth + 1}]]
+            }
+        }
+    }
+    append text "$pad\}\n"
+    return $text
+}
+
+# a library read back is a group item {group TYPE ARGUMENTS BODY}, whose body
+# holds group items, {simple NAME VALUE} and {complex NAME ARGUMENTS}.
+
+proc ocvolt::liberty::read_library {file} {
+    if {![file isfile $file]} {
+        ocvolt::fail "no Liberty file $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {[catch {parse $text} result options]} {
+        ocvolt::fail "$file: $result"
+    }
+    return $result
+}
+
+proc ocvolt::liberty::parse {text} {
+    regsub -all {/\*.*?\*/} $text " " text
+    set tokens [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"\\]+|"} $text]
+    set position 0
+    set library [statement $tokens position]
+    if {[lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
+        ocvolt::fail "the text does not start with a library group"
+    }
+    if {$position < [llength $tokens]} {
+        ocvolt::fail "text after the library group: '[lindex $tokens $position]'"
+    }
+    return $library
+}
+
+proc ocvolt::liberty::token {tokens positionVar what} {
+    upvar 1 $positionVar position
+    if {$position >= [llength $tokens]} {
+        ocvolt::fail "text ends where $what was expected"
+    }
+    set token [lindex $tokens $position]
+    incr position
+    if {$token eq "\""} {
+        ocvolt::fail "unterminated string"
+    }
+    return $token
+}
+
+proc ocvolt::liberty::word {token} {
+    if {[string index $token 0] eq "\""} {
+        return [string range $token 1 end-1]
+    }
+    if {$token in {( ) \{ \} : ; ,}} {
+        ocvolt::fail "'$token' where a name or value was expected"
+    }
+    return $token
+}
+
+proc ocvolt::liberty::statement {tokens positionVar} {
+    upvar 1 $positionVar position
+    set name [word [token $tokens position "a name"]]
+    set next [token $tokens position "':' or '(' after $name"]
+    if {$next eq ":"} {
+        set value [word [token $tokens position "a value of $name"]]
+        set end [token $tokens position "';' after $name"]
+        if {$end ne ";"} {
+            ocvolt::fail "'$end' after the value of $name where ';' was expected"
+        }
+        return [simple $name $value]
+    }
+    if {$next ne "("} {
+        ocvolt::fail "'$next' after $name where ':' or '(' was expected"
+    }
+
+    set arguments {}
+    set next [token $tokens position "')' after $name"]
+    while {$next ne ")"} {
+        lappend arguments [word $next]
+        set next [token $tokens position "')' after $name"]
+        if {$next eq ","} {
+            set next [token $tokens position "a value of $name"]
+        } elseif {$next ne ")"} {
+            ocvolt::fail "'$next' in the arguments of $name"
+        }
+    }
+
+    set next [token $tokens position "';' or '\{' after $name"]
+    if {$next eq ";"} {
+        return [list complex $name $arguments]
+    }
+    if {$next ne "\{"} {
+        ocvolt::fail "'$next' after $name (...) where ';' or '\{' was expected"
+    }
+    set body {}
+    while {1} {
+        if {$position >= [llength $tokens]} {
+            ocvolt::fail "group $name ([join $arguments {, }]) is not closed"
+        }
+        if {[lindex $tokens $position] eq "\}"} {
+            incr position
+            break
+        }
+        lappend body [statement $tokens position]
+    }
+    return [group $name $arguments $body]
+}
+
+proc ocvolt::liberty::groups {item type {name ""}} {
+    set found {}
+    foreach entry [lindex $item 3] {
+        if {[lindex $entry 0] ne "group" || [lindex $entry 1] ne $type} continue
+        if {$name ne "" && [lindex $entry 2 0] ne $name} continue
+        lappend found $entry
+    }
+    return $found
+}
+
+proc ocvolt::liberty::attribute {item name} {
+    foreach entry [lindex $item 3] {
+        if {[lindex $entry 0] in {simple complex} && [lindex $entry 1] eq $name} {
+            return [lindex $entry 2]
+        }
+    }
+    ocvolt::fail "[lindex $item 1] [lindex $item 2] has no attribute $name"
+}
+
+proc ocvolt::liberty::values {item} {
+    lmap row [attribute $item values] {
+        lmap value [split $row ,] {string trim $value}
+    }
+}
+
+# the function is rebuilt with explicit parentheses, because ^ binds tighter
+# than & in Liberty and looser in Verilog.
+
+proc ocvolt::liberty::verilog {name base} {
+    set info [ocvolt::cell::load $base]
+    set outputs [dict get $info outputs]
+    set inputs [dict get $info inputs]
+    set lines [list "// written by ocvolt liberty from the function of $base" \
+                   "module $name ([join [concat $outputs $inputs] {, }]);"]
+    foreach pin $outputs {
+        lappend lines "    output $pin;"
+    }
+    foreach pin $inputs {
+        lappend lines "    input $pin;"
+    }
+    lappend lines ""
+    foreach pin $outputs {
+        if {![dict exists $info function $pin]} {
+            ocvolt::fail "cell $base has no function for output $pin"
+        }
+        lappend lines "    assign $pin = [expression [dict get $info function $pin] $inputs];"
+    }
+    lappend lines "endmodule"
+    return [join $lines \n]\n
+}
+
+proc ocvolt::liberty::expression {function inputs} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $function]
+    set position 0
+    if {[catch {
+        lassign [logic_or $tokens position $inputs] text compound
+        if {$position < [llength $tokens]} {
+            error "'[lindex $tokens $position]' where an operator was expected"
+        }
+    } message]} {
+        ocvolt::fail "function '$function': $message"
+    }
+    if {$compound} {
+        set text [string range $text 1 end-1]
+    }
+    return $text
+}
+
+proc ocvolt::liberty::logic_chain {operator verilog next tokens positionVar inputs} {
+    upvar 1 $positionVar position
+    set operands [list [$next $tokens position $inputs]]
+    while {[lindex $tokens $position] eq $operator} {
+        incr position
+        lappend operands [$next $tokens position $inputs]
+    }
+    if {[llength $operands] == 1} {
+        return [lindex $operands 0]
+    }
+    set texts [lmap operand $operands {lindex $operand 0}]
+    return [list "([join $texts " $verilog "])" 1]
+}
+
+proc ocvolt::liberty::logic_or {tokens positionVar inputs} {
+    upvar 1 $positionVar position
+    logic_chain | | logic_and $tokens position $inputs
+}
+
+proc ocvolt::liberty::logic_and {tokens positionVar inputs} {
+    upvar 1 $positionVar position
+    logic_chain & & logic_xor $tokens position $inputs
+}
+
+proc ocvolt::liberty::logic_xor {tokens positionVar inputs} {
+    upvar 1 $positionVar position
+    logic_chain ^ ^ logic_not $tokens position $inputs
+}
+
+proc ocvolt::liberty::logic_not {tokens positionVar inputs} {
+    upvar 1 $positionVar position
+    set token [lindex $tokens $position]
+    incr position
+    switch -regexp -- $token {
+        {^!$} {
+            lassign [logic_not $tokens position $inputs] text
+            return [list "~$text" 0]
+        }
+        {^\($} {
+            set inner [logic_or $tokens position $inputs]
+            if {[lindex $tokens $position] ne ")"} {
+                error "no ')' to close '('"
+            }
+            incr position
+            return $inner
+        }
+        {^[01]$} {
+            return [list "1'b$token" 0]
+        }
+        {^[A-Za-z_]} {
+            if {$token ni $inputs} {
+                error "$token is not an input"
+            }
+            return [list $token 0]
+        }
+        default {
+            if {$token eq ""} {
+                error "the expression ends where an operand was expected"
+            }
+            error "'$token' is not an operator the model maps (! & | ^)"
+        }
+    }
+}

@@ -1,0 +1,151 @@
+package provide ocvolt::runner 1.0
+package require ocvolt::cache
+
+namespace eval ocvolt::runner {
+    variable state
+    # lines that a measure retried with a longer window prints; any other error voids the run
+    variable expected {
+        {^Error: measure\s}
+        {^\s*meas(ure)?\s.*failed!$}
+    }
+}
+
+proc ocvolt::runner::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc ocvolt::runner::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+}
+
+proc ocvolt::runner::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ocvolt::runner::start {worker job} {
+    variable state
+    set folder [ocvolt::path build run worker$worker]
+    file delete -force $folder
+    file mkdir $folder
+    spiceinit $folder
+    write [file join $folder deck.sp] [dict get $job deck]
+    write [file join $folder netlist.spice] [dict get $job netlist]
+    set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > ngspice.log 2>&1"]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ocvolt::runner::finish $worker $job $channel $folder]
+    dict set state running $worker $channel
+}
+
+proc ocvolt::runner::errors {log} {
+    variable expected
+    set found {}
+    set channel [open $log]
+    foreach line [split [read $channel] \n] {
+        if {![regexp -nocase {^\s*(error|fatal)} $line]} {
+            continue
+        }
+        set known 0
+        foreach pattern $expected {
+            if {[regexp $pattern $line]} {
+                set known 1
+            }
+        }
+        if {!$known} {
+            lappend found $line
+        }
+    }
+    close $channel
+    return $found
+}
+
+proc ocvolt::runner::finish {worker job channel folder} {
+    variable state
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status "ngspice exited with an error: $message"
+    }
+    dict unset state running $worker
+    set results [file join $folder results.txt]
+    set log [file join $folder ngspice.log]
+    if {$status eq "ok" && ![ocvolt::cache::complete $results]} {
+        set status "the deck stopped before its last line"
+    }
+    if {$status eq "ok"} {
+        set found [errors $log]
+        if {[llength $found]} {
+            set status "ngspice reported: [lindex $found 0]"
+        }
+    }
+    set label [dict get $job label]
+    if {$status eq "ok"} {
+        dict set state results [dict get $job key] [ocvolt::cache::store [dict get $job key] $folder]
+    } else {
+        set kept [ocvolt::path build failed [dict get $job key]]
+        file delete -force $kept
+        file mkdir [file dirname $kept]
+        file copy $folder $kept
+        dict lappend state failed "$label: $status (deck and log kept in $kept)"
+    }
+    dict incr state done
+    ocvolt::say "[dict get $state title]: $label, [dict get $job points] points ([dict get $state done] of [dict get $state total] sessions)"
+    dispatch $worker
+}
+
+proc ocvolt::runner::dispatch {worker} {
+    variable state
+    if {[llength [dict get $state queue]]} {
+        set job [lindex [dict get $state queue] 0]
+        dict set state queue [lrange [dict get $state queue] 1 end]
+        start $worker $job
+    } elseif {![dict size [dict get $state running]]} {
+        set ::ocvolt::runner::finished 1
+    }
+}
+
+# jobs: dicts of key deck netlist label points; returns key -> results file
+proc ocvolt::runner::run {title jobs {workers 0}} {
+    variable state
+    if {$workers < 1} {
+        set workers [cores]
+    }
+    set state [dict create title $title queue {} running {} results {} failed {} done 0 total 0]
+    set seen {}
+    foreach job $jobs {
+        set key [dict get $job key]
+        if {[dict exists $seen $key]} {
+            continue
+        }
+        dict set seen $key 1
+        set cached [ocvolt::cache::lookup $key]
+        if {$cached ne ""} {
+            dict set state results $key $cached
+        } else {
+            dict lappend state queue $job
+        }
+    }
+    dict set state total [llength [dict get $state queue]]
+    if {[dict get $state total]} {
+        set ::ocvolt::runner::finished 0
+        for {set worker 1} {$worker <= $workers && [llength [dict get $state queue]]} {incr worker} {
+            dispatch $worker
+        }
+        vwait ::ocvolt::runner::finished
+    }
+    if {[llength [dict get $state failed]]} {
+        ocvolt::fail "[llength [dict get $state failed]] sessions failed and were not cached:\n[join [dict get $state failed] \n]"
+    }
+    return [dict get $state results]
+}

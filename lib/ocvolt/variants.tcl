@@ -1,0 +1,404 @@
+package provide ocvolt::variants 1.0
+package require ocvolt::corners
+package require ocvolt::cell
+package require ocvolt::netlist
+package require ocvolt::characterise
+
+namespace eval ocvolt::variants {
+    variable screening_corners {tt_025C_1v80 ss_n40C_1v10}
+    variable sets_worst 0.005
+    variable accept 0.01
+    variable leakage_corner ff_100C_1v95
+}
+
+proc ocvolt::variants::main {args} {
+    lassign [ocvolt::characterise::options $args [dict create corners [ocvolt::corners::sample] jobs 0]] options bases
+    if {![llength $bases]} {
+        ocvolt::fail "name at least one cell"
+    }
+    derive $bases [dict get $options corners] [dict get $options jobs]
+    report $bases [dict get $options corners]
+    return 0
+}
+
+proc ocvolt::variants::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ocvolt::variants::kit_netlist {base} {
+    set path [ocvolt::characterise::netlist_file $base kit]
+    if {![file exists $path]} {
+        ocvolt::fail "$path is missing; run ocvolt extract $base first"
+    }
+    return $path
+}
+
+# the netlist of a cell with the given device models, under a new subcircuit name
+proc ocvolt::variants::derived {base name models} {
+    set source [kit_netlist $base]
+    set path [ocvolt::path build netlists $name.spice]
+    write $path [ocvolt::netlist::remodel [ocvolt::characterise::read_text $source] $name $models]
+    return $path
+}
+
+proc ocvolt::variants::screening_points {cell grid} {
+    set last1 [expr {[llength [dict get $grid index_1]] - 1}]
+    set last2 [expr {[llength [dict get $grid index_2]] - 1}]
+    set centre [list [expr {$last1 / 2}] [expr {$last2 / 2}]]
+    set chosen [list {0 0} [list 0 $last2] [list $last1 0] [list $last1 $last2] $centre]
+    set points [dict create]
+    set arcindex 0
+    foreach arc [dict get $cell arcs] {
+        for {set state 0} {$state < [llength [dict get $arc side_states]]} {incr state} {
+            dict set points [list $arcindex $state] $chosen
+        }
+        incr arcindex
+    }
+    return $points
+}
+
+# rise and fall delay of every arc at the points: corner arc row column -> {rise fall}
+proc ocvolt::variants::delays {cell parsed corners points} {
+    set delays [dict create]
+    foreach corner $corners {
+        set arcindex 0
+        foreach arc [dict get $cell arcs] {
+            set arcpoints [dict get $points [list $arcindex 0]]
+            foreach point $arcpoints {
+                lassign $point row column
+                set edges {}
+                foreach edge {rise fall} {
+                    set worst {}
+                    for {set state 0} {$state < [llength [dict get $arc side_states]]} {incr state} {
+                        set key [list $corner [dict get $arc related_pin] [dict get $arc pin] $state $row $column]
+                        if {![dict exists $parsed $key]} {
+                            ocvolt::fail "no result for point $key"
+                        }
+                        set values [dict get $parsed $key]
+                        if {[dict get $values ${edge}_bad] != 0} {
+                            ocvolt::fail "[dict get $cell name]: the $edge edge of point $key has no value"
+                        }
+                        set value [dict get $values cell_$edge]
+                        if {$worst eq "" || $value > $worst} {
+                            set worst $value
+                        }
+                    }
+                    lappend edges $worst
+                }
+                dict set delays [list $corner $arcindex $row $column] $edges
+            }
+            incr arcindex
+        }
+    }
+    return $delays
+}
+
+# which devices set a worst edge: each moved alone to its fast flavour
+proc ocvolt::variants::classify {kitdelays moveddelays} {
+    variable sets_worst
+    set sensitivity [dict create]
+    dict for {device delays} $moveddelays {
+        set best 0.0
+        set sets 0
+        dict for {key kitedges} $kitdelays {
+            lassign $kitedges kitrise kitfall
+            lassign [dict get $delays $key] rise fall
+            if {$kitrise >= $kitfall} {
+                set worst [expr {($kitrise - $rise) / $kitrise}]
+                set other [expr {($kitfall - $fall) / $kitfall}]
+            } else {
+                set worst [expr {($kitfall - $fall) / $kitfall}]
+                set other [expr {($kitrise - $rise) / $kitrise}]
+            }
+            if {$worst >= $sets_worst && $worst > $other} {
+                set sets 1
+            }
+            if {$worst > $best} {
+                set best $worst
+            }
+        }
+        dict set sensitivity $device [dict create sets_worst $sets worst_gain $best]
+    }
+    return $sensitivity
+}
+
+# step 4 on two sets of delays at the same points: worst of each arc within 1% of the kit cell's
+proc ocvolt::variants::judge {kitdelays variantdelays} {
+    variable accept
+    set failed {}
+    set worst_change -1e9
+    set faster_slowdown -1e9
+    set faster_speedup 1e9
+    dict for {key kitedges} $kitdelays {
+        lassign $kitedges kitrise kitfall
+        lassign [dict get $variantdelays $key] rise fall
+        set kitworst [expr {max($kitrise, $kitfall)}]
+        set worst [expr {max($rise, $fall)}]
+        set change [expr {$worst / $kitworst - 1}]
+        if {$change > $accept} {
+            lappend failed $key
+        }
+        set worst_change [expr {max($worst_change, $change)}]
+        if {$kitrise >= $kitfall} {
+            set fasterchange [expr {$fall / $kitfall - 1}]
+        } else {
+            set fasterchange [expr {$rise / $kitrise - 1}]
+        }
+        set faster_slowdown [expr {max($faster_slowdown, $fasterchange)}]
+        set faster_speedup [expr {min($faster_speedup, $fasterchange)}]
+    }
+    return [dict create failed $failed worst_change $worst_change \
+        faster_most_slowed $faster_slowdown faster_most_sped $faster_speedup]
+}
+
+proc ocvolt::variants::full_delays {base flavour corners} {
+    set cell [ocvolt::cell::load $base]
+    set delays [dict create]
+    foreach corner $corners {
+        set results [read_results $flavour $corner $base]
+        set arcindex 0
+        foreach entry [dict get $results timing] {
+            if {[llength [dict get $entry missing]]} {
+                ocvolt::fail "$base $flavour at $corner has points with no value"
+            }
+            set rows [dict get $entry cell_rise]
+            set falls [dict get $entry cell_fall]
+            for {set row 0} {$row < [llength $rows]} {incr row} {
+                for {set column 0} {$column < [llength [lindex $rows $row]]} {incr column} {
+                    dict set delays [list $corner $arcindex $row $column] \
+                        [list [lindex $rows $row $column] [lindex $falls $row $column]]
+                }
+            }
+            incr arcindex
+        }
+    }
+    return $delays
+}
+
+proc ocvolt::variants::read_results {flavour corner base} {
+    set path [ocvolt::characterise::results_file $flavour $corner $base]
+    set text [ocvolt::characterise::read_text $path]
+    set results [dict create]
+    foreach line [split $text \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        if {[catch {lindex $line 1}] || [llength $line] != 2} {
+            ocvolt::fail "$path: unreadable line \"[string range $line 0 60]\""
+        }
+        dict set results {*}$line
+    }
+    return $results
+}
+
+proc ocvolt::variants::mean_leakage {flavour corner base} {
+    set states [dict get [read_results $flavour $corner $base] leakage]
+    set total 0.0
+    foreach state $states {
+        set total [expr {$total + [dict get $state power]}]
+    }
+    return [expr {$total / [llength $states]}]
+}
+
+# the twin and the screening netlists of a cell
+proc ocvolt::variants::prepare {base} {
+    set cell [ocvolt::cell::load $base]
+    set grid [ocvolt::characterise::grid $base]
+    set kitpath [kit_netlist $base]
+    set netlist [ocvolt::netlist::read $kitpath]
+    set kitmodels [dict create]
+    set fastmodels [dict create]
+    foreach device [dict get $netlist devices] {
+        set name [dict get $device name]
+        set model [dict get $device model]
+        dict set kitmodels $name $model
+        dict set fastmodels $name [ocvolt::netlist::fast_model $model \
+            [dict get $device params w] [dict get $device params l]]
+    }
+    derived $base [ocvolt::cell::name $base lvt] $fastmodels
+    set netlists [dict create kit $kitpath]
+    dict for {device model} $kitmodels {
+        if {[dict get $fastmodels $device] eq $model} continue
+        set moved [dict replace $kitmodels $device [dict get $fastmodels $device]]
+        dict set netlists $device [derived $base ocvolt_screen_${base}_[string tolower $device] $moved]
+    }
+    return [dict create cell $cell grid $grid kitmodels $kitmodels fastmodels $fastmodels \
+        netlists $netlists points [screening_points $cell $grid]]
+}
+
+# the twin, the classification, the variant, its acceptance and the restore loop, for several cells
+proc ocvolt::variants::derive {bases corners workers} {
+    variable screening_corners
+    ocvolt::characterise::grids $bases $workers
+    set work [dict create]
+    foreach base $bases {
+        dict set work $base [prepare $base]
+    }
+
+    # screening: the kit cell, and each device moved alone
+    set jobs {}
+    set owners {}
+    dict for {base item} $work {
+        dict with item {
+            dict for {label path} $netlists {
+                foreach job [ocvolt::characterise::jobs $cell $path "screening $label" $screening_corners $grid $points 0] {
+                    lappend jobs $job
+                    lappend owners [list $base $label [dict get $job key]]
+                }
+            }
+        }
+    }
+    set results [ocvolt::runner::run screening $jobs $workers]
+    set parsed [dict create]
+    foreach owner $owners {
+        lassign $owner base label key
+        set values [dict get [ocvolt::characterise::parse [dict get $results $key]] point]
+        if {[dict exists $parsed $base $label]} {
+            set values [dict merge [dict get $parsed $base $label] $values]
+        }
+        dict set parsed $base $label $values
+    }
+    dict for {base item} $work {
+        set cell [dict get $item cell]
+        set screened [dict create]
+        dict for {label values} [dict get $parsed $base] {
+            dict set screened $label [delays $cell $values $screening_corners [dict get $item points]]
+        }
+        set sensitivity [classify [dict get $screened kit] [dict remove $screened kit]]
+        set variantmodels [dict get $item kitmodels]
+        set fast {}
+        dict for {device figures} $sensitivity {
+            if {[dict get $figures sets_worst]} {
+                dict set variantmodels $device [dict get $item fastmodels $device]
+                lappend fast $device
+            }
+        }
+        dict set work $base sensitivity $sensitivity
+        dict set work $base variantmodels $variantmodels
+        dict set work $base order [lsort -real -index 1 [lmap device $fast {list $device [dict get $sensitivity $device worst_gain]}]]
+        dict set work $base restores {}
+        dict set work $base candidates 0
+    }
+
+    # acceptance against the kit cell at every point of the run, restoring the least helpful device first
+    ocvolt::characterise::run $bases {kit lvt} $corners $workers
+    set kitfull [dict create]
+    foreach base $bases {
+        dict set kitfull $base [full_delays $base kit $corners]
+    }
+    set active $bases
+    while {[llength $active]} {
+        foreach base $active {
+            derived $base [ocvolt::cell::name $base mvt] [dict get $work $base variantmodels]
+        }
+        ocvolt::characterise::run $active {mvt} $corners $workers
+        set next {}
+        foreach base $active {
+            set verdict [judge [dict get $kitfull $base] [full_delays $base mvt $corners]]
+            dict set work $base verdict $verdict
+            dict incr work $base candidates
+            set order [dict get $work $base order]
+            if {![llength [dict get $verdict failed]] || ![llength $order]} continue
+            set restored [lindex $order 0 0]
+            dict set work $base order [lrange $order 1 end]
+            dict set work $base variantmodels $restored [dict get $work $base kitmodels $restored]
+            dict lappend work $base restores [dict create device $restored failed_points [llength [dict get $verdict failed]]]
+            lappend next $base
+        }
+        set active $next
+    }
+
+    set recipes [dict create]
+    foreach base $bases {
+        dict set recipes $base [recipe $base [dict get $work $base] $corners]
+    }
+    return $recipes
+}
+
+proc ocvolt::variants::recipe {base item corners} {
+    variable screening_corners
+    variable leakage_corner
+    dict with item {}
+    set accepted [expr {![llength [dict get $verdict failed]]}]
+    set recipe [dict create cell $base screening_corners $screening_corners accepted $accepted \
+        candidates $candidates restores $restores]
+    set devices [dict create]
+    dict for {device model} $kitmodels {
+        set figures [expr {[dict exists $sensitivity $device] ? [dict get $sensitivity $device] : {sets_worst 0 worst_gain 0}}]
+        dict set devices $device [dict create kit $model twin [dict get $fastmodels $device] \
+            variant [dict get $variantmodels $device] sets_worst [dict get $figures sets_worst] \
+            worst_gain [format %.4f [dict get $figures worst_gain]]]
+    }
+    dict set recipe devices $devices
+    dict set recipe acceptance [dict create corners $corners \
+        worst_change_pct [format %.2f [expr {100 * [dict get $verdict worst_change]}]] \
+        faster_most_slowed_pct [format %.2f [expr {100 * [dict get $verdict faster_most_slowed]}]] \
+        faster_most_sped_pct [format %.2f [expr {100 * [dict get $verdict faster_most_sped]}]] \
+        failed_points [llength [dict get $verdict failed]]]
+    set means [dict create]
+    foreach corner $corners {
+        dict set means $corner [format %.6g [mean_leakage mvt $corner $base]]
+    }
+    dict set recipe leakage_mean_w $means
+    if {$leakage_corner in $corners} {
+        set states [dict create]
+        foreach state [dict get [read_results mvt $leakage_corner $base] leakage] {
+            dict set states [dict get $state when] [format %.6g [dict get $state power]]
+        }
+        dict set recipe leakage_${leakage_corner}_w $states
+    }
+    set lines [list "# generated by ocvolt variants $base: device flavours, screening, acceptance and leakage of the variant"]
+    dict for {key value} $recipe {
+        lappend lines [list $key $value]
+    }
+    write [ocvolt::path build variants $base.tcl] "[join $lines \n]\n"
+    set moved [lmap {device model} $variantmodels {expr {$model ne [dict get $kitmodels $device] ? $device : [continue]}}]
+    ocvolt::say "variants: $base [expr {$accepted ? "accepted" : "rejected"}], fast devices [join $moved ,], worst edge [dict get $recipe acceptance worst_change_pct]% against the kit cell"
+    return $recipe
+}
+
+# the variant against the kit cell and the twin at each corner
+proc ocvolt::variants::report {bases corners} {
+    set rows [list [list cell corner accepted worst_edge_change_pct faster_edge_most_slowed_pct faster_edge_most_sped_pct leakage_kit_w leakage_lvt_w leakage_mvt_w mvt_over_kit mvt_over_lvt]]
+    foreach base $bases {
+        set recipe [read_recipe [ocvolt::path build variants $base.tcl]]
+        foreach corner $corners {
+            set kitdelays [full_delays $base kit [list $corner]]
+            set verdict [judge $kitdelays [full_delays $base mvt [list $corner]]]
+            set kit [mean_leakage kit $corner $base]
+            set lvt [mean_leakage lvt $corner $base]
+            set mvt [mean_leakage mvt $corner $base]
+            lappend rows [list $base $corner [dict get $recipe accepted] \
+                [format %.2f [expr {100 * [dict get $verdict worst_change]}]] \
+                [format %.2f [expr {100 * [dict get $verdict faster_most_slowed]}]] \
+                [format %.2f [expr {100 * [dict get $verdict faster_most_sped]}]] \
+                [format %.4g $kit] [format %.4g $lvt] [format %.4g $mvt] \
+                [format %.3f [expr {$mvt / $kit}]] [format %.3f [expr {$mvt / $lvt}]]]
+        }
+    }
+    set path [ocvolt::path build reports variants.csv]
+    write $path "[join [lmap row $rows {join $row ,}] \n]\n"
+    foreach row $rows {
+        ocvolt::say [join $row ,]
+    }
+    return $path
+}
+
+proc ocvolt::variants::read_recipe {path} {
+    set text [ocvolt::characterise::read_text $path]
+    set recipe [dict create]
+    foreach line [split $text \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        if {[catch {llength $line} count] || $count != 2} {
+            ocvolt::fail "$path: unreadable line \"[string range $line 0 60]\""
+        }
+        dict set recipe {*}$line
+    }
+    foreach key {cell accepted devices acceptance} {
+        if {![dict exists $recipe $key]} {
+            ocvolt::fail "$path has no $key"
+        }
+    }
+    return $recipe
+}

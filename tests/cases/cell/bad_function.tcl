@@ -1,0 +1,5 @@
+name bad_function
+inputs {A B}
+outputs {Y}
+function {Y {!(A|B}}
+support 0

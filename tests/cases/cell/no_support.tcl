@@ -1,0 +1,4 @@
+name no_support
+inputs {A B}
+outputs {Y}
+function {Y {!(A|B)}}

@@ -1,0 +1,3 @@
+.subckt leakage_resistor A VGND VNB VPB VPWR Y
+R1 VPWR VGND 1g
+.ends

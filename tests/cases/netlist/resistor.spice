@@ -1,0 +1,4 @@
+.subckt wired A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+R0 A Y 12.5
+.ends

@@ -1,0 +1,355 @@
+source [file join [file dirname [info script]] common.tcl]
+package require ocvolt::characterise
+package require ocvolt::extract
+
+# a root of its own: the repository's decks, cells and signoff, and a fresh build
+set kept_root $ocvolt::root
+set scratch [makeDirectory characterise-[pid]]
+foreach name {decks cells signoff} {
+    file link -symbolic [file join $scratch $name] [file join $root $name]
+}
+set ocvolt::root $scratch
+
+# figures against bounds: a list of {target fraction ?floor?}, {> limit}, number, or an exact word
+proc figures_match {expected actual} {
+    if {[catch {dict size $actual}] || [dict keys $actual] ne [dict keys $expected]} {
+        return 0
+    }
+    dict for {name bound} $expected {
+        set value [dict get $actual $name]
+        if {$bound eq "number" || [llength $bound] > 1} {
+            if {![string is double -strict $value]} {
+                return 0
+            }
+        }
+        if {$bound eq "number"} continue
+        if {[lindex $bound 0] eq ">"} {
+            if {!($value > [lindex $bound 1])} {
+                return 0
+            }
+        } elseif {[llength $bound] > 1} {
+            lassign $bound target fraction floor
+            if {$floor eq ""} {
+                set floor 0
+            }
+            if {abs($value - $target) > max($fraction * abs($target), $floor)} {
+                return 0
+            }
+        } elseif {$value ne $bound} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch figures figures_match
+
+proc quietly {script} {
+    rename ::ocvolt::say ::ocvolt::say_kept
+    proc ::ocvolt::say {message} {}
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::ocvolt::say {}
+        rename ::ocvolt::say_kept ::ocvolt::say
+    }
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# the netlist dict of a test cell; its R, B and C lines are left to ngspice
+proc case_netlist {name} {
+    set path [file join $::cases characterise $name.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $text -> subckt ports
+    set devices {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string match -nocase x* $line]} {
+            lappend devices [ocvolt::netlist::device [regexp -all -inline {\S+} $line] $path $number]
+        }
+    }
+    return [dict create subckt $subckt ports $ports devices $devices text $text]
+}
+
+proc test_cell {name} {
+    return [dict create name $name inputs {A} outputs {Y} function {Y !A} support 0 \
+        arcs [ocvolt::cell::arcs {A} {Y !A}]]
+}
+
+# one session of a test cell at one operating point, run and parsed
+proc run_session {cell netlist corner grid points leakage} {
+    set plan [dict create corners [list [ocvolt::corners::get $corner]] grid $grid points $points \
+        leakage $leakage purpose test]
+    lassign [ocvolt::deck::session $cell $netlist $plan] deck modelfiles
+    set key [ocvolt::cache::key $deck [dict get $netlist text] $modelfiles]
+    set job [dict create key $key deck $deck netlist [dict get $netlist text] \
+        label "[dict get $netlist subckt] test" points 1]
+    set results [quietly {ocvolt::runner::run test [list $job] 1}]
+    return [ocvolt::characterise::parse [dict get $results $key]]
+}
+
+set grid {index_1 {2.30506e-11 1.22474e-10} index_2 {1.33517e-15 9.52062e-15}}
+
+# pin capacitance
+
+test characterise-pin-capacitance {a 2 fF capacitor on A reads 2 fF on both edges} -body {
+    set parsed [run_session [test_cell pin_capacitor] [case_netlist pin_capacitor] tt_025C_1v80 \
+        $grid {{0 0} {{1 1}}} 0]
+    set values [dict get $parsed point {tt_025C_1v80 A Y 0 1 1}]
+    dict create rise_bad [dict get $values rise_bad] fall_bad [dict get $values fall_bad] \
+        cap_rise [dict get $values cap_rise] cap_fall [dict get $values cap_fall]
+} -match figures -result {rise_bad 0 fall_bad 0 cap_rise {2e-15 0.02} cap_fall {2e-15 0.02}}
+
+# leakage
+
+proc resistor_leakage {name} {
+    set cell [test_cell $name]
+    set parsed [run_session $cell [case_netlist $name] tt_025C_1v80 $::grid {} 1]
+    set figures [dict create]
+    foreach vector [ocvolt::cell::vectors {A}] {
+        set key [list tt_025C_1v80 [dict get $vector A]]
+        set state [ocvolt::characterise::leakage_state $key [dict get $parsed leakage $key] {A} $vector 1.8]
+        set when [dict get $state when]
+        foreach item {power gate junction balance} {
+            dict set figures $when/$item [dict get $state $item]
+        }
+        dict set figures $when/failed [expr {[dict exists $state failed] ? [dict get $state failed] : "none"}]
+    }
+    return $figures
+}
+
+set resistor_bounds {}
+foreach when {!A A} {
+    lappend resistor_bounds $when/power {3.24e-9 0.01} $when/gate {0 0 1e-18} \
+        $when/junction {0 0 1e-18} $when/balance {0 0 1.8e-11} $when/failed none
+}
+
+test leakage-resistor {1 Gohm from VPWR to VGND leaks vdd^2/R in every state} -body {
+    resistor_leakage leakage_resistor
+} -match figures -result $resistor_bounds
+
+test leakage-resistor-device {the same resistor beside one device with all four terminals on VGND} -body {
+    resistor_leakage leakage_resistor_device
+} -match figures -result $resistor_bounds
+
+# leakage balance of nor3_1
+
+proc nor3_netlist {} {
+    set path [file join $::scratch build netlists sky130_fd_sc_hd__nor3_1.spice]
+    if {![file exists $path]} {
+        ocvolt::extract::cell nor3_1 [file join $::scratch build]
+    }
+    return $path
+}
+
+test leakage-balance-nor3-ff {nor3_1 at ff_100C_1v95: the currents balance, power counts every source, the parts add up} -body {
+    set cell [ocvolt::cell::load nor3_1]
+    set jobs [ocvolt::characterise::jobs $cell [nor3_netlist] leakage {ff_100C_1v95} \
+        [ocvolt::corners::kit_index nor3_1] {} 1]
+    set results [quietly {ocvolt::runner::run test $jobs 1}]
+    set parsed [ocvolt::characterise::parse [dict get $results [dict get [lindex $jobs 0] key]]]
+    set vdd 1.95
+    set figures [dict create]
+    foreach bits {111 110} {
+        set vector [dict create A [string index $bits 0] B [string index $bits 1] C [string index $bits 2]]
+        set raw [dict get $parsed leakage [list ff_100C_1v95 $bits]]
+        set state [ocvolt::characterise::leakage_state $bits $raw {A B C} $vector $vdd]
+        set when [dict get $state when]
+
+        # every source's voltage times the current it delivers
+        set sum [expr {-$vdd * [dict get $raw vpwr] - $vdd * [dict get $raw vpb] - 0 * [dict get $raw vgnd] - 0 * [dict get $raw vnb]}]
+        dict for {pin level} $vector {
+            set sum [expr {$sum - $level * $vdd * [dict get $raw in_$pin]}]
+        }
+        set power [dict get $state power]
+        set current [dict get $state current]
+        set parts [expr {[dict get $state subthreshold] + [dict get $state gate] + [dict get $state junction]}]
+        dict set figures $when/failed [expr {[dict exists $state failed] ? [dict get $state failed] : "none"}]
+        dict set figures $when/balance [dict get $state balance]
+        dict set figures $when/power $power
+        dict set figures $when/power_against_sum [expr {$power / $sum - 1}]
+        dict set figures $when/vpb_share [expr {-$vdd * [dict get $raw vpb] / $power}]
+        dict set figures $when/parts_against_current [expr {$parts / $current - 1}]
+    }
+    return $figures
+} -match figures -result {
+    A&B&C/failed none A&B&C/balance {0 0 1e-12} A&B&C/power number A&B&C/power_against_sum {0 0 1e-9}
+    A&B&C/vpb_share {> 0.01} A&B&C/parts_against_current {0 0 1e-9}
+    A&B&!C/failed none A&B&!C/balance {0 0 1e-12} A&B&!C/power number A&B&!C/power_against_sum {0 0 1e-9}
+    A&B&!C/vpb_share {> 0.01} A&B&!C/parts_against_current {0 0 1e-9}
+}
+
+# made-up currents: VPWR and VPB draw the supply, VGND, VNB and input A return it less the imbalance
+proc balance_state {supply imbalance} {
+    set values [dict create vpwr [expr {-0.75 * $supply}] vpb [expr {-0.25 * $supply}] \
+        vgnd [expr {0.5 * $supply}] vnb [expr {0.1 * $supply}] \
+        in_A [expr {0.4 * $supply - $imbalance}] gate 0 junction 0]
+    set state [ocvolt::characterise::leakage_state {} $values {A} {A 1} 1.8]
+    return [dict exists $state failed]
+}
+
+test leakage-balance-bound {1% of a 400 pA supply: 4.04 pA off fails, 3.96 pA passes, in both signs} -body {
+    list [balance_state 400e-12 4.04e-12] [balance_state 400e-12 3.96e-12] \
+        [balance_state 400e-12 -4.04e-12] [balance_state 400e-12 -3.96e-12]
+} -result {1 0 1 0}
+
+test leakage-balance-floor {1 pA floor on a 50 pA supply: 1.01 pA off fails, 0.99 pA passes} -body {
+    list [balance_state 50e-12 1.01e-12] [balance_state 50e-12 0.99e-12]
+} -result {1 0}
+
+test leakage-balance-message {a state that fails names its imbalance and bound} -body {
+    set values {vpwr -3e-10 vpb -1e-10 vgnd 3.9596e-10 vnb 0 in_A 0 gate 0 junction 0}
+    dict get [ocvolt::characterise::leakage_state {} $values {A} {A 0} 1.8] failed
+} -result {currents of the pg_pins and inputs do not balance: -4.04e-12 A against 4e-12 A}
+
+# time step
+
+test step-rule {nor3_1 A to Y at the kit grid's centre: the step rule against a 0.5 ps step, within 0.1%} -body {
+    set cell [ocvolt::cell::load nor3_1]
+    set jobs [ocvolt::characterise::jobs $cell [nor3_netlist] step {tt_025C_1v80 ss_n40C_1v10} \
+        [ocvolt::corners::kit_index nor3_1] {{0 0} {{3 3}}} 0]
+    set all {}
+    foreach job $jobs {
+        set deck [dict get $job deck]
+        set count [regsub -all -line {^let tmax = .*$} $deck {let tmax = 0.5e-12} forced]
+        if {$count == 0} {
+            error "the deck of [dict get $job label] has no line \"let tmax = ...\""
+        }
+        lappend all [dict create rule $job forced [dict replace $job deck $forced \
+            key [ocvolt::cache::key $forced [dict get $job netlist] {}] label "[dict get $job label] forced"]]
+    }
+    set results [quietly {ocvolt::runner::run test [concat {*}[lmap pair $all {dict values $pair}]] 2}]
+    set figures [dict create]
+    foreach pair $all {
+        set corner [expr {[dict get $pair rule process] eq "tt" ? "tt_025C_1v80" : "ss_n40C_1v10"}]
+        set key [list $corner A Y 0 3 3]
+        lassign [lmap kind {rule forced} {
+            dict get [ocvolt::characterise::parse [dict get $results [dict get $pair $kind key]]] point $key
+        }] rule forced
+        foreach table {cell_rise cell_fall} {
+            dict set figures $corner/$table [dict get $rule $table]
+            dict set figures $corner/${table}_forced [dict get $forced $table]
+            dict set figures $corner/${table}_change [expr {[dict get $rule $table] / [dict get $forced $table] - 1}]
+        }
+    }
+    return $figures
+} -match figures -result {
+    tt_025C_1v80/cell_rise number tt_025C_1v80/cell_rise_forced number tt_025C_1v80/cell_rise_change {0 0 0.001}
+    tt_025C_1v80/cell_fall number tt_025C_1v80/cell_fall_forced number tt_025C_1v80/cell_fall_change {0 0 0.001}
+    ss_n40C_1v10/cell_rise number ss_n40C_1v10/cell_rise_forced number ss_n40C_1v10/cell_rise_change {0 0 0.001}
+    ss_n40C_1v10/cell_fall number ss_n40C_1v10/cell_fall_forced number ss_n40C_1v10/cell_fall_change {0 0 0.001}
+}
+
+# slowest side state
+
+proc side_point {delay transition energy {bad 0}} {
+    set values [dict create]
+    foreach edge {rise fall} {
+        dict set values ${edge}_bad $bad
+        dict set values cell_$edge $delay
+        dict set values ${edge}_transition $transition
+        dict set values ${edge}_energy $energy
+    }
+    return $values
+}
+
+# two side states on a 2 x 2 grid; the slower state has the shorter transition and the smaller energy
+proc side_parsed {slower {failed {}}} {
+    set parsed [dict create point {} leakage {}]
+    foreach row {0 1} {
+        foreach column {0 1} {
+            set delay [expr {100 + 40 * $row + 10 * $column}]
+            foreach state {0 1} {
+                if {$state == $slower} {
+                    set values [side_point [expr {$delay + 7}]e-12 20e-12 1e-15]
+                } else {
+                    set values [side_point ${delay}e-12 30e-12 2e-15]
+                }
+                if {[list $state $row $column] eq $failed} {
+                    dict set values rise_bad 1
+                }
+                dict set parsed point [list tt_025C_1v80 A Y $state $row $column] $values
+            }
+        }
+    }
+    return $parsed
+}
+
+proc side_tables {parsed} {
+    set cell [dict create name sides inputs {A B} outputs {Y} function {Y !A} support 0 \
+        arcs [ocvolt::cell::arcs {A B} {Y !A}]]
+    set arc [lindex [dict get $cell arcs] 0]
+    set entry [ocvolt::characterise::arc_tables $cell 0 $arc tt_025C_1v80 $::grid $parsed]
+    return [lmap table {cell_rise rise_transition rise_energy cell_fall fall_transition fall_energy missing} {
+        dict get $entry $table
+    }]
+}
+
+set slowest_tables [list {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} {{1e-15 1e-15} {1e-15 1e-15}} \
+    {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} {{1e-15 1e-15} {1e-15 1e-15}} {}]
+
+test characterise-slowest-state-0 {state 0 slower: its delay, transition and energy at every point} -body {
+    side_tables [side_parsed 0]
+} -result $slowest_tables
+
+test characterise-slowest-state-1 {state 1 slower: its delay, transition and energy at every point} -body {
+    side_tables [side_parsed 1]
+} -result $slowest_tables
+
+test characterise-slowest-failed {a state that failed at one point leaves that point of its edge missing} -body {
+    side_tables [side_parsed 0 {1 1 0}]
+} -result [list {{107e-12 117e-12} {{} 157e-12}} {{20e-12 20e-12} {{} 20e-12}} {{1e-15 1e-15} {{} 1e-15}} \
+    {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} {{1e-15 1e-15} {1e-15 1e-15}} \
+    {{cell_rise 1 0} {rise_transition 1 0} {rise_energy 1 0}}]
+
+test characterise-slowest-absent {a side state with no result fails} -body {
+    set parsed [side_parsed 0]
+    dict unset parsed point {tt_025C_1v80 A Y 1 0 1}
+    side_tables $parsed
+} -returnCodes error -result {no result for point tt_025C_1v80 A Y 1 0 1}
+
+# missing or garbled inputs
+
+set point_line "point tt_025C_1v80 A Y 0 0 0 rise_bad 0 cell_rise 1.2e-10 fall_bad 0 cell_fall 8e-11"
+
+test characterise-results-unparsed {a results file with a line that is not a result fails} -body {
+    ocvolt::characterise::parse [write_file [file join $scratch results unparsed.txt] \
+        "$point_line\nError: measure delay failed\nend\n"]
+} -returnCodes error -match glob -result {*unparsed.txt line 2 is not a result: "Error: measure delay failed"}
+
+test characterise-results-number {a results file with a value that is not a number fails} -body {
+    ocvolt::characterise::parse [write_file [file join $scratch results number.txt] \
+        "[string map {1.2e-10 1.2e-1x} $point_line]\nend\n"]
+} -returnCodes error -match glob -result {*number.txt line 1: "1.2e-1x" is not a number}
+
+test characterise-results-unclosed {a results file without its closing line fails} -body {
+    ocvolt::characterise::parse [write_file [file join $scratch results unclosed.txt] "$point_line\n"]
+} -returnCodes error -match glob -result {*unclosed.txt has no closing line}
+
+test characterise-cache-cut-short {a cache entry whose results stop before the closing line fails} -body {
+    set key [string repeat 0a 32]
+    write_file [file join $scratch build cache $key results.txt] "$point_line\n"
+    ocvolt::cache::lookup $key
+} -returnCodes error -match glob -result "cache entry */build/cache/[string repeat 0a 32] is cut short (no closing line in results.txt); remove it to run the deck again"
+
+test characterise-netlist-missing {jobs on a netlist file that is missing fail} -body {
+    ocvolt::characterise::jobs [ocvolt::cell::load nor3_1] [file join $scratch build netlists absent.spice] \
+        test {tt_025C_1v80} $grid {} 1
+} -returnCodes error -match glob -result {*/build/netlists/absent.spice is missing}
+
+test characterise-deck-placeholder {a placeholder left unfilled fails} -body {
+    ocvolt::deck::fill "tran @STEP@ @STOP@" {STEP 1e-12}
+} -returnCodes error -result {deck template leaves @STOP@ unfilled}
+
+set ocvolt::root $kept_root
+removeDirectory characterise-[pid]
+cleanupTests

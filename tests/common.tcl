@@ -1,0 +1,7 @@
+package require tcltest 2
+namespace import -force tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require ocvolt
+set ocvolt::root $root
+set cases [file join $root tests cases]

@@ -1,0 +1,56 @@
+# Ocvolt
+
+Ocvolt characterises sky130_fd_sc_hd standard cells and their mixed-threshold variants with ngspice and writes Liberty for every released operating point. Each cell is extracted once from the kit's layout with Magic. Its fast twin (every device on the fastest flavour with a model bin) and its variant (the fast flavour only on the devices that set the worst edge) are made from that netlist by changing device models only. A variant is accepted only if its worst delay stays at that of the kit cell, and it is judged by its leakage over every input vector.
+
+Ocvolt is a Tcl kit. It needs Tcl 8.6 with tcllib, ngspice, Magic, Yosys with ABC, OpenSTA (`sta`) and the `signoff` command, and it reads the kit from `$PDK_ROOT/sky130A`.
+
+## Use
+
+```
+make          # builds the sample library
+make check    # runs the tests, the sample build, the project's checks and signoff
+```
+
+The sample is sky130_fd_sc_hd__nor3_1 and the support cells inv_1, buf_1 and nand2_1, in the kit, lvt and mvt flavours, at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95. `make check` runs its stages in the order below and stops at the first one that fails. Each stage is also a target of its own, so it can be run alone.
+
+| target | runs |
+|---|---|
+| `all`, `sample` | `bin/ocvolt sample` |
+| `test` | `tclsh tests/all.tcl` |
+| `check-variants` | `bin/ocvolt check variants` |
+| `check-mapping` | `bin/ocvolt check mapping` |
+| `check-pending` | `bin/ocvolt check pending` |
+| `signoff` | `signoff run signoff/sample.toml` |
+| `clean` | removes build/ |
+
+`.ci/run` installs what is missing, prints the pending list, runs every stage of `make check` with its time, and ends with the CPU minutes of the whole run.
+
+## Flow
+
+Every step reads and writes plain files under build/, so a step can be run again alone.
+
+| step | command | reads | writes |
+|---|---|---|---|
+| extract | `ocvolt extract CELL` | the kit's .mag, Magic's sky130A tech | build/netlists/sky130_fd_sc_hd__CELL.spice |
+| variants | `ocvolt variants CELL` | the kit netlist | build/netlists/ocvolt_hd_lvt__CELL.spice, build/netlists/ocvolt_hd_mvt__CELL.spice, build/variants/CELL.tcl |
+| characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | build/cache/KEY/, build/results/FLAVOUR/CORNER/CELL.tcl |
+| liberty | `ocvolt liberty` | results | build/lib/CORNER/ocvolt_hd_FLAVOUR__CORNER.lib, build/verilog/ |
+| inversion | `ocvolt inversion` | netlists | build/reports/inversion.csv |
+| paths | `ocvolt paths` | libraries, designs/ | build/paths/FLAVOUR/CORNER/ |
+| checks | `ocvolt check NAME` | the above | a PASS or FAIL line, and build/reports/NAME.csv |
+
+Each check prints one closing line, `check NAME: PASS` or `check NAME: FAIL`, with its figures, and exits with 0 or 1.
+
+| check | fails when |
+|---|---|
+| variants | the device flavours of the mvt netlist differ from the committed claim, the variant's worst delay is more than 1% above the kit cell's, or a state's leakage at ff_100C_1v95 differs from the claim by more than 5% or 10 pA |
+| mapping | Yosys and ABC can't map designs/sample.v onto a library under build/lib, a cell of the result is not from that library, or no library is found |
+| pending | a row of signoff/pending names an accuracy figure or has no reason, or the file is missing |
+
+## Sign-off
+
+The command `signoff` judges what the project has built. It is a tool that the project needs and is not part of the project. It reads the libraries in OpenSTA and Yosys, compares them with the kit's tables and simulates them again in ngspice. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means that the run did not pass.
+
+## Not served yet
+
+The parts of the specification that are not served yet are listed in signoff/pending, a row each with its reason, and `.ci/run` prints that list. A missed figure is listed by name with its measured error. `ocvolt check pending` fails when a row names an accuracy figure, because a missed delay, slew or kit median can't be pending.
