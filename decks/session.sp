@@ -10,7 +10,7 @@ vvnb vnb 0 0
 @INPUTS@
 @LOADS@
 
-.option reltol=1e-4 trtol=1
+.option reltol=1e-4 trtol=1 chgtol=1e-16
 .control
 set num_threads=1
 set noaskquit

@@ -10,33 +10,31 @@ foreach name {decks cells signoff} {
 }
 set ocvolt::root $scratch
 
-# figures against bounds: a list of {target fraction ?floor?}, {> limit}, number, or an exact word
+# figures against bounds: {target fraction ?floor?}, {> limit}, number, or an exact word
 proc figures_match {expected actual} {
     if {[catch {dict size $actual}] || [dict keys $actual] ne [dict keys $expected]} {
         return 0
     }
     dict for {name bound} $expected {
         set value [dict get $actual $name]
-        if {$bound eq "number" || [llength $bound] > 1} {
-            if {![string is double -strict $value]} {
+        if {[llength $bound] == 1 && $bound ne "number"} {
+            if {$value ne $bound} {
                 return 0
             }
+            continue
         }
-        if {$bound eq "number"} continue
-        if {[lindex $bound 0] eq ">"} {
-            if {!($value > [lindex $bound 1])} {
-                return 0
-            }
-        } elseif {[llength $bound] > 1} {
-            lassign $bound target fraction floor
-            if {$floor eq ""} {
-                set floor 0
-            }
-            if {abs($value - $target) > max($fraction * abs($target), $floor)} {
-                return 0
-            }
-        } elseif {$value ne $bound} {
+        if {![string is double -strict $value]} {
             return 0
+        }
+        if {[lindex $bound 0] eq ">"} {
+            if {$value <= [lindex $bound 1]} {
+                return 0
+            }
+        } elseif {$bound ne "number"} {
+            lassign $bound target fraction floor
+            if {abs($value - $target) > max($fraction * abs($target), $floor eq "" ? 0 : $floor)} {
+                return 0
+            }
         }
     }
     return 1
@@ -62,7 +60,7 @@ proc write_file {path text} {
     return $path
 }
 
-# the netlist dict of a test cell; its R, B and C lines are left to ngspice
+# the netlist reader takes transistors and capacitors only, so a test cell's dict is made here
 proc case_netlist {name} {
     set path [file join $::cases characterise $name.spice]
     set channel [open $path]
@@ -97,6 +95,7 @@ proc run_session {cell netlist corner grid points leakage} {
     return [ocvolt::characterise::parse [dict get $results $key]]
 }
 
+# two of inv_1's kit index values on each axis
 set grid {index_1 {2.30506e-11 1.22474e-10} index_2 {1.33517e-15 9.52062e-15}}
 
 # pin capacitance
@@ -137,6 +136,8 @@ test leakage-resistor {1 Gohm from VPWR to VGND leaks vdd^2/R in every state} -b
     resistor_leakage leakage_resistor
 } -match figures -result $resistor_bounds
 
+# the leakage deck reads gate and junction currents from the cell's devices, so this
+# cell has one that carries no current
 test leakage-resistor-device {the same resistor beside one device with all four terminals on VGND} -body {
     resistor_leakage leakage_resistor_device
 } -match figures -result $resistor_bounds
@@ -166,7 +167,8 @@ test leakage-balance-nor3-ff {nor3_1 at ff_100C_1v95: the currents balance, powe
         set when [dict get $state when]
 
         # every source's voltage times the current it delivers
-        set sum [expr {-$vdd * [dict get $raw vpwr] - $vdd * [dict get $raw vpb] - 0 * [dict get $raw vgnd] - 0 * [dict get $raw vnb]}]
+        set sum [expr {-$vdd * [dict get $raw vpwr] - $vdd * [dict get $raw vpb] \
+            - 0 * [dict get $raw vgnd] - 0 * [dict get $raw vnb]}]
         dict for {pin level} $vector {
             set sum [expr {$sum - $level * $vdd * [dict get $raw in_$pin]}]
         }
@@ -219,6 +221,7 @@ test step-rule {nor3_1 A to Y at the kit grid's centre: the step rule against a 
         [ocvolt::corners::kit_index nor3_1] {{0 0} {{3 3}}} 0]
     set all {}
     foreach job $jobs {
+        # every step bound of the deck replaced by 0.5 ps
         set deck [dict get $job deck]
         set count [regsub -all -line {^let tmax = .*$} $deck {let tmax = 0.5e-12} forced]
         if {$count == 0} {

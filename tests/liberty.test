@@ -150,25 +150,26 @@ test liberty-1.3 {header units, thresholds, derate and operating point} -body {
     set found
 } -result {technology cmos delay_model table_lookup time_unit 1ns voltage_unit 1V current_unit 1mA leakage_power_unit 1nW capacitive_load_unit {1 pf} pulling_resistance_unit 1kohm input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1 nom_process 1 nom_temperature 25 nom_voltage 1.8 default_operating_conditions tt_025C_1v80 process 1 temperature 25 voltage 1.8 ocvolt_hd_kit__tt_025C_1v80 {VPWR 1.8} {VGND 0} {VPB 1.8} {VNB 0}}
 
-test liberty-1.4 {templates for each table shape} -body {
+test liberty-1.4 {templates for each cell's grid, with its index} -body {
     set library [ocvolt::liberty::read_library [kit_library]]
     set found {}
     foreach type {lu_table_template power_lut_template} {
         foreach template [ocvolt::liberty::groups $library $type] {
             lappend found [lindex $template 2] \
                 [ocvolt::liberty::attribute $template variable_1] \
-                [ocvolt::liberty::attribute $template variable_2]
+                [ocvolt::liberty::attribute $template variable_2] \
+                [ocvolt::liberty::attribute $template index_2]
         }
     }
     set found
-} -result {delay_template_2x2 input_net_transition total_output_net_capacitance delay_template_2x3 input_net_transition total_output_net_capacitance power_template_2x2 input_transition_time total_output_net_capacitance power_template_2x3 input_transition_time total_output_net_capacitance}
+} -result {delay_template_inv_1 input_net_transition total_output_net_capacitance {{0.0005, 0.036, 0.068}} delay_template_nor3_1 input_net_transition total_output_net_capacitance {{0.0005, 0.052}} power_template_inv_1 input_transition_time total_output_net_capacitance {{0.0005, 0.036, 0.068}} power_template_nor3_1 input_transition_time total_output_net_capacitance {{0.0005, 0.052}}}
 
 test liberty-2.1 {delay 1.5e-10 s written as 0.15 ns, index in ns and pF} -body {
     set timing [arc [kit_cell nor3_1] Y A]
     set rise [lindex [ocvolt::liberty::groups $timing cell_rise] 0]
     list [lindex $rise 2] [ocvolt::liberty::attribute $rise index_1] \
         [ocvolt::liberty::attribute $rise index_2] [ocvolt::liberty::values $rise]
-} -result {delay_template_2x2 {{0.01, 1.5}} {{0.0005, 0.052}} {{0.15 0.41} {0.32 0.66}}}
+} -result {delay_template_nor3_1 {{0.01, 1.5}} {{0.0005, 0.052}} {{0.15 0.41} {0.32 0.66}}}
 
 test liberty-2.2 {each table from its own key} -body {
     set timing [arc [kit_cell nor3_1] Y B]
@@ -206,7 +207,7 @@ test liberty-2.7 {internal power 3.0e-15 J written as 0.003 pJ, rise and fall ap
     list [ocvolt::liberty::values [lindex [ocvolt::liberty::groups $group rise_power] 0]] \
         [ocvolt::liberty::values [lindex [ocvolt::liberty::groups $group fall_power] 0]] \
         [lindex [ocvolt::liberty::groups $group rise_power] 0 2]
-} -result {{{0.003 0.0034} {0.0027 0.0031}} {{-0.0011 -0.0008} {0.0009 0.0012}} power_template_2x2}
+} -result {{{0.003 0.0034} {0.0027 0.0031}} {{-0.0011 -0.0008} {0.0009 0.0012}} power_template_nor3_1}
 
 test liberty-2.8 {output pin, function and arc attributes} -body {
     set cell [kit_cell nor3_1]
@@ -433,6 +434,7 @@ test liberty-6.1 {Verilog model for each cell the kit does not have} -setup {
 } -cleanup {
     removeDirectory liberty-verilog
 } -result {ocvolt_hd_lvt__nor3_1.v {// written by ocvolt liberty from the function of nor3_1
+`timescale 1ns/1ps
 module ocvolt_hd_lvt__nor3_1 (Y, A, B, C);
     output Y;
     input A;
@@ -440,6 +442,13 @@ module ocvolt_hd_lvt__nor3_1 (Y, A, B, C);
     input C;
 
     assign Y = ~(A | B | C);
+
+    // delays at tt_025C_1v80, the grid's centre point
+    specify
+        (A => Y) = (0.66, 0.38);
+        (B => Y) = (0.64, 0.39);
+        (C => Y) = (0.61, 0.4);
+    endspecify
 endmodule
 }}
 

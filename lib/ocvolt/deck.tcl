@@ -191,6 +191,10 @@ proc ocvolt::deck::leakage {key cell vector corner devices} {
             lappend junction "abs($instance\[$part\])"
         }
     }
+    if {![llength $gate]} {
+        set gate 0
+        set junction 0
+    }
     return [fill [template leakage.cmd] [dict create KEY $key STATE [join $state \n] \
         INPUTCURRENTS [join $currents \n] INPUTECHO [join $echo] \
         GATE [join $gate " + "] JUNCTION [join $junction " + "]]]

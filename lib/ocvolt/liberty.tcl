@@ -56,6 +56,7 @@ proc ocvolt::liberty::main {args} {
     }
 
     set models {}
+    set typical tt_025C_1v80
     foreach library $libraries {
         dict with library {}
         set name ocvolt_hd_${flavour}__$corner
@@ -71,15 +72,18 @@ proc ocvolt::liberty::main {args} {
         set count [llength $cells]
         ocvolt::say "wrote [show $build $file] ($count [expr {$count == 1 ? "cell" : "cells"}])"
         foreach result $cells {
-            if {![kit_cell [dict get $result cell]]} {
-                dict set models [dict get $result cell] [dict get $result base]
+            set cell [dict get $result cell]
+            if {[kit_cell $cell]} continue
+            if {![dict exists $models $cell] || $corner eq $typical} {
+                dict set models $cell $result
             }
         }
     }
 
-    dict for {name base} $models {
+    # specify delays from the typical corner, which lie inside every corner's tables
+    dict for {name result} $models {
         set file [file join $build verilog $name.v]
-        save $file [verilog $name $base]
+        save $file [verilog $name [dict get $result base] $result]
         ocvolt::say "wrote [show $build $file]"
     }
     return 0
@@ -414,18 +418,20 @@ proc ocvolt::liberty::library {name corner cells} {
         [simple process 1] [simple temperature $temp] [simple voltage $vdd]]]
     lappend body [simple default_operating_conditions $corner]
 
-    # one template pair a table shape
-    set shapes {}
+    # one template pair a grid, with the grid's own index, which ABC's reader needs
+    set grids {}
     foreach result $cells {
-        dict set shapes [shape $result] {}
+        dict set grids [shape $result] [list [dict get $result index_1] [dict get $result index_2]]
     }
-    foreach size [lsort [dict keys $shapes]] {
+    foreach size [lsort [dict keys $grids]] {
+        lassign [dict get $grids $size] index_1 index_2
+        set index [list [complex index_1 [series $index_1 1e9]] [complex index_2 [series $index_2 1e12]]]
         lappend body [group lu_table_template [list delay_template_$size] [list \
             [simple variable_1 input_net_transition] \
-            [simple variable_2 total_output_net_capacitance]]]
+            [simple variable_2 total_output_net_capacitance] {*}$index]]
         lappend body [group power_lut_template [list power_template_$size] [list \
             [simple variable_1 input_transition_time] \
-            [simple variable_2 total_output_net_capacitance]]]
+            [simple variable_2 total_output_net_capacitance] {*}$index]]
     }
 
     foreach result $cells {
@@ -435,7 +441,7 @@ proc ocvolt::liberty::library {name corner cells} {
 }
 
 proc ocvolt::liberty::shape {result} {
-    return [llength [dict get $result index_1]]x[llength [dict get $result index_2]]
+    return [dict get $result base]
 }
 
 proc ocvolt::liberty::cell_group {result} {
@@ -679,11 +685,12 @@ proc ocvolt::liberty::values {item} {
 # the function is rebuilt with explicit parentheses, because ^ binds tighter
 # than & in Liberty and looser in Verilog.
 
-proc ocvolt::liberty::verilog {name base} {
+proc ocvolt::liberty::verilog {name base {result {}}} {
     set info [ocvolt::cell::load $base]
     set outputs [dict get $info outputs]
     set inputs [dict get $info inputs]
     set lines [list "// written by ocvolt liberty from the function of $base" \
+                   "`timescale 1ns/1ps" \
                    "module $name ([join [concat $outputs $inputs] {, }]);"]
     foreach pin $outputs {
         lappend lines "    output $pin;"
@@ -697,6 +704,17 @@ proc ocvolt::liberty::verilog {name base} {
             ocvolt::fail "cell $base has no function for output $pin"
         }
         lappend lines "    assign $pin = [expression [dict get $info function $pin] $inputs];"
+    }
+    if {[dict size $result]} {
+        set row [expr {[llength [dict get $result index_1]] / 2}]
+        set column [expr {[llength [dict get $result index_2]] / 2}]
+        lappend lines "" "    // delays at [dict get $result corner], the grid's centre point" "    specify"
+        foreach timing [dict get $result timing] {
+            set rise [number [expr {[lindex [dict get $timing cell_rise] $row $column] * 1e9}]]
+            set fall [number [expr {[lindex [dict get $timing cell_fall] $row $column] * 1e9}]]
+            lappend lines "        ([dict get $timing related_pin] => [dict get $timing pin]) = ($rise, $fall);"
+        }
+        lappend lines "    endspecify"
     }
     lappend lines "endmodule"
     return [join $lines \n]\n

@@ -143,9 +143,9 @@ proc ocvolt::variants::judge {kitdelays variantdelays} {
         }
         set worst_change [expr {max($worst_change, $change)}]
         if {$kitrise >= $kitfall} {
-            set fasterchange [expr {$fall / $kitfall - 1}]
+            set fasterchange [expr {$fall - $kitfall}]
         } else {
-            set fasterchange [expr {$rise / $kitrise - 1}]
+            set fasterchange [expr {$rise - $kitrise}]
         }
         set faster_slowdown [expr {max($faster_slowdown, $fasterchange)}]
         set faster_speedup [expr {min($faster_speedup, $fasterchange)}]
@@ -297,13 +297,14 @@ proc ocvolt::variants::derive {bases corners workers} {
         foreach base $active {
             set verdict [judge [dict get $kitfull $base] [full_delays $base mvt $corners]]
             dict set work $base verdict $verdict
-            dict incr work $base candidates
+            dict set work $base candidates [expr {[dict get $work $base candidates] + 1}]
             set order [dict get $work $base order]
             if {![llength [dict get $verdict failed]] || ![llength $order]} continue
             set restored [lindex $order 0 0]
             dict set work $base order [lrange $order 1 end]
             dict set work $base variantmodels $restored [dict get $work $base kitmodels $restored]
-            dict lappend work $base restores [dict create device $restored failed_points [llength [dict get $verdict failed]]]
+            dict set work $base restores [linsert [dict get $work $base restores] end \
+                [dict create device $restored failed_points [llength [dict get $verdict failed]]]]
             lappend next $base
         }
         set active $next
@@ -333,8 +334,8 @@ proc ocvolt::variants::recipe {base item corners} {
     dict set recipe devices $devices
     dict set recipe acceptance [dict create corners $corners \
         worst_change_pct [format %.2f [expr {100 * [dict get $verdict worst_change]}]] \
-        faster_most_slowed_pct [format %.2f [expr {100 * [dict get $verdict faster_most_slowed]}]] \
-        faster_most_sped_pct [format %.2f [expr {100 * [dict get $verdict faster_most_sped]}]] \
+        faster_most_slowed_ps [format %.1f [expr {1e12 * [dict get $verdict faster_most_slowed]}]] \
+        faster_most_sped_ps [format %.1f [expr {1e12 * [dict get $verdict faster_most_sped]}]] \
         failed_points [llength [dict get $verdict failed]]]
     set means [dict create]
     foreach corner $corners {
@@ -360,7 +361,7 @@ proc ocvolt::variants::recipe {base item corners} {
 
 # the variant against the kit cell and the twin at each corner
 proc ocvolt::variants::report {bases corners} {
-    set rows [list [list cell corner accepted worst_edge_change_pct faster_edge_most_slowed_pct faster_edge_most_sped_pct leakage_kit_w leakage_lvt_w leakage_mvt_w mvt_over_kit mvt_over_lvt]]
+    set rows [list [list cell corner accepted worst_edge_change_pct faster_edge_most_slowed_ps faster_edge_most_sped_ps leakage_kit_w leakage_lvt_w leakage_mvt_w mvt_over_kit mvt_over_lvt]]
     foreach base $bases {
         set recipe [read_recipe [ocvolt::path build variants $base.tcl]]
         foreach corner $corners {
@@ -371,8 +372,8 @@ proc ocvolt::variants::report {bases corners} {
             set mvt [mean_leakage mvt $corner $base]
             lappend rows [list $base $corner [dict get $recipe accepted] \
                 [format %.2f [expr {100 * [dict get $verdict worst_change]}]] \
-                [format %.2f [expr {100 * [dict get $verdict faster_most_slowed]}]] \
-                [format %.2f [expr {100 * [dict get $verdict faster_most_sped]}]] \
+                [format %.1f [expr {1e12 * [dict get $verdict faster_most_slowed]}]] \
+                [format %.1f [expr {1e12 * [dict get $verdict faster_most_sped]}]] \
                 [format %.4g $kit] [format %.4g $lvt] [format %.4g $mvt] \
                 [format %.3f [expr {$mvt / $kit}]] [format %.3f [expr {$mvt / $lvt}]]]
         }
