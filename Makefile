@@ -1,7 +1,7 @@
 OCVOLT = bin/ocvolt
 CHECK_STAGES = test sample check-variants check-mapping check-pending signoff
 
-.PHONY: all sample check stages test check-variants check-mapping check-pending signoff clean
+.PHONY: all sample check stages test check-variants check-mapping check-pending signoff claims clean
 
 all: sample
 
@@ -29,6 +29,10 @@ check-pending:
 
 signoff:
 	signoff run signoff/sample.toml
+
+# the committed claims of the variants, renewed from the last run
+claims:
+	cp build/variants/*.tcl variants/
 
 clean:
 	rm -rf build

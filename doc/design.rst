@@ -42,3 +42,13 @@ Variants
 ``ocvolt variants`` writes the twin (every device on the fastest flavour with a model bin at its size) and, for each device that has a faster flavour, a netlist with that device alone moved. All of them, with the kit cell, are run at the five screening points (the four corners and the centre of the refined grid) at tt_025C_1v80 and ss_n40C_1v10. A device sets a worst edge when, at some screening point, moving it shortens that arc's worst-edge delay by at least 0.5% and by a larger fraction than it shortens the other edge. Those devices take the fast flavour in the variant, and all others keep the kit's.
 
 The variant is accepted when, for every arc and at every table point of every operating point of the run, the larger of its rise and fall delay is at most 1% above the kit cell's. A rejected variant gives back its fast devices one at a time, the one whose move helped least first, and each candidate is characterised in full at the corners of the run. The claim (``variants/CELL.tcl``) holds each device's kit, twin and variant flavour, the screening figures, the acceptance figures, the variant's mean leakage at each corner and its leakage in every state at ff_100C_1v95.
+
+Parts not built yet
+-------------------
+
+The cells, steps and checks that are not built yet stand in ``signoff/pending``. Rules found for them so far:
+
+- a222oi_1: the fastest side state of each arc is characterised as well and written as its own timing group with ``when``, because early paths need it.
+- ebufn_4: each state with TE_B high is solved with Z held at each rail, Z's source counted in the power and the balance, and the larger value written.
+- dfrtp_1: the minimum pulse width of clock and reset is the shortest pulse at which the clock-to-Q (or reset-to-Q) delay grows by at most 10% and Q keeps its new state.
+- paths: designs/paths.v instances the six cells through wrappers bound to each flavour's names and kept through mapping, and the check fails when a cell of the library is in no simulated path.

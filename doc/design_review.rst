@@ -62,3 +62,83 @@ The design review of the architecture found ten faults, each shown by an ngspice
      - High
      - The sample is nor3_1 and the three support cells at three corners, with ``designs/sample.v`` for the path check. The variant claim is checked at the sample corners. Each fault rebuilds one cell at one corner, and the header fault runs its session at 125 C itself.
      - ``.ci/run``, which prints the time of each stage and the CPU minutes of the whole run.
+
+Findings of the build
+---------------------
+
+The runs that built the first sample found the faults below in the plan or in its first implementation. Each is fixed at its cause unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-11
+     - Both edges from one pulse leave the internal nodes of a series stack where the first edge left them. For nor3_1 at tt_025C_1v80, 10 ps and 0.5 fF, the PMOS stack nodes stayed near the threshold voltage after the fall, and the following rise read 127.6 ps against 135.4 ps from a settled state, 6% fast. ``signoff`` starts its edges from a settled state too (its rise at 23 ps and 11.1 fF was 383.6 ps, against 389.0 ps from the settled transient here).
+     - High
+     - Each input edge is its own transient from the DC operating point of the state before it, with its own window and time step.
+     - ``signoff`` arcs on the sample (every delay and slew item).
+   * - DR-12
+     - The trapezoidal method rings in the current of a capacitive branch, so the supply current at one instant is not the static current. For inv_1 at ss_n40C_1v28 with 181 fF, VPB read -1.27 uA at the window's end, and the static correction turned the rise energy into -205 fJ.
+     - Medium
+     - The static current is the mean over the last fifth of the window.
+     - ``signoff`` arcs, energy items of the sample.
+   * - DR-13
+     - The default charge tolerance is too loose for the small currents at 1.10 V and -40 C. nor3_1 A to Y rise at ss_n40C_1v10 read 12.874 ns under the step rule against 12.896 ns at a 0.5 ps step (-0.17%).
+     - Medium
+     - ``chgtol=1e-16``. The same point then reads 12.8952 ns against 12.8959 ns (-0.006%).
+     - Test step-rule in ``tests/characterise.test``.
+   * - DR-14
+     - A first estimate of 100 ps fails where the edge is far slower. nor3_1's rise at ss_n40C_1v10 takes about 7.5 ns at 0.5 fF, so the first point of each row failed its retry and had no value. Scaling the previous point's delay by the load ratio made the screening points, which jump from 0.5 fF to 181 fF, run windows of several microseconds.
+     - Medium
+     - A coarse transient of 200 ns in 2,000 steps gives the first estimate at the first point of each row and wherever the load grows more than threefold.
+     - The sample build (no point without a value at any sample corner or screening corner).
+   * - DR-15
+     - ABC's Liberty reader crashed (status B) on templates that carry no index, although OpenSTA and Yosys read them, so no library mapped.
+     - High
+     - Each cell's templates carry its grid's index.
+     - ``ocvolt check mapping`` on every library written.
+   * - DR-16
+     - The screening rule classifies all six devices of nor3_1 as setting the worst edge. Moving an NMOS that is off in an arc lowers the junction capacitance on Y, which speeds the rise (the worst edge) by 0.5% to 1.6% and the fall by 0.3% to 1.1% at tt_025C_1v80. With its NMOS fast, the variant was 13% slower than the kit cell at ff_100C_1v95 and 1.5 ns input slew, because the lvt NMOS fights the pull-up longer.
+     - Medium
+     - None in the rule, which is the specification's. The restore loop gives the three NMOS back, and the accepted variant has the three PMOS fast, as the method expects.
+     - Test variants-classify-nor3 in ``tests/variants.test``, kept as the listed miss ``plan:miss:variants_classify_nor3``.
+   * - DR-17
+     - Each restore candidate is characterised at every point of the run, not only at the screening points and the points that failed, so a cell with many restores costs a full session per candidate and corner.
+     - Low
+     - None yet. nor3_1 needed three restores in the sample, nine sessions. The cheaper judgement comes with fa_1, whose restores would cost more.
+     - The variant report, which gives the candidates of each cell.
+
+Cases of the second review
+--------------------------
+
+The second review of the plan was done by reading it. Each case was checked against what is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Status
+     - Rule
+   * - R2-1
+     - A table without ``when`` holds the slowest side state, and OpenSTA uses it for early paths too, so a hold path through a222oi_1 can pass while the real path is about a third faster.
+     - Not built yet (a222oi_1). The cells built so far have one side state for each arc.
+     - The fastest state of each arc is characterised as well and written as its own timing group with ``when``. Path simulation uses the slowest state for late paths and the fastest for early paths.
+   * - R2-2
+     - ebufn_4's disabled states are solved with Z floating, where the weaker of the two off stages limits the current, although a bus holds Z at a rail.
+     - Not built yet (ebufn_4).
+     - Each state with TE_B high is solved with Z held at each rail, with Z's source counted in the power and the balance. The larger value is written, and the direct check does the same.
+   * - R2-3
+     - ABC does not choose multi-output or three-state cells, so fa_1 and ebufn_4 can be in no path while the path check passes.
+     - Not built yet (paths).
+     - designs/paths.v instances the six cells through wrappers bound to each flavour's names and kept through mapping, and ``ocvolt check paths`` fails when a cell of the library is in no simulated path.
+   * - R2-4
+     - A minimum pulse width taken where Q stops switching lies where clock-to-Q has already grown far beyond the delay tables.
+     - Not built yet (dfrtp_1).
+     - The shortest clock pulse at which clock-to-Q grows by at most 10% and Q keeps its new state, and the same for the reset pulse with reset-to-Q.

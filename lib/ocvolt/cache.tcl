@@ -52,7 +52,8 @@ proc ocvolt::cache::store {key run} {
     set staging $folder.part
     file delete -force $staging
     file mkdir $staging
-    foreach name {deck.sp netlist.spice results.txt} {
+    foreach name {deck.sp netlist.spice results.txt cpu.txt} {
+        if {![file exists [file join $run $name]]} continue
         file copy [file join $run $name] [file join $staging $name]
     }
     file delete -force $folder

@@ -37,11 +37,28 @@ proc ocvolt::runner::start {worker job} {
     spiceinit $folder
     write [file join $folder deck.sp] [dict get $job deck]
     write [file join $folder netlist.spice] [dict get $job netlist]
-    set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > ngspice.log 2>&1"]
+    set command [list sh -c "cd '$folder' && { ngspice -b deck.sp > ngspice.log 2>&1; status=\$?; times > cpu.txt; exit \$status; }"]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ocvolt::runner::finish $worker $job $channel $folder]
     dict set state running $worker $channel
+}
+
+# children's user and system time, as the shell's times prints it
+proc ocvolt::runner::cpu {path} {
+    if {![file exists $path]} {
+        return 0.0
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set seconds 0.0
+    foreach field [lindex $lines end] {
+        if {[regexp {^(\d+)m([\d.]+)s$} $field -> minutes part]} {
+            set seconds [expr {$seconds + 60 * $minutes + $part}]
+        }
+    }
+    return $seconds
 }
 
 proc ocvolt::runner::errors {log} {
@@ -100,7 +117,9 @@ proc ocvolt::runner::finish {worker job channel folder} {
         dict lappend state failed "$label: $status (deck and log kept in $kept)"
     }
     dict incr state done
-    ocvolt::say "[dict get $state title]: $label, [dict get $job points] points ([dict get $state done] of [dict get $state total] sessions)"
+    set seconds [cpu [file join $folder cpu.txt]]
+    dict set state cpu [expr {[dict get $state cpu] + $seconds}]
+    ocvolt::say "[dict get $state title]: $label, [dict get $job points] points, [format %.1f $seconds] CPU s ([dict get $state done] of [dict get $state total] sessions)"
     dispatch $worker
 }
 
@@ -121,7 +140,7 @@ proc ocvolt::runner::run {title jobs {workers 0}} {
     if {$workers < 1} {
         set workers [cores]
     }
-    set state [dict create title $title queue {} running {} results {} failed {} done 0 total 0]
+    set state [dict create title $title queue {} running {} results {} failed {} done 0 total 0 cpu 0.0]
     set seen {}
     foreach job $jobs {
         set key [dict get $job key]
@@ -143,6 +162,9 @@ proc ocvolt::runner::run {title jobs {workers 0}} {
             dispatch $worker
         }
         vwait ::ocvolt::runner::finished
+    }
+    if {[dict get $state total]} {
+        ocvolt::say "[dict get $state title]: [dict get $state total] sessions, [format %.0f [dict get $state cpu]] CPU s"
     }
     if {[llength [dict get $state failed]]} {
         ocvolt::fail "[llength [dict get $state failed]] sessions failed and were not cached:\n[join [dict get $state failed] \n]"

@@ -32,12 +32,12 @@ Every step reads and writes plain files under build/, so a step can be run again
 | step | command | reads | writes |
 |---|---|---|---|
 | extract | `ocvolt extract CELL` | the kit's .mag, Magic's sky130A tech | build/netlists/sky130_fd_sc_hd__CELL.spice |
-| variants | `ocvolt variants CELL` | the kit netlist | build/netlists/ocvolt_hd_lvt__CELL.spice, build/netlists/ocvolt_hd_mvt__CELL.spice, build/variants/CELL.tcl |
-| characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | build/cache/KEY/, build/results/FLAVOUR/CORNER/CELL.tcl |
+| variants | `ocvolt variants CELL` | the kit netlist | build/netlists/ocvolt_hd_lvt__CELL.spice, build/netlists/ocvolt_hd_mvt__CELL.spice, build/variants/CELL.tcl, build/reports/variants.csv |
+| characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | build/grids/CELL.tcl (the refined grid, made once), build/cache/KEY/, build/results/FLAVOUR/CORNER/CELL.tcl |
 | liberty | `ocvolt liberty` | results | build/lib/CORNER/ocvolt_hd_FLAVOUR__CORNER.lib, build/verilog/ |
-| inversion | `ocvolt inversion` | netlists | build/reports/inversion.csv |
-| paths | `ocvolt paths` | libraries, designs/ | build/paths/FLAVOUR/CORNER/ |
 | checks | `ocvolt check NAME` | the above | a PASS or FAIL line, and build/reports/NAME.csv |
+
+`ocvolt sample` runs extract, variants, characterise and liberty for the sample. Long steps print a line for each finished session (cell, process, purpose, points), and `-jobs N` sets the number of ngspice workers (default: the number of cores). The committed claims of the variants are under variants/, copies of build/variants/CELL.tcl, renewed with `make claims` after a run that changes them; `ocvolt check variants` compares the build with them.
 
 Each check prints one closing line, `check NAME: PASS` or `check NAME: FAIL`, with its figures, and exits with 0 or 1.
 
@@ -53,4 +53,6 @@ The command `signoff` judges what the project has built. It is a tool that the p
 
 ## Not served yet
 
-The parts of the specification that are not served yet are listed in signoff/pending, a row each with its reason, and `.ci/run` prints that list. A missed figure is listed by name with its measured error. `ocvolt check pending` fails when a row names an accuracy figure, because a missed delay, slew or kit median can't be pending.
+The parts of the specification that are not built yet are listed in signoff/pending, a row each with its reason, and `.ci/run` prints that list. A missed figure is listed by name with its measured error. `ocvolt check pending` fails when a row names an accuracy figure, because a missed delay, slew or kit median can't be pending.
+
+Of the packages that the specification names, Python with numpy and matplotlib is not used yet, because the error histograms (plots/histograms.py) are not drawn yet, and nothing stands in for them. The temperature inversion study, the path correlation with OpenSTA's SPEF and SDF views, the direct leakage check and the release build are not built either. The kit flavour is left out of the libraries at ss_n40C_1v28 and ff_100C_1v95, where the kit's own tables lie more than 10% from the kit's models (the pending list gives the figures). The lvt and mvt libraries of those corners are written and judged by `signoff` against ngspice.
