@@ -16,7 +16,7 @@ The design review of the architecture found ten faults, each shown by an ngspice
      - The variant was first judged against the fast twin. Moving one NMOS of the nor3_1 twin back to nfet_01v8 slowed its rise, the worst edge, by 0.8% to 4.4% at tt_025C_1v80, because nfet_01v8 has more junction capacitance. No device passed the 0.5% rule, so no variant existed and the mvt library had no inverter for ABC.
      - High
      - The kit cell is the original. A device sets the worst edge only when its move speeds that edge by at least 0.5% and by more than the other edge. A variant is accepted when each arc's worst delay is at most 1% above the kit cell's, and the change of each edge is reported as well.
-     - Test variants-classify-nor3 in ``tests/variants.test`` (nor3_1's PMOS devices set the worst edge and its NMOS devices do not), and the variant report ``build/reports/variants.csv`` at the sample corners.
+     - Test variants-classify-nor3 in ``tests/variants.test`` (nor3_1's PMOS devices set the worst edge and its NMOS devices do not), and the variant report ``build/reports/variant_report.csv`` at the sample corners.
    * - DR-2
      - The leakage parts added the current of every device of a series stack and left out the well current. For nor3_1 at ff_100C_1v95 in state A&B&C, the three off PMOS summed to 10.19 pA against a supply current of 8.49 pA, and the balance check dropped nor3_1 from that corner.
      - High
@@ -51,7 +51,7 @@ The design review of the architecture found ten faults, each shown by an ngspice
      - The restore loop of the variant step had no bound. Judging each restore at every point cost 15,900 transients for fa_1, and 14 restores one at a time cost 222,000, more than the whole release.
      - Medium
      - Each candidate is judged at the screening points and at the points that failed, only the final candidate is characterised in full, and at most one restore a device is tried.
-     - The variant report ``build/reports/variants.csv``, which lists the restores tried and their cost.
+     - The variant report ``build/reports/variant_report.csv``, which lists the restores tried and their cost.
    * - DR-9
      - The 1 C inversion check was not in the budget. A 166-point sweep of every arc and supply comes to as many as 590,000 transients.
      - Medium

@@ -266,6 +266,7 @@ proc ocvolt::variants::derive {bases corners workers} {
             dict set screened $label [delays $cell $values $screening_corners [dict get $item points]]
         }
         set sensitivity [classify [dict get $screened kit] [dict remove $screened kit]]
+        dict set work $base kitscreen [dict get $screened kit]
         set variantmodels [dict get $item kitmodels]
         set fast {}
         dict for {device figures} $sensitivity {
@@ -286,28 +287,41 @@ proc ocvolt::variants::derive {bases corners workers} {
     set kitfull [dict create]
     foreach base $bases {
         dict set kitfull $base [full_delays $base kit $corners]
+        derived $base [ocvolt::cell::name $base mvt] [dict get $work $base variantmodels]
     }
-    set active $bases
-    while {[llength $active]} {
-        foreach base $active {
-            derived $base [ocvolt::cell::name $base mvt] [dict get $work $base variantmodels]
-        }
-        ocvolt::characterise::run $active {mvt} $corners $workers
-        set next {}
-        foreach base $active {
-            set verdict [judge [dict get $kitfull $base] [full_delays $base mvt $corners]]
-            dict set work $base verdict $verdict
-            dict set work $base candidates [expr {[dict get $work $base candidates] + 1}]
+    ocvolt::characterise::run $bases {mvt} $corners $workers
+    foreach base $bases {
+        set verdict [judge [dict get $kitfull $base] [full_delays $base mvt $corners]]
+        dict set work $base verdict $verdict
+        dict set work $base candidates 1
+        while {[llength [dict get $verdict failed]] && [llength [dict get $work $base order]]} {
             set order [dict get $work $base order]
-            if {![llength [dict get $verdict failed]] || ![llength $order]} continue
             set restored [lindex $order 0 0]
             dict set work $base order [lrange $order 1 end]
             dict set work $base variantmodels $restored [dict get $work $base kitmodels $restored]
             dict set work $base restores [linsert [dict get $work $base restores] end \
                 [dict create device $restored failed_points [llength [dict get $verdict failed]]]]
-            lappend next $base
+            dict set work $base candidates [expr {[dict get $work $base candidates] + 1}]
+
+            # a candidate is judged at the screening points and the points that failed, and only
+            # one that holds there is characterised at every point
+            set partial [candidate $base [dict get $work $base] [dict get $kitfull $base] \
+                [dict get $verdict failed] $workers]
+            if {[llength [dict get $partial failed]]} {
+                set verdict $partial
+                continue
+            }
+            derived $base [ocvolt::cell::name $base mvt] [dict get $work $base variantmodels]
+            ocvolt::characterise::run [list $base] {mvt} $corners $workers
+            set verdict [judge [dict get $kitfull $base] [full_delays $base mvt $corners]]
         }
-        set active $next
+        if {[llength [dict get $verdict failed]] && [llength [dict get $work $base restores]]} {
+            # the last candidate was judged only in part, so the written mvt netlist is the last full one
+            derived $base [ocvolt::cell::name $base mvt] [dict get $work $base variantmodels]
+            ocvolt::characterise::run [list $base] {mvt} $corners $workers
+            set verdict [judge [dict get $kitfull $base] [full_delays $base mvt $corners]]
+        }
+        dict set work $base verdict $verdict
     }
 
     set recipes [dict create]
@@ -315,6 +329,55 @@ proc ocvolt::variants::derive {bases corners workers} {
         dict set recipes $base [recipe $base [dict get $work $base] $corners]
     }
     return $recipes
+}
+
+# a restore candidate at the screening points and at the points that failed, against the kit cell
+proc ocvolt::variants::candidate {base item kitfull failed workers} {
+    variable screening_corners
+    set cell [dict get $item cell]
+    set grid [dict get $item grid]
+    set path [derived $base ocvolt_candidate_$base [dict get $item variantmodels]]
+    set plans [list $screening_corners [dict get $item points]]
+    set failedcorners {}
+    set failedpoints {}
+    foreach key $failed {
+        lassign $key corner arcindex row column
+        if {$corner ni $failedcorners} {
+            lappend failedcorners $corner
+        }
+        if {[list $row $column] ni $failedpoints} {
+            lappend failedpoints [list $row $column]
+        }
+    }
+    set points [dict create]
+    dict for {arcstate list} [dict get $item points] {
+        dict set points $arcstate $failedpoints
+    }
+    lappend plans $failedcorners $points
+    set kit [dict get $item kitscreen]
+    dict for {key edges} $kitfull {
+        if {[lindex $key 0] in $failedcorners && [lrange $key 2 3] in $failedpoints} {
+            dict set kit $key $edges
+        }
+    }
+    set jobs {}
+    set groups {}
+    foreach {plancorners planpoints} $plans {
+        set planjobs [ocvolt::characterise::jobs $cell $path candidate $plancorners $grid $planpoints 0]
+        lappend jobs {*}$planjobs
+        lappend groups [list $plancorners $planpoints $planjobs]
+    }
+    set results [ocvolt::runner::run candidate $jobs $workers]
+    set delays [dict create]
+    foreach group $groups {
+        lassign $group plancorners planpoints planjobs
+        set parsed [dict create]
+        foreach job $planjobs {
+            set parsed [dict merge $parsed [dict get [ocvolt::characterise::parse [dict get $results [dict get $job key]]] point]]
+        }
+        set delays [dict merge $delays [delays $cell $parsed $plancorners $planpoints]]
+    }
+    return [judge $kit $delays]
 }
 
 proc ocvolt::variants::recipe {base item corners} {
@@ -361,7 +424,7 @@ proc ocvolt::variants::recipe {base item corners} {
 
 # the variant against the kit cell and the twin at each corner
 proc ocvolt::variants::report {bases corners} {
-    set rows [list [list cell corner accepted worst_edge_change_pct faster_edge_most_slowed_ps faster_edge_most_sped_ps leakage_kit_w leakage_lvt_w leakage_mvt_w mvt_over_kit mvt_over_lvt]]
+    set rows [list [list cell corner accepted candidates restored worst_edge_change_pct faster_edge_most_slowed_ps faster_edge_most_sped_ps leakage_kit_w leakage_lvt_w leakage_mvt_w mvt_over_kit mvt_over_lvt]]
     foreach base $bases {
         set recipe [read_recipe [ocvolt::path build variants $base.tcl]]
         foreach corner $corners {
@@ -370,7 +433,8 @@ proc ocvolt::variants::report {bases corners} {
             set kit [mean_leakage kit $corner $base]
             set lvt [mean_leakage lvt $corner $base]
             set mvt [mean_leakage mvt $corner $base]
-            lappend rows [list $base $corner [dict get $recipe accepted] \
+            set restored [join [lmap restore [dict get $recipe restores] {dict get $restore device}] " "]
+            lappend rows [list $base $corner [dict get $recipe accepted] [dict get $recipe candidates] $restored \
                 [format %.2f [expr {100 * [dict get $verdict worst_change]}]] \
                 [format %.1f [expr {1e12 * [dict get $verdict faster_most_slowed]}]] \
                 [format %.1f [expr {1e12 * [dict get $verdict faster_most_sped]}]] \
@@ -378,7 +442,7 @@ proc ocvolt::variants::report {bases corners} {
                 [format %.3f [expr {$mvt / $kit}]] [format %.3f [expr {$mvt / $lvt}]]]
         }
     }
-    set path [ocvolt::path build reports variants.csv]
+    set path [ocvolt::path build reports variant_report.csv]
     write $path "[join [lmap row $rows {join $row ,}] \n]\n"
     foreach row $rows {
         ocvolt::say [join $row ,]

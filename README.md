@@ -32,7 +32,7 @@ Every step reads and writes plain files under build/, so a step can be run again
 | step | command | reads | writes |
 |---|---|---|---|
 | extract | `ocvolt extract CELL` | the kit's .mag, Magic's sky130A tech | build/netlists/sky130_fd_sc_hd__CELL.spice |
-| variants | `ocvolt variants CELL` | the kit netlist | build/netlists/ocvolt_hd_lvt__CELL.spice, build/netlists/ocvolt_hd_mvt__CELL.spice, build/variants/CELL.tcl, build/reports/variants.csv |
+| variants | `ocvolt variants CELL` | the kit netlist | build/netlists/ocvolt_hd_lvt__CELL.spice, build/netlists/ocvolt_hd_mvt__CELL.spice, build/variants/CELL.tcl, build/reports/variant_report.csv |
 | characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | build/grids/CELL.tcl (the refined grid, made once), build/cache/KEY/, build/results/FLAVOUR/CORNER/CELL.tcl |
 | liberty | `ocvolt liberty` | results | build/lib/CORNER/ocvolt_hd_FLAVOUR__CORNER.lib, build/verilog/ |
 | checks | `ocvolt check NAME` | the above | a PASS or FAIL line, and build/reports/NAME.csv |
