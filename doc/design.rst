@@ -41,7 +41,7 @@ Variants
 
 ``ocvolt variants`` writes the twin (every device on the fastest flavour with a model bin at its size) and, for each device that has a faster flavour, a netlist with that device alone moved. All of them, with the kit cell, are run at the five screening points (the four corners and the centre of the refined grid) at tt_025C_1v80 and ss_n40C_1v10. A device sets a worst edge when, at some screening point, moving it shortens that arc's worst-edge delay by at least 0.5% and by a larger fraction than it shortens the other edge. Those devices take the fast flavour in the variant, and all others keep the kit's.
 
-The variant is accepted when, for every arc and at every table point of every operating point of the run, the larger of its rise and fall delay is at most 1% above the kit cell's. A rejected variant gives back its fast devices one at a time, the one whose move helped least first, and each candidate is characterised in full at the corners of the run. The claim (``variants/CELL.tcl``) holds each device's kit, twin and variant flavour, the screening figures, the acceptance figures, the variant's mean leakage at each corner and its leakage in every state at ff_100C_1v95.
+The variant is accepted when, for every arc and at every table point of every operating point of the run, the larger of its rise and fall delay is at most 1% above the kit cell's. A rejected variant gives back its fast devices one at a time, the one whose move helped least first. Each candidate is judged at the screening points and at the points that failed, and only a candidate that holds there is characterised at every point of the run. A cell whose last candidate still fails is rejected and left out of the mvt library. The claim (``variants/CELL.tcl``) holds each device's kit, twin and variant flavour, the screening figures, the acceptance figures, the variant's mean leakage at each corner and its leakage in every state at ff_100C_1v95.
 
 Parts not built yet
 -------------------

@@ -51,7 +51,7 @@ The design review of the architecture found ten faults, each shown by an ngspice
      - The restore loop of the variant step had no bound. Judging each restore at every point cost 15,900 transients for fa_1, and 14 restores one at a time cost 222,000, more than the whole release.
      - Medium
      - Each candidate is judged at the screening points and at the points that failed, only the final candidate is characterised in full, and at most one restore a device is tried.
-     - The variant report ``build/reports/variant_report.csv``, which lists the restores tried and their cost.
+     - The variant report ``build/reports/variant_report.csv``, which lists the candidates and the restored devices of each cell, and the CPU seconds that the runner prints for each candidate.
    * - DR-9
      - The 1 C inversion check was not in the budget. A 166-point sweep of every arc and supply comes to as many as 590,000 transients.
      - Medium
@@ -108,10 +108,10 @@ The runs that built the first sample found the faults below in the plan or in it
      - None in the rule, which is the specification's. The restore loop gives the three NMOS back, and the accepted variant has the three PMOS fast, as the method expects.
      - Test variants-classify-nor3 in ``tests/variants.test``, kept as the listed miss ``plan:miss:variants_classify_nor3``.
    * - DR-17
-     - Each restore candidate is characterised at every point of the run, not only at the screening points and the points that failed, so a cell with many restores costs a full session per candidate and corner.
+     - The first restore loop characterised each candidate at every point of the run. nor3_1 needed three restores, and each full candidate cost about 140 CPU s at the three sample corners.
      - Low
-     - None yet. nor3_1 needed three restores in the sample, nine sessions. The cheaper judgement comes with fa_1, whose restores would cost more.
-     - The variant report, which gives the candidates of each cell.
+     - Each candidate is judged at the screening points and at the points that failed, and only a candidate that holds there is characterised in full. nor3_1's two rejected candidates then cost 23 and 26 CPU s.
+     - The variant report ``build/reports/variant_report.csv``, which gives the candidates and the restored devices of each cell.
 
 Cases of the second review
 --------------------------

@@ -19,8 +19,10 @@ proc listed_misses {path} {
     return $misses
 }
 
-set output [file join [pwd] tcltest-[pid].out]
-tcltest::configure -testdir $here -singleproc 1 -verbose {body pass error} -outfile $output {*}$argv
+set scratch [file join $root build tests]
+file mkdir $scratch
+set output [file join $scratch tcltest-[pid].out]
+tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 -verbose {body pass error} -outfile $output {*}$argv
 set passed 0
 set failed 0
 set skipped 0

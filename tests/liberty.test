@@ -56,6 +56,17 @@ proc place {build result {text ""}} {
 }
 
 # runs the writer and returns what it printed
+proc recipe {build base accepted} {
+    file mkdir [file join $build variants]
+    set channel [open [file join $build variants $base.tcl] w]
+    puts $channel "# variant recipe written by the Liberty writer's tests"
+    puts $channel [list cell $base]
+    puts $channel [list accepted $accepted]
+    puts $channel [list devices {X0 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8}}]
+    puts $channel [list acceptance [list worst_change_pct [expr {$accepted ? -18.6 : 2.4}]]]
+    close $channel
+}
+
 proc writer {build args} {
     set ::said {}
     rename ::ocvolt::say ::ocvolt::say_kept
@@ -400,6 +411,7 @@ test liberty-5.1 {a pending row leaves its cell out at its corner only} -setup {
     set build [makeDirectory liberty-pending]
     place $build [case nor3_1]
     place $build [flavoured [case nor3_1] mvt]
+    recipe $build nor3_1 1
 } -body {
     set said [writer $build -flavours {kit mvt}]
     list $said [file exists [library_file $build kit]] [file exists [library_file $build mvt]] \
@@ -411,6 +423,7 @@ test liberty-5.1 {a pending row leaves its cell out at its corner only} -setup {
 test liberty-5.2 {the wildcard rows alone leave nothing out} -setup {
     set build [makeDirectory liberty-pending]
     place $build [flavoured [case nor3_1] mvt]
+    recipe $build nor3_1 1
     set rows [makeFile "sample:liberty:*  a cell or corner of the sample left out\nrelease:liberty:*  a cell or corner of the release left out\n" wildcard.pending $build]
 } -body {
     ocvolt::liberty::main -build $build -pending $rows -corners tt_025C_1v80 -flavours mvt
@@ -420,6 +433,31 @@ test liberty-5.2 {the wildcard rows alone leave nothing out} -setup {
 } -output {wrote liberty-pending/lib/tt_025C_1v80/ocvolt_hd_mvt__tt_025C_1v80.lib (1 cell)
 wrote liberty-pending/verilog/ocvolt_hd_mvt__nor3_1.v
 } -result 1
+
+test liberty-5.3 {a rejected variant leaves its mvt cell out} -setup {
+    set build [makeDirectory liberty-rejected]
+    place $build [flavoured [case nor3_1] mvt]
+    set ::kept $::pending
+    set ::pending [makeFile "sample:liberty:*  a cell or corner of the sample left out\n" wildcard.pending $build]
+    recipe $build nor3_1 0
+} -body {
+    writer $build -flavours mvt
+} -cleanup {
+    set ::pending $::kept
+    removeDirectory liberty-rejected
+} -match glob -result {{left out ocvolt_hd_mvt__nor3_1 at tt_025C_1v80: the variant is rejected: worst_change_pct 2.4} {ocvolt_hd_mvt__tt_025C_1v80 not written: no cell left}}
+
+test liberty-5.4 {an mvt cell without a recipe is left out} -setup {
+    set build [makeDirectory liberty-norecipe]
+    place $build [flavoured [case nor3_1] mvt]
+    set ::kept $::pending
+    set ::pending [makeFile "sample:liberty:*  a cell or corner of the sample left out\n" wildcard.pending $build]
+} -body {
+    writer $build -flavours mvt
+} -cleanup {
+    set ::pending $::kept
+    removeDirectory liberty-norecipe
+} -match glob -result {{left out ocvolt_hd_mvt__nor3_1 at tt_025C_1v80: no variant recipe *nor3_1.tcl} {ocvolt_hd_mvt__tt_025C_1v80 not written: no cell left}}
 
 test liberty-6.1 {Verilog model for each cell the kit does not have} -setup {
     set build [makeDirectory liberty-verilog]

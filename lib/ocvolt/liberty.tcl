@@ -1,4 +1,5 @@
 package provide ocvolt::liberty 1.0
+package require ocvolt::variants
 package require ocvolt
 package require ocvolt::table
 
@@ -42,7 +43,7 @@ proc ocvolt::liberty::main {args} {
                 set result [read_result $file $flavour $corner [show $build $file]]
                 lappend read [show $build $file]
                 set name [dict get $result cell]
-                set reasons [left_out $result $excluded]
+                set reasons [left_out $result $excluded $build]
                 if {[llength $reasons]} {
                     ocvolt::say "left out $name at $corner: [join $reasons {; }]"
                     lappend left $name [join $reasons {; }]
@@ -165,7 +166,7 @@ proc ocvolt::liberty::pending_parts {file} {
     return $parts
 }
 
-proc ocvolt::liberty::left_out {result excluded} {
+proc ocvolt::liberty::left_out {result excluded build} {
     set reasons {}
     set part [dict get $result cell]/[dict get $result corner]
     if {[dict exists $excluded $part]} {
@@ -202,6 +203,16 @@ proc ocvolt::liberty::left_out {result excluded} {
                     lappend reasons "no value of [join $part { }]"
                 }
             }
+        }
+    }
+    if {[dict get $result flavour] eq "mvt"} {
+        set recipe [file join $build variants [dict get $result base].tcl]
+        if {![file exists $recipe]} {
+            lappend reasons "no variant recipe $recipe"
+        } elseif {[catch {ocvolt::variants::read_recipe $recipe} read]} {
+            lappend reasons $read
+        } elseif {![dict get $read accepted]} {
+            lappend reasons "the variant is rejected: [dict get $read acceptance]"
         }
     }
     return $reasons

@@ -131,6 +131,7 @@ proc ocvolt::variants::judge {kitdelays variantdelays} {
     set failed {}
     set worst_change -1e9
     set faster_slowdown -1e9
+    set faster_slowdown_pct n/a
     set faster_speedup 1e9
     dict for {key kitedges} $kitdelays {
         lassign $kitedges kitrise kitfall
@@ -144,14 +145,19 @@ proc ocvolt::variants::judge {kitdelays variantdelays} {
         set worst_change [expr {max($worst_change, $change)}]
         if {$kitrise >= $kitfall} {
             set fasterchange [expr {$fall - $kitfall}]
+            set kitfaster $kitfall
         } else {
             set fasterchange [expr {$rise - $kitrise}]
+            set kitfaster $kitrise
         }
-        set faster_slowdown [expr {max($faster_slowdown, $fasterchange)}]
+        if {$fasterchange > $faster_slowdown} {
+            set faster_slowdown $fasterchange
+            set faster_slowdown_pct [expr {$kitfaster > 0 ? 100.0 * $fasterchange / $kitfaster : "n/a"}]
+        }
         set faster_speedup [expr {min($faster_speedup, $fasterchange)}]
     }
     return [dict create failed $failed worst_change $worst_change \
-        faster_most_slowed $faster_slowdown faster_most_sped $faster_speedup]
+        faster_most_slowed $faster_slowdown faster_most_slowed_pct $faster_slowdown_pct faster_most_sped $faster_speedup]
 }
 
 proc ocvolt::variants::full_delays {base flavour corners} {
@@ -422,9 +428,13 @@ proc ocvolt::variants::recipe {base item corners} {
     return $recipe
 }
 
+proc ocvolt::variants::pct {value} {
+    return [expr {[string is double -strict $value] ? [format %.1f $value] : $value}]
+}
+
 # the variant against the kit cell and the twin at each corner
 proc ocvolt::variants::report {bases corners} {
-    set rows [list [list cell corner accepted candidates restored worst_edge_change_pct faster_edge_most_slowed_ps faster_edge_most_sped_ps leakage_kit_w leakage_lvt_w leakage_mvt_w mvt_over_kit mvt_over_lvt]]
+    set rows [list [list cell corner accepted candidates restored worst_edge_change_pct faster_edge_most_slowed_ps faster_edge_most_slowed_pct faster_edge_most_sped_ps leakage_kit_w leakage_lvt_w leakage_mvt_w mvt_over_kit mvt_over_lvt]]
     foreach base $bases {
         set recipe [read_recipe [ocvolt::path build variants $base.tcl]]
         foreach corner $corners {
@@ -437,6 +447,7 @@ proc ocvolt::variants::report {bases corners} {
             lappend rows [list $base $corner [dict get $recipe accepted] [dict get $recipe candidates] $restored \
                 [format %.2f [expr {100 * [dict get $verdict worst_change]}]] \
                 [format %.1f [expr {1e12 * [dict get $verdict faster_most_slowed]}]] \
+                [pct [dict get $verdict faster_most_slowed_pct]] \
                 [format %.1f [expr {1e12 * [dict get $verdict faster_most_sped]}]] \
                 [format %.4g $kit] [format %.4g $lvt] [format %.4g $mvt] \
                 [format %.3f [expr {$mvt / $kit}]] [format %.3f [expr {$mvt / $lvt}]]]
