@@ -1,7 +1,7 @@
 OCVOLT = bin/ocvolt
-CHECK_STAGES = test sample check-variants check-mapping check-pending signoff
+CHECK_STAGES = test sample check-variants check-leakage check-mapping check-pending signoff
 
-.PHONY: all sample check stages test check-variants check-mapping check-pending signoff claims clean
+.PHONY: all sample check stages test check-variants check-leakage check-mapping check-pending signoff claims clean
 
 all: sample
 
@@ -20,6 +20,9 @@ test:
 
 check-variants:
 	$(OCVOLT) check variants
+
+check-leakage:
+	$(OCVOLT) check leakage
 
 check-mapping:
 	$(OCVOLT) check mapping

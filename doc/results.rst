@@ -101,4 +101,51 @@ Mean leakage over every input vector:
      - 82.7 nW
      - 371 times
 
+Leakage
+-------
+
+``build/reports/leakage.csv`` gives, for each cell, flavour and corner, the mean over every input vector of the total current (the power of every source over the supply), its subthreshold, gate and junction parts, and the variant's mean against the kit cell and the twin. The kit's device models do not model gate tunnelling (igcmod and igbmod are 0), so gate current reads zero on sky130.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Flavour
+     - Total
+     - Subthreshold
+     - Junction
+   * - nor3_1
+     - ff_100C_1v95
+     - kit
+     - 73.5 pA
+     - 71.0 pA
+     - 2.44 pA
+   * - nor3_1
+     - ff_100C_1v95
+     - lvt
+     - 20.8 nA
+     - 20.8 nA
+     - 2.27 pA
+   * - nor3_1
+     - ff_100C_1v95
+     - mvt
+     - 20.7 nA
+     - 20.7 nA
+     - 2.26 pA
+   * - nor3_1
+     - tt_025C_1v80
+     - kit
+     - 0.82 pA
+     - 0.82 pA
+     - 4.7 fA
+   * - nor3_1
+     - ss_n40C_1v28
+     - kit
+     - 7.5 fA
+     - 5.1 fA
+     - 2.4 fA
+
+``ocvolt check leakage`` ran every state of every cell written at the three sample corners (112 states of 28 cells and corners) from its own deck and found each within 5% or 10 pA of the written value. The two are the same device models solved at the same operating point, so they agree to the digits printed. The check is there to catch a state written under the wrong ``when``, at the wrong supply or temperature, or from a state that was not the one set.
+
 The variants leak within 3% of their twins, because the devices that set the worst edge of these cells are their PMOS, and pfet_01v8 at 0.15 um leaks far more than the kit's pfet_01v8_hvt. The NMOS that stay on nfet_01v8 save little, since the off PMOS carry most of the leakage. The kit's device models do not model gate tunnelling (igcmod and igbmod are 0), so gate current reads zero on sky130.

@@ -25,7 +25,13 @@ proc ocvolt::check::main {{name ""} args} {
             }
             return [variants {*}$args]
         }
-        default {ocvolt::fail "unknown check '$name': variants, mapping or pending"}
+        leakage {
+            if {[catch {package require ocvolt::checkleakage} message]} {
+                ocvolt::fail "check leakage can't be loaded: $message"
+            }
+            return [leakage {*}$args]
+        }
+        default {ocvolt::fail "unknown check '$name': variants, leakage, mapping or pending"}
     }
 }
 

@@ -7,7 +7,8 @@ namespace eval ocvolt {
         variants     {variants    "ocvolt variants CELL... derive the twin and the variant, judge the variant"}
         characterise {characterise "ocvolt characterise CELL... run the decks of every flavour and corner"}
         liberty      {liberty     "ocvolt liberty          write Liberty and Verilog from the results"}
-        check        {check       "ocvolt check NAME       variants, mapping or pending"}
+        check        {check       "ocvolt check NAME       variants, leakage, mapping or pending"}
+        report       {report      "ocvolt report leakage   the mean leakage and its parts of every cell"}
         sample       {sample      "ocvolt sample           every step of the CI sample"}
     }
 }

@@ -3,6 +3,7 @@ package require ocvolt::extract
 package require ocvolt::variants
 package require ocvolt::characterise
 package require ocvolt::liberty
+package require ocvolt::report
 
 namespace eval ocvolt::sample {
     variable cells {nor3_1 inv_1 buf_1 nand2_1}
@@ -28,5 +29,6 @@ proc ocvolt::sample::main {args} {
     stage variants {ocvolt::variants::main {*}$cells -corners $corners -jobs $workers}
     stage characterise {ocvolt::characterise::run $cells {kit lvt mvt} $corners $workers}
     stage liberty {ocvolt::liberty::main -corners $corners}
+    stage report {ocvolt::report::leakage -corners $corners -cells $cells}
     return 0
 }

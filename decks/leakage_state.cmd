@@ -1,0 +1,5 @@
+* state @WHEN@
+@SET@
+op
+@MEASURES@
+echo "state @INDEX@ @ECHO@" >> results.txt

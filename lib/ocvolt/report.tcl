@@ -1,0 +1,65 @@
+package provide ocvolt::report 1.0
+package require ocvolt::corners
+package require ocvolt::characterise
+
+namespace eval ocvolt::report {
+    variable parts {current subthreshold gate junction}
+}
+
+proc ocvolt::report::main {{name ""} args} {
+    switch -- $name {
+        leakage {return [leakage {*}$args]}
+        default {ocvolt::fail "unknown report '$name': leakage"}
+    }
+}
+
+proc ocvolt::report::mean {values} {
+    if {![llength $values]} {
+        ocvolt::fail "no value to average"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# mean over every input vector of the total current and its parts, and the variant against the kit and the twin
+proc ocvolt::report::leakage {args} {
+    variable parts
+    lassign [ocvolt::characterise::options $args [dict create corners [ocvolt::corners::sample] \
+        cells {nor3_1 inv_1 buf_1 nand2_1}]] options rest
+    if {[llength $rest]} {
+        ocvolt::fail "unknown words: $rest"
+    }
+    set rows [list [list cell flavour corner states {*}[lmap part $parts {string cat ${part}_a}] mvt_over_kit mvt_over_lvt]]
+    foreach base [dict get $options cells] {
+        foreach corner [dict get $options corners] {
+            set means [dict create]
+            foreach flavour {kit lvt mvt} {
+                set path [ocvolt::characterise::results_file $flavour $corner $base]
+                set results [ocvolt::characterise::read_dict $path {leakage}]
+                set states [dict get $results leakage]
+                foreach part $parts {
+                    dict set means $flavour $part [mean [lmap state $states {dict get $state $part}]]
+                }
+                dict set means $flavour count [llength $states]
+            }
+            foreach flavour {kit lvt mvt} {
+                set ratios {- -}
+                if {$flavour eq "mvt"} {
+                    set mvt [dict get $means mvt current]
+                    set ratios [list [format %.4g [expr {$mvt / [dict get $means kit current]}]] \
+                        [format %.4g [expr {$mvt / [dict get $means lvt current]}]]]
+                }
+                lappend rows [list $base $flavour $corner [dict get $means $flavour count] \
+                    {*}[lmap part $parts {format %.4g [dict get $means $flavour $part]}] {*}$ratios]
+            }
+        }
+    }
+    set path [ocvolt::path build reports leakage.csv]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel [join $row ,]
+    }
+    close $channel
+    ocvolt::say "report leakage: [expr {[llength $rows] - 1}] rows in build/reports/leakage.csv"
+    return 0
+}

@@ -18,6 +18,7 @@ The sample is sky130_fd_sc_hd__nor3_1 and the support cells inv_1, buf_1 and nan
 | `all`, `sample` | `bin/ocvolt sample` |
 | `test` | `tclsh tests/all.tcl` |
 | `check-variants` | `bin/ocvolt check variants` |
+| `check-leakage` | `bin/ocvolt check leakage` |
 | `check-mapping` | `bin/ocvolt check mapping` |
 | `check-pending` | `bin/ocvolt check pending` |
 | `signoff` | `signoff run signoff/sample.toml` |
@@ -35,15 +36,17 @@ Every step reads and writes plain files under build/, so a step can be run again
 | variants | `ocvolt variants CELL` | the kit netlist | build/netlists/ocvolt_hd_lvt__CELL.spice, build/netlists/ocvolt_hd_mvt__CELL.spice, build/variants/CELL.tcl, build/reports/variant_report.csv |
 | characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | build/grids/CELL.tcl (the refined grid, made once), build/cache/KEY/, build/results/FLAVOUR/CORNER/CELL.tcl |
 | liberty | `ocvolt liberty` | results | build/lib/CORNER/ocvolt_hd_FLAVOUR__CORNER.lib, build/verilog/ |
-| checks | `ocvolt check NAME` | the above | a PASS or FAIL line, and build/reports/NAME.csv |
+| report | `ocvolt report leakage` | results | build/reports/leakage.csv (mean leakage and its parts) |
+| checks | `ocvolt check NAME` | the above | a PASS or FAIL line, and build/reports/NAME.csv (leakage_check.csv for the leakage check) |
 
-`ocvolt sample` runs extract, variants, characterise and liberty for the sample. Long steps print a line for each finished session (cell, process, purpose, points), and `-jobs N` sets the number of ngspice workers (default: the number of cores). The committed claims of the variants are under variants/, copies of build/variants/CELL.tcl, renewed with `make claims` after a run that changes them; `ocvolt check variants` compares the build with them.
+`ocvolt sample` runs extract, variants, characterise, liberty and the leakage report for the sample. Long steps print a line for each finished session (cell, process, purpose, points), and `-jobs N` sets the number of ngspice workers (default: the number of cores). The committed claims of the variants are under variants/, copies of build/variants/CELL.tcl, renewed with `make claims` after a run that changes them; `ocvolt check variants` compares the build with them.
 
 Each check prints one closing line, `check NAME: PASS` or `check NAME: FAIL`, with its figures, and exits with 0 or 1.
 
 | check | fails when |
 |---|---|
 | variants | the device flavours of the mvt netlist differ from the committed claim, the variant's worst delay is more than 1% above the kit cell's, or a state's leakage at ff_100C_1v95 differs from the claim by more than 5% or 10 pA |
+| leakage | a state's leakage in a written library differs from a direct ngspice run of that state, from a deck of its own with its output confirmed, by more than 5% or 10 pA, whichever is larger, or a state can't be run or is missing |
 | mapping | Yosys and ABC can't map designs/sample.v onto a library under build/lib, a cell of the result is not from that library, or no library is found |
 | pending | a row of signoff/pending names an accuracy figure or has no reason, or the file is missing |
 
@@ -55,4 +58,4 @@ The command `signoff` judges what the project has built. It is a tool that the p
 
 The parts of the specification that are not built yet are listed in signoff/pending, a row each with its reason, and `.ci/run` prints that list. A missed figure is listed by name with its measured error. `ocvolt check pending` fails when a row names an accuracy figure, because a missed delay, slew or kit median can't be pending.
 
-Of the packages that the specification names, Python with numpy and matplotlib is not used yet, because the error histograms (plots/histograms.py) are not drawn yet, and nothing stands in for them. The temperature inversion study, the path correlation with OpenSTA's SPEF and SDF views, the direct leakage check and the release build are not built either. The kit flavour is left out of the libraries at ss_n40C_1v28 and ff_100C_1v95, where the kit's own tables lie more than 10% from the kit's models (the pending list gives the figures). The lvt and mvt libraries of those corners are written and judged by `signoff` against ngspice.
+Of the packages that the specification names, Python with numpy and matplotlib is not used yet, because the error histograms (plots/histograms.py) are not drawn yet, and nothing stands in for them. The temperature inversion study, the path correlation with OpenSTA's SPEF and SDF views and the release build are not built either. The kit flavour is left out of the libraries at ss_n40C_1v28 and ff_100C_1v95, where the kit's own tables lie more than 10% from the kit's models (the pending list gives the figures). The lvt and mvt libraries of those corners are written and judged by `signoff` against ngspice.
