@@ -1,7 +1,7 @@
 OCVOLT = bin/ocvolt
 CHECK_STAGES = test sample check-variants check-leakage check-mapping check-pending signoff
 
-.PHONY: all sample check stages test check-variants check-leakage check-mapping check-pending signoff claims clean
+.PHONY: all sample check stages test check-variants check-leakage check-mapping check-pending signoff claims grids clean
 
 all: sample
 
@@ -32,6 +32,11 @@ check-pending:
 
 signoff:
 	signoff run signoff/sample.toml
+
+# the committed grids of the sample's cells, refined again from the kit's index
+grids:
+	$(OCVOLT) extract nor3_1 inv_1 buf_1 nand2_1
+	$(OCVOLT) characterise -regrid nor3_1 inv_1 buf_1 nand2_1
 
 # the committed claims of the variants, renewed from the last run
 claims:

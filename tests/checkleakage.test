@@ -281,4 +281,13 @@ test check-leakage-unreadable {the check fails on a library it cannot read} -bod
 
 set ocvolt::root $kept_root
 removeDirectory checkleakage-[pid]
+
+test checkleakage-canonical-order {a state written with its pins in another order matches the cell's own when} -body {
+    ocvolt::check::canonical nor3_1 ocvolt_hd_lvt__nor3_1 [dict create {!C&!B&!A} 1.0 {A&B&C} 2.0]
+} -result {!A&!B&!C 1.0 A&B&C 2.0}
+
+test checkleakage-canonical-twice {a state written twice under two spellings fails} -body {
+    ocvolt::check::canonical nor3_1 ocvolt_hd_lvt__nor3_1 [dict create {!C&!B&!A} 1.0 {!A&!B&!C} 2.0]
+} -returnCodes error -result {ocvolt_hd_lvt__nor3_1 lists the state !A&!B&!C twice}
+
 cleanupTests

@@ -35,7 +35,23 @@ proc ocvolt::characterise::options {arguments defaults} {
     return [list $options $words]
 }
 
+# refine the grids of the cells again, in place of the committed ones
+proc ocvolt::characterise::regrid {args} {
+    lassign [options $args [dict create jobs 0]] options bases
+    if {![llength $bases]} {
+        ocvolt::fail "name at least one cell"
+    }
+    foreach base $bases {
+        file delete [grid_file $base]
+    }
+    grids $bases [dict get $options jobs]
+    return 0
+}
+
 proc ocvolt::characterise::main {args} {
+    if {[lindex $args 0] eq "-regrid"} {
+        return [regrid {*}[lrange $args 1 end]]
+    }
     lassign [options $args [dict create flavours {kit lvt mvt} corners [ocvolt::corners::sample] jobs 0]] options cells
     if {![llength $cells]} {
         ocvolt::fail "name at least one cell"
@@ -91,7 +107,7 @@ proc ocvolt::characterise::read_dict {path keys} {
 }
 
 proc ocvolt::characterise::grid_file {base} {
-    return [ocvolt::path build grids $base.tcl]
+    return [ocvolt::path cells grids $base.tcl]
 }
 
 # the kit's index, refined once where bilinear interpolation misses a simulated midpoint

@@ -67,6 +67,24 @@ proc ocvolt::check::written_states {file} {
     return $cells
 }
 
+# written states keyed as the cell's own when strings, so that a state written in another order still matches
+proc ocvolt::check::canonical {base name states} {
+    set inputs [dict get [ocvolt::cell::load $base] inputs]
+    set result [dict create]
+    dict for {when value} $states {
+        if {[catch {ocvolt::cell::parse_when $when $inputs} vector]} {
+            set key $when
+        } else {
+            set key [ocvolt::cell::when $vector $inputs]
+        }
+        if {[dict exists $result $key]} {
+            ocvolt::fail "$name lists the state $key twice"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
 # one direct deck for a cell at a corner: every input vector set, solved and its output confirmed
 proc ocvolt::check::direct_job {base name corner} {
     set cell [ocvolt::cell::load $base]
@@ -198,6 +216,7 @@ proc ocvolt::check::leakage {args} {
         dict for {name states} $cells {
             if {[catch {
                 lassign [cell_origin $name] base flavour
+                set states [canonical $base $name $states]
                 set job [direct_job $base $name $corner]
             } message]} {
                 lappend failures "$name at $corner: $message"
