@@ -29,7 +29,7 @@ Each input vector is a DC operating point with ``gmin=1e-15`` and ``abstol=1e-16
 Grid
 ----
 
-The grid starts from the kit's index of the cell. Before the first characterisation the kit flavour is run at tt_025C_1v80 and ss_n40C_1v10 on that grid and at the midpoint of every interval along each axis, on the first, middle and last rows and columns. An index point is added wherever the linear interpolation between the two neighbours misses the simulated midpoint by more than 2.5% and 1 ps, in any delay or slew table. The refined grid is kept in ``build/grids/CELL.tcl`` and used for every flavour and operating point.
+The grid starts from the kit's index of the cell. Before the first characterisation the kit flavour is run at tt_025C_1v80 and ss_n40C_1v10 on that grid and at the midpoint of every interval along each axis, on the first, middle and last rows and columns. An index point is added wherever the linear interpolation between the two neighbours misses the simulated midpoint by more than 2.5% and 1 ps, in any delay or slew table. The refined grid is committed as ``cells/grids/CELL.tcl``, with its generator named in its first line, and used for every flavour and operating point. ``make grids`` refines the sample's cells again from the kit's index and writes those files anew. A cell without a grid file is refined before its first characterisation.
 
 Side states
 -----------
@@ -52,3 +52,10 @@ The cells, steps and checks that are not built yet stand in ``signoff/pending``.
 - ebufn_4: each state with TE_B high is solved with Z held at each rail, Z's source counted in the power and the balance, and the larger value written.
 - dfrtp_1: the minimum pulse width of clock and reset is the shortest pulse at which the clock-to-Q (or reset-to-Q) delay grows by at most 10% and Q keeps its new state.
 - paths: designs/paths.v instances the six cells through wrappers bound to each flavour's names and kept through mapping, and the check fails when a cell of the library is in no simulated path.
+
+Checks of the project
+---------------------
+
+``ocvolt check leakage`` runs every input vector of every cell written at each corner from a deck of its own (``decks/leakage_direct.sp``), with DC sources, ``gmin=1e-15`` and the output confirmed within 10% of the supply of the level that the cell's function gives. Its power is again the sum over every source of voltage times current. Each state's written value must lie within 5% of the direct value or 10 pA times the supply, whichever is larger. The states are matched as input vectors, so a ``when`` written with its pins in another order still matches, and one that names no input vector fails.
+
+``ocvolt check variants`` reads the device models of the netlist the mvt library was characterised from and compares them with the committed claim, judges step 4 again from the kit and mvt results of each corner of the run, and compares each state's leakage at ff_100C_1v95 with the claim within 5% or 10 pA.

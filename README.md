@@ -34,7 +34,7 @@ Every step reads and writes plain files under build/, so a step can be run again
 |---|---|---|---|
 | extract | `ocvolt extract CELL` | the kit's .mag, Magic's sky130A tech | build/netlists/sky130_fd_sc_hd__CELL.spice |
 | variants | `ocvolt variants CELL` | the kit netlist | build/netlists/ocvolt_hd_lvt__CELL.spice, build/netlists/ocvolt_hd_mvt__CELL.spice, build/variants/CELL.tcl, build/reports/variant_report.csv |
-| characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | build/grids/CELL.tcl (the refined grid, made once), build/cache/KEY/, build/results/FLAVOUR/CORNER/CELL.tcl |
+| characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | cells/grids/CELL.tcl (the refined grid, made once and committed; `make grids` renews it), build/cache/KEY/, build/results/FLAVOUR/CORNER/CELL.tcl |
 | liberty | `ocvolt liberty` | results | build/lib/CORNER/ocvolt_hd_FLAVOUR__CORNER.lib, build/verilog/ |
 | report | `ocvolt report leakage` | results | build/reports/leakage.csv (mean leakage and its parts) |
 | checks | `ocvolt check NAME` | the above | a PASS or FAIL line, and build/reports/NAME.csv (leakage_check.csv for the leakage check) |
