@@ -101,6 +101,8 @@ Mean leakage over every input vector:
      - 82.7 nW
      - 371 times
 
+The variants leak within 3% of their twins, because the devices that set the worst edge of these cells are their PMOS, and pfet_01v8 at 0.15 um leaks far more than the kit's pfet_01v8_hvt. The NMOS that stay on nfet_01v8 save little, since the off PMOS carry most of the leakage.
+
 Leakage
 -------
 
@@ -147,5 +149,3 @@ Leakage
      - 2.4 fA
 
 ``ocvolt check leakage`` ran every state of every cell written at the three sample corners (112 states of 28 cells and corners) from its own deck and found each within 5% or 10 pA of the written value. The two are the same device models solved at the same operating point, so they agree to the digits printed. The check is there to catch a state written under the wrong ``when``, at the wrong supply or temperature, or from a state that was not the one set.
-
-The variants leak within 3% of their twins, because the devices that set the worst edge of these cells are their PMOS, and pfet_01v8 at 0.15 um leaks far more than the kit's pfet_01v8_hvt. The NMOS that stay on nfet_01v8 save little, since the off PMOS carry most of the leakage. The kit's device models do not model gate tunnelling (igcmod and igbmod are 0), so gate current reads zero on sky130.

@@ -60,17 +60,17 @@ proc direct_run {base name corner} {
 # bound of the check
 
 test direct-within-fraction-above {5% of 1 nW at 1.8 V: 5.05% above fails, 4.95% above passes} -body {
-    list [ocvolt::check::direct_within 1.0505e-9 1e-9 1.8] [ocvolt::check::direct_within 1.0495e-9 1e-9 1.8]
+    list [ocvolt::check::leakage_within 1e-9 1.0505e-9 1.8] [ocvolt::check::leakage_within 1e-9 1.0495e-9 1.8]
 } -result {0 1}
 
 test direct-within-fraction-below {5% of 1 nW at 1.8 V: 5.05% below fails, 4.95% below passes} -body {
-    list [ocvolt::check::direct_within 0.9495e-9 1e-9 1.8] [ocvolt::check::direct_within 0.9505e-9 1e-9 1.8]
+    list [ocvolt::check::leakage_within 1e-9 0.9495e-9 1.8] [ocvolt::check::leakage_within 1e-9 0.9505e-9 1.8]
 } -result {0 1}
 
 # 5% of 100 pW is 5 pW, well inside the floor of 10 pA at 1.95 V (19.5 pW)
 test direct-within-floor {100 pW at 1.95 V: 19.7 pW off fails and 19.3 pW passes, above and below} -body {
-    list [ocvolt::check::direct_within 119.7e-12 100e-12 1.95] [ocvolt::check::direct_within 119.3e-12 100e-12 1.95] \
-        [ocvolt::check::direct_within 80.3e-12 100e-12 1.95] [ocvolt::check::direct_within 80.7e-12 100e-12 1.95]
+    list [ocvolt::check::leakage_within 100e-12 119.7e-12 1.95] [ocvolt::check::leakage_within 100e-12 119.3e-12 1.95] \
+        [ocvolt::check::leakage_within 100e-12 80.3e-12 1.95] [ocvolt::check::leakage_within 100e-12 80.7e-12 1.95]
 } -result {0 1 0 1}
 
 # resistor in place of the cell

@@ -13,6 +13,16 @@ namespace eval ocvolt::check {
         plan:miss:path*
     }
     variable yosys_seconds 120
+    variable leakage_fraction 0.05
+    variable leakage_floor 10e-12
+}
+
+# a leakage power against its reference: within 5% of it or 10 pA at the supply, whichever is larger
+proc ocvolt::check::leakage_within {reference value vdd} {
+    variable leakage_fraction
+    variable leakage_floor
+    set bound [expr {max($leakage_fraction * abs($reference), $leakage_floor * $vdd)}]
+    return [expr {abs($value - $reference) <= $bound}]
 }
 
 proc ocvolt::check::main {{name ""} args} {

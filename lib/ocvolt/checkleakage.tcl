@@ -9,18 +9,8 @@ package require ocvolt::cache
 package require ocvolt::liberty
 
 namespace eval ocvolt::check {
-    variable direct_fraction 0.05
-    variable direct_floor 10e-12
     variable confirm_fraction 0.1
     variable power_units {W 1.0 mW 1e-3 uW 1e-6 nW 1e-9 pW 1e-12 fW 1e-15}
-}
-
-# a written state against its direct run: within 5% or 10 pA of current, whichever is larger
-proc ocvolt::check::direct_within {written direct vdd} {
-    variable direct_fraction
-    variable direct_floor
-    set bound [expr {max($direct_fraction * abs($direct), $direct_floor * $vdd)}]
-    return [expr {abs($written - $direct) <= $bound}]
 }
 
 proc ocvolt::check::power_unit {library} {
@@ -260,7 +250,7 @@ proc ocvolt::check::leakage {args} {
             }
             set power [dict get $state power]
             set error [expr {$power != 0 ? 100.0 * ($value - $power) / abs($power) : 0}]
-            set ok [direct_within $value $power $vdd]
+            set ok [leakage_within $power $value $vdd]
             lappend rows [list $name $corner $when [format %.6g $value] [format %.6g $power] [format %.2f $error] [expr {$ok ? "pass" : "fail"}]]
             puts [format "  %-26s %-13s %-10s written %-11.4g W direct %-11.4g W error %6.2f%%%s" $name $corner $when $value $power $error [expr {$ok ? "" : "  FAIL"}]]
             if {!$ok} {

@@ -3,19 +3,6 @@ package require ocvolt::check
 package require ocvolt::variants
 package require ocvolt::netlist
 
-namespace eval ocvolt::check {
-    variable leakage_fraction 0.05
-    variable leakage_floor 10e-12
-}
-
-# a claimed leakage against the built one: within 5% or 10 pA of current, whichever is larger
-proc ocvolt::check::leakage_within {claimed built vdd} {
-    variable leakage_fraction
-    variable leakage_floor
-    set bound [expr {max($leakage_fraction * abs($claimed), $leakage_floor * $vdd)}]
-    return [expr {abs($built - $claimed) <= $bound}]
-}
-
 proc ocvolt::check::variants {args} {
     lassign [options $args [dict create -reports [ocvolt::path build reports] -claims [ocvolt::path variants] \
         -corners [ocvolt::corners::sample]]] settings bases
