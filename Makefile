@@ -1,7 +1,7 @@
 OCVOLT = bin/ocvolt
-CHECK_STAGES = test sample check-variants check-leakage check-mapping check-pending signoff
+CHECK_STAGES = test sample check-grids check-variants check-leakage check-mapping check-pending signoff
 
-.PHONY: all sample check stages test check-variants check-leakage check-mapping check-pending signoff claims grids clean
+.PHONY: all sample check stages test check-grids check-variants check-leakage check-mapping check-pending signoff claims grids clean
 
 all: sample
 
@@ -17,6 +17,9 @@ stages:
 
 test:
 	tclsh tests/all.tcl
+
+check-grids:
+	$(OCVOLT) check grids
 
 check-variants:
 	$(OCVOLT) check variants

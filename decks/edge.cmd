@@ -4,16 +4,24 @@ if bad > 0
   set factor = 4
 @TRY@
 end
-meas tran qp integ i(vvpwr) from=$t0v to=$tendv
-meas tran qb integ i(vvpb) from=$t0v to=$tendv
-let late = $tendv - 0.2*($tendv - $t0rv)
-set latev = "$&late"
-meas tran ip avg i(vvpwr) from=$latev to=$tendv
-meas tran ib avg i(vvpb) from=$latev to=$tendv
-meas tran qi integ i(@SOURCE@) from=$t0v to=$tendv
-let energy = @VDD@*((ip + ib)*($tendv - $t0v) - qp - qb) - @LOADENERGY@
+* charge of the edge: from the ramp's start to five output slews past the output's threshold
+let cross = -999
+meas tran cross when v(@OUT@)=@OUTLEVEL@ @EDGE@=1
+let stop = cross + 5*slew
+if cross < 0
+  let stop = $tendv
+end
+if stop > $tendv
+  let stop = $tendv
+end
+set stopv = "$&stop"
+meas tran qp integ i(vvpwr) from=$t0v to=$stopv
+meas tran qb integ i(vvpb) from=$t0v to=$stopv
+meas tran qi integ i(@SOURCE@) from=$t0v to=$stopv
 let charge = @SIGN@qi/@VDD@
-set result@N@ = "@EDGE@_bad $&bad @EDGE@_tries $factor cell_@EDGE@ $&delay @EDGE@_transition $&slew @EDGE@_energy $&energy cap_@INEDGE@ $&charge"
+set chargev = "$&charge"
+set supplyv = "$&qp $&qb"
+set result@N@ = "@EDGE@_bad $&bad @EDGE@_tries $factor cell_@EDGE@ $&delay @EDGE@_transition $&slew"
 if bad = 0
   let delay = abs(delay)
   if slew > delay
@@ -22,4 +30,13 @@ if bad = 0
   set de_@EDGE@_v = "$&delay"
   set se_@EDGE@_v = "$&slew"
 end
+* leakage of the state after the edge, from its operating point
+alter @@SOURCE@[pwl] = [ 0 @TO@ 1 @TO@ ]
+op
+let drawn = 0
+foreach part $supplyv
+  let drawn = drawn + $part
+end
+let energy = @VDD@*((i(vvpwr) + i(vvpb))*($stopv - $t0v) - drawn) - @LOADENERGY@
+set result@N@ = "$result@N@ @EDGE@_energy $&energy cap_@INEDGE@ $chargev"
 destroy all

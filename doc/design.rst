@@ -15,7 +15,7 @@ Every run has its own folder under ``build/run/``, its own ``.spiceinit`` with `
 Delay, slew and energy
 ----------------------
 
-Each table point is two transients, one for each input edge. Each starts from the DC operating point of the state before its edge, with the input ramping over ``slew * derate / (upper - lower)`` (slew/0.6 on this kit), and runs for ten times the expected delay after the ramp. The time step is bounded by a thirtieth of the expected output slew of that edge. Both expectations come from the previous point of the row, scaled by the load ratio, or from a first estimate. A first estimate is a coarse transient of 200 ns in 2,000 steps, run at the first point of each row and wherever the load grows more than threefold from the previous point.
+Each table point is two transients, one for each input edge. Each starts from the DC operating point of the state before its edge, with the input ramping over ``slew * derate / (upper - lower)`` (slew/0.6 on this kit), and runs for ten times the expected delay after the ramp. The time step is bounded by a thirtieth of the expected output slew of that edge. Both expectations come from the previous point of the row, scaled by the load ratio, or from a first estimate. A first estimate is a coarse transient of 200 ns in 2,000 steps, run at the first point of each arc at each operating point, and wherever the slew grows more than threefold from the previous row's first point or the load more than threefold from the previous point of the row.
 
 An edge is accepted when its delay and slew were measured and its output sat within 2% of the swing of the starting rail at the ramp's start and of the final rail at the window's end. Otherwise it is run once more with a window four times as long. An edge that still fails has no value, its tables are not written, and the cell is left out of that library. The integration method is trapezoidal with ``reltol=1e-4`` and ``trtol=1``.
 

@@ -95,7 +95,7 @@ The runs that built the first sample found the faults below in the plan or in it
    * - DR-14
      - A first estimate of 100 ps fails where the edge is far slower. nor3_1's rise at ss_n40C_1v10 takes about 7.5 ns at 0.5 fF, so the first point of each row failed its retry and had no value. Scaling the previous point's delay by the load ratio made the screening points, which jump from 0.5 fF to 181 fF, run windows of several microseconds.
      - Medium
-     - A coarse transient of 200 ns in 2,000 steps gives the first estimate at the first point of each row and wherever the load grows more than threefold.
+     - A coarse transient of 200 ns in 2,000 steps gives the first estimate at the first point of each arc and operating point, and wherever the slew or the load grows more than threefold from the point the estimate would come from.
      - The sample build (no point without a value at any sample corner or screening corner).
    * - DR-15
      - ABC's Liberty reader crashed (status B) on templates that carry no index, although OpenSTA and Yosys read them, so no library mapped.
@@ -112,6 +112,46 @@ The runs that built the first sample found the faults below in the plan or in it
      - Low
      - Each candidate is judged at the screening points and at the points that failed, and only a candidate that holds there is characterised in full. nor3_1's two rejected candidates then cost 23 and 26 CPU s.
      - The variant report ``build/reports/variant_report.csv``, which gives the candidates and the restored devices of each cell.
+
+Review of the built design
+--------------------------
+
+The design as built (doc/design.rst) changes the architecture in eight places: each edge its own transient, the FET part of the model section, the coarse first estimate, the static current for energy, the integration options, committed grids, the restore judgement and the direct leakage check. It was reviewed by a reviewer who had no part in it, for faults in ordinary operation, at limits and errors, and against the budget, with runs of its own where a figure was needed. It found the faults below, and none in the other changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-18
+     - Energy depended on the window, because the current at the window's end, still carrying the slow tail of the internal nodes, was subtracted as static current. nor3_1's fall energy at tt_025C_1v80, 10 ps and 0.5 fF read 2.18, 2.47 and 2.76 fJ with windows of 0.21, 0.46 and 2.1 ns, against a state leakage of 0.06 pA, and row 0 of the table stepped 13% between its first two loads.
+     - Medium
+     - The charge is integrated from the ramp's start to five output slews past the output's threshold, and the leakage taken out is that of the state's own operating point after the edge. The same point then reads 2.296 fJ with window factors 1, 4 and 16, and the first three loads of the row read 2.296, 2.349 and 2.429 fJ.
+     - Test energy-window in ``tests/review.test``.
+   * - DR-19
+     - The restore loop could give back every fast device, so its last candidate was the kit cell, which passes at 0%, and a variant could never be rejected.
+     - Medium
+     - The last fast device is never given back. A variant whose last candidate still fails is rejected, its recipe says so, the Liberty writer leaves it out of the mvt library, and ``ocvolt variants`` prints the pending row to add.
+     - Test variants-reject in ``tests/review.test``.
+   * - DR-20
+     - Stored and held states can't be expressed: an edge that starts from the DC operating point has no defined Q in dfrtp_1, and the direct leakage check knows input vectors only, with Z floating in ebufn_4.
+     - Medium
+     - None yet, since neither cell is built. Edge starts and the direct check will be keyed on a state list in the cell file (input vector, held outputs, nodesets), the direct deck setting stored states by its own clocked transient and holding Z at each rail.
+     - The tests of DR-3 and R2-2, which come with dfrtp_1 and ebufn_4.
+   * - DR-21
+     - A committed grid records nothing of the decks it was refined from, so a change to a deck template, the netlist, the models or the kit's index leaves a stale grid without a warning.
+     - Low
+     - Each grid file records the keys of its refinement sessions, and ``ocvolt check grids`` (a stage of ``make check``) computes them again without simulating and fails with "run make grids" when they differ.
+     - Test check-grids in ``tests/review.test``, and the check-grids stage of CI.
+   * - DR-22
+     - The first estimate kept its slew only above 1 ns, so after a jump in load the time step came from the small load's slew. nor3_1's fall at 52 fF after 0.5 fF ran with a 0.64 ps step over 2.4 ns (3,750 steps) instead of 8 ps.
+     - Low
+     - The first estimate's slew is used whenever it was measured. The reviewer measured delay and slew moving by at most 0.09% and the ss screening deck falling from 8 to 5.4 CPU s.
+     - Test step-rule in ``tests/characterise.test`` and the sample build.
 
 Cases of the second review
 --------------------------

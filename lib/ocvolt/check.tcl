@@ -41,7 +41,8 @@ proc ocvolt::check::main {{name ""} args} {
             }
             return [leakage {*}$args]
         }
-        default {ocvolt::fail "unknown check '$name': variants, leakage, mapping or pending"}
+        grids {return [grids {*}$args]}
+        default {ocvolt::fail "unknown check '$name': variants, leakage, grids, mapping or pending"}
     }
 }
 
@@ -385,4 +386,42 @@ proc ocvolt::check::mapping {args} {
     set count [llength $libraries]
     set noun [expr {$count == 1 ? "library maps" : "libraries map"}]
     return [verdict mapping 1 "$count $noun [shown $design]"]
+}
+
+# each committed grid was refined from the decks that the flow writes now
+proc ocvolt::check::grids {args} {
+    package require ocvolt::characterise
+    lassign [options $args [dict create -reports [ocvolt::path build reports]]] settings bases
+    if {![llength $bases]} {
+        set bases [lmap path [lsort [glob -nocomplain -directory [ocvolt::path cells grids] *.tcl]] {
+            file rootname [file tail $path]
+        }]
+    }
+    if {![llength $bases]} {
+        return [verdict grids 0 "no grid under cells/grids"]
+    }
+    set rows {}
+    set failures {}
+    foreach base $bases {
+        if {[catch {
+            set grid [ocvolt::characterise::read_dict [ocvolt::characterise::grid_file $base] {index_1 index_2 refine_keys}]
+            set plan [ocvolt::characterise::refine_plan $base [ocvolt::corners::kit_index $base]]
+            set keys [lmap job [dict get $plan jobs] {dict get $job key}]
+        } message]} {
+            lappend failures "$base: $message"
+            lappend rows [list $base fail $message]
+            continue
+        }
+        if {$keys ne [dict get $grid refine_keys]} {
+            lappend failures "$base: the grid was refined from other decks; run make grids"
+            lappend rows [list $base fail stale]
+        } else {
+            lappend rows [list $base pass current]
+        }
+    }
+    report [dict get $settings -reports] grids {cell result detail} $rows
+    foreach failure $failures {
+        puts $failure
+    }
+    return [verdict grids [expr {![llength $failures]}] "[llength $bases] grids, [llength $failures] stale or unreadable"]
 }

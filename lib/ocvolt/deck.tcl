@@ -145,12 +145,11 @@ proc ocvolt::deck::point {key cell arc state corner slew load firstrow firstcolu
             INLEVEL [number [expr {[dict get $corner in_$inedge] * $vdd}]] INEDGE $inedge \
             OUTLEVEL [number [expr {[dict get $corner out_$edge] * $vdd}]] \
             SLEWFROM [number [expr {$slewfrom * $vdd}]] SLEWTO [number [expr {$slewto * $vdd}]]]
-        if {$firstcolumn || $ratio > $ocvolt::deck::probe_ratio} {
+        if {($firstcolumn && $firstrow) || $ratio > $ocvolt::deck::probe_ratio} {
             set step [expr {$ocvolt::deck::probe_window / $ocvolt::deck::probe_steps}]
             lappend probes [fill [template probe.cmd] [dict merge $levels [dict create \
                 RAMP [number $ramp] RAMP2 [number [expr {2 * $ramp}]] PROBESTEP [number $step] \
-                PROBESTOP [number [expr {2 * $ramp + $ocvolt::deck::probe_window}]] \
-                RESOLVED [number [expr {10 * $step}]]]]]
+                PROBESTOP [number [expr {2 * $ramp + $ocvolt::deck::probe_window}]]]]]
         }
         set try [fill [template try.cmd] [dict create RAMP [number $ramp] EDGE $edge \
             SOURCE v[node $pin] PIN [node $pin] OUT [node $output] \
@@ -162,6 +161,8 @@ proc ocvolt::deck::point {key cell arc state corner slew load firstrow firstcolu
             SETTLE [number [expr {$ocvolt::deck::settle * $vdd}]]]]
         lappend edges [fill [template edge.cmd] [dict create TRY $try N $number EDGE $edge INEDGE $inedge \
             SOURCE v[node $pin] VDD [number $vdd] SIGN [expr {$rising ? "-" : ""}] \
+            TO [number [expr {$rising * $vdd}]] OUT [node $output] \
+            OUTLEVEL [number [expr {[dict get $corner out_$edge] * $vdd}]] \
             LOADENERGY [number [expr {$outrising ? $load * $vdd * $vdd : 0}]]]]
     }
     return [fill [template point.cmd] [dict create KEY $key SIDES [join $sides \n] \
@@ -237,11 +238,13 @@ proc ocvolt::deck::session {cell netlist plan} {
             foreach point [lsort -integer -index 0 [lsort -integer -index 1 $points]] {
                 lassign $point row column
                 set first [expr {$row != $rowstart}]
-                set rowstart $row
                 set ratio 1.0
                 if {!$first} {
                     set ratio [expr {max(1.0, [lindex $loads $column] / [lindex $loads [lindex $previous 1]])}]
+                } elseif {$rowstart >= 0} {
+                    set ratio [expr {max(1.0, [lindex $slews $row] / [lindex $slews $rowstart])}]
                 }
+                set rowstart $row
                 set key [list $name [dict get $arc related_pin] [dict get $arc pin] $stateindex $row $column]
                 set firstrow [expr {$row == [lindex [lsort -integer -index 0 $points] 0 0]}]
                 lappend body [point $key $cell $arc $state $corner [lindex $slews $row] \
