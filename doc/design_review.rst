@@ -153,6 +153,23 @@ The design as built (doc/design.rst) changes the architecture in eight places: e
      - The first estimate's slew is used whenever it was measured. The reviewer measured delay and slew moving by at most 0.09% and the ss screening deck falling from 8 to 5.4 CPU s.
      - Test step-rule in ``tests/characterise.test`` and the sample build.
 
+The tests of those fixes found one more fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-23
+     - Magic writes the coupling capacitors of a cell in a different order on each extraction (nand2_1 extracted twice gave two netlists that differ in the order and numbering of their C lines only). Every session key and every grid's refinement keys then change with each extraction, so the cache missed after every re-extraction and ``ocvolt check grids`` failed at random.
+     - Medium
+     - The extraction sorts the capacitors by their nodes and numbers them again, so three extractions of nor3_1 give the same file.
+     - Test extract-canonical in ``tests/extract.test``, and the check-grids stage of CI after the sample's own extraction.
+
 Cases of the second review
 --------------------------
 

@@ -6,7 +6,7 @@ The figures below come from ``make check`` on the sample (nor3_1, inv_1, buf_1 a
 Sign-off
 --------
 
-``signoff run signoff/sample.toml`` ends in SIGNOFF OPEN. Every delay, slew, capacitance, leakage and energy item of the arcs check passed (562 of 562), and so did logic (52 of 52), reference and faults (1 of 1). The liberty check is open on the eight rows of the kit flavour that is left out at ss_n40C_1v28 and ff_100C_1v95.
+``signoff run signoff/sample.toml`` ends in SIGNOFF OPEN. Every delay, slew, capacitance, leakage and energy item of the arcs check passed (562 of 562), and so did logic (52 of 52), reference and faults (4 of 4: each of the four faults of the specification was caught). The liberty check is open on the eight rows of the kit flavour that is left out at ss_n40C_1v28 and ff_100C_1v95.
 
 Median error of the kit cells' delays and slews against the kit's own tables, from ``signoff``'s reference check:
 

@@ -75,7 +75,7 @@ sample:reference:ss_n40C_1v28,17.3%,accuracy figure (*:reference*)
 
 test check-unknown {an unknown check name fails clearly} -body {
     ocvolt::check::main leakiness
-} -returnCodes error -result {unknown check 'leakiness': variants, leakage, mapping or pending}
+} -returnCodes error -result {unknown check 'leakiness': variants, leakage, grids, mapping or pending}
 
 # mapping
 

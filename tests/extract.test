@@ -81,4 +81,11 @@ test extract-2.5 {the command needs a cell} -body {
 } -returnCodes error -result {usage: ocvolt extract CELL...}
 
 file delete -force $scratch
+test extract-canonical {capacitors in any order and with their nodes either way give the same netlist} -body {
+    set head ".subckt cell A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"
+    set one [ocvolt::extract::canonical "$head\nC0 A Y 0.1f\nC1 VGND Y 0.2f\nC2 A VPB 0.03f\n.ends"]
+    set two [ocvolt::extract::canonical "$head\nC0 Y VGND 0.2f\nC1 VPB A 0.03f\nC2 Y A 0.1f\n.ends"]
+    list [expr {$one eq $two}] [lrange [split $one \n] 2 end]
+} -result {1 {{C0 A VPB 0.03f} {C1 A Y 0.1f} {C2 VGND Y 0.2f} .ends}}
+
 cleanupTests

@@ -1,4 +1,5 @@
 package provide ocvolt::extract 1.0
+package require ocvolt::characterise
 package require ocvolt
 package require ocvolt::corners
 package require ocvolt::netlist
@@ -100,8 +101,38 @@ proc ocvolt::extract::cell {base {build ""}} {
     if {[llength [dict get $netlist devices]] == 0} {
         ocvolt::fail "$output holds no transistor"
     }
-    file copy -force $output $target
+    set channel [open $target w]
+    puts -nonewline $channel [canonical [ocvolt::characterise::read_text $output]]
+    close $channel
     return $target
+}
+
+# Magic lists the coupling capacitors in a different order on each run, so they are sorted by
+# their nodes and numbered again; the netlist, and every key made from it, is then the same each time
+proc ocvolt::extract::canonical {text} {
+    set lines {}
+    set capacitors {}
+    set place -1
+    foreach line [split $text \n] {
+        if {[regexp {^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
+            if {$place < 0} {
+                set place [llength $lines]
+            }
+            lappend capacitors [list {*}[lsort [list $first $second]] $value]
+            continue
+        }
+        lappend lines $line
+    }
+    if {$place < 0} {
+        return $text
+    }
+    set number 0
+    set sorted {}
+    foreach capacitor [lsort -dictionary $capacitors] {
+        lappend sorted "C$number [join $capacitor { }]"
+        incr number
+    }
+    return [join [linsert $lines $place {*}$sorted] \n]
 }
 
 proc ocvolt::extract::area {base} {
