@@ -151,19 +151,12 @@ proc ocvolt::deck::point {key cell arc state corner slew load firstrow firstcolu
                 RAMP [number $ramp] RAMP2 [number [expr {2 * $ramp}]] PROBESTEP [number $step] \
                 PROBESTOP [number [expr {2 * $ramp + $ocvolt::deck::probe_window}]]]]]
         }
-        set try [fill [template try.cmd] [dict create RAMP [number $ramp] EDGE $edge \
-            SOURCE v[node $pin] PIN [node $pin] OUT [node $output] \
-            FROM [number [expr {(1 - $rising) * $vdd}]] TO [number [expr {$rising * $vdd}]] \
-            INLEVEL [number [expr {[dict get $corner in_$inedge] * $vdd}]] INEDGE $inedge \
-            OUTLEVEL [number [expr {[dict get $corner out_$edge] * $vdd}]] \
-            SLEWFROM [number [expr {$slewfrom * $vdd}]] SLEWTO [number [expr {$slewto * $vdd}]] \
+        set try [fill [template try.cmd] [dict merge $levels [dict create RAMP [number $ramp] \
             START [number [expr {(1 - $outrising) * $vdd}]] END [number [expr {$outrising * $vdd}]] \
-            SETTLE [number [expr {$ocvolt::deck::settle * $vdd}]]]]
-        lappend edges [fill [template edge.cmd] [dict create TRY $try N $number EDGE $edge INEDGE $inedge \
-            SOURCE v[node $pin] VDD [number $vdd] SIGN [expr {$rising ? "-" : ""}] \
-            TO [number [expr {$rising * $vdd}]] OUT [node $output] \
-            OUTLEVEL [number [expr {[dict get $corner out_$edge] * $vdd}]] \
-            LOADENERGY [number [expr {$outrising ? $load * $vdd * $vdd : 0}]]]]
+            SETTLE [number [expr {$ocvolt::deck::settle * $vdd}]]]]]
+        lappend edges [fill [template edge.cmd] [dict merge $levels [dict create TRY $try N $number \
+            VDD [number $vdd] SIGN [expr {$rising ? "-" : ""}] \
+            LOADENERGY [number [expr {$outrising ? $load * $vdd * $vdd : 0}]]]]]
     }
     return [fill [template point.cmd] [dict create KEY $key SIDES [join $sides \n] \
         LOAD cload_[node $output] CLOAD [number $load] ESTIMATE [join [concat $estimate $probes] \n] \
