@@ -149,3 +149,36 @@ Leakage
      - 2.4 fA
 
 ``ocvolt check leakage`` ran every state of every cell written at the three sample corners (112 states of 28 cells and corners) from its own deck and found each within 5% or 10 pA of the written value. The two are the same device models solved at the same operating point, so they agree to the digits printed. The check is there to catch a state written under the wrong ``when``, at the wrong supply or temperature, or from a state that was not the one set.
+
+Budget
+------
+
+``.ci/run`` on a fresh clone on 2026-12-20 (8 cores, empty HOME) ended green in 7 minutes and printed "sample budget: 28.4 CPU minutes", the CPU time of every stage that it waited for. The sessions of the sample build took, in CPU seconds as the runner printed them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Sessions
+     - CPU s
+   * - variant screening
+     - 40
+     - 155
+   * - kit and lvt characterisation
+     - 24
+     - 618
+   * - mvt characterisation, first candidates
+     - 12
+     - 297
+   * - nor3_1 restore candidates, judged in part
+     - 9
+     - 56
+   * - nor3_1 final candidate, in full
+     - 3
+     - 120
+   * - direct leakage check
+     - 28
+     - 5
+
+The rest is the tests (73 s of wall time), the extraction, Yosys, and ``signoff`` with its four faults (94 s of wall time). The grid refinement, 214 CPU s for the four cells, runs only in ``make grids``, since the grids are committed.
+
