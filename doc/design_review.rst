@@ -116,7 +116,7 @@ The runs that built the first sample found the faults below in the plan or in it
 Review of the built design
 --------------------------
 
-The design as built (doc/design.rst) changes the architecture in eight places: each edge its own transient, the FET part of the model section, the coarse first estimate, the static current for energy, the integration options, committed grids, the restore judgement and the direct leakage check. It was reviewed by a reviewer who had no part in it, for faults in ordinary operation, at limits and errors, and against the budget, with runs of its own where a figure was needed. It found the faults below, and none in the other changes.
+The design as built (doc/design.rst) changes the architecture in eight places: each edge its own transient, the FET part of the model section, the coarse first estimate, the static current for energy, the integration options, committed grids, the restore judgement and the direct leakage check. A second review, by a reader who had no part in those changes, examined all eight for faults in ordinary operation, at limits and errors, and against the budget, with ngspice runs of its own where a figure was needed. It found the faults below, and none in the other changes.
 
 .. list-table::
    :header-rows: 1
