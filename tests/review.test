@@ -106,7 +106,7 @@ test variants-reject {inv_1 against a bound of 25% faster: rejected, its fast de
 
     # three slews and three loads of the kit's index, so the screening points are all distinct
     set index [ocvolt::corners::kit_index inv_1]
-    ocvolt::characterise::write_dict [ocvolt::characterise::grid_file inv_1] "three slews and three loads of the kit's index of inv_1" \
+    ocvolt::write_dict [ocvolt::characterise::grid_file inv_1] "three slews and three loads of the kit's index of inv_1" \
         [dict create index_1 [lmap position {0 2 4} {lindex [dict get $index index_1] $position}] \
             index_2 [lmap position {0 2 4} {lindex [dict get $index index_2] $position}] refine_keys {}]
     set derived [review_said {ocvolt::variants::derive {inv_1} {tt_025C_1v80} 2}]
@@ -189,7 +189,7 @@ test energy-window {nor3_1 A to Y at tt_025C_1v80, loads 0 and 1 of row 0: every
 proc review_grid {keys {without {}}} {
     set index [ocvolt::corners::kit_index nor3_1]
     set grid [dict create index_1 [dict get $index index_1] index_2 [dict get $index index_2] refine_keys $keys]
-    ocvolt::characterise::write_dict [ocvolt::characterise::grid_file nor3_1] "the kit's index of nor3_1 with the given keys" \
+    ocvolt::write_dict [ocvolt::characterise::grid_file nor3_1] "the kit's index of nor3_1 with the given keys" \
         [dict remove $grid {*}$without]
 }
 

@@ -404,7 +404,7 @@ proc ocvolt::check::grids {args} {
     set failures {}
     foreach base $bases {
         if {[catch {
-            set grid [ocvolt::characterise::read_dict [ocvolt::characterise::grid_file $base] {index_1 index_2 refine_keys}]
+            set grid [ocvolt::read_dict [ocvolt::characterise::grid_file $base] {index_1 index_2 refine_keys}]
             set plan [ocvolt::characterise::refine_plan $base [ocvolt::corners::kit_index $base]]
             set keys [lmap job [dict get $plan jobs] {dict get $job key}]
         } message]} {

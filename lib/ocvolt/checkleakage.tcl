@@ -118,7 +118,7 @@ proc ocvolt::check::direct_job {base name corner} {
         CELL $name CORNER $corner MODELS $models PORTS [join [lmap port [dict get $netlist ports] {string tolower $port}]] \
         SUBCKT [dict get $netlist subckt] VDD [ocvolt::deck::number $vdd] INPUTS [join $sources \n] \
         TEMP [ocvolt::deck::number [dict get $settings temp]] STATES [join $states \n]]]
-    set text [ocvolt::characterise::read_text $netlistfile]
+    set text [ocvolt::read_text $netlistfile]
     return [dict create key [ocvolt::cache::key $deck $text $modelfiles] deck $deck netlist $text \
         label "$name $corner direct leakage" points $index]
 }
@@ -131,7 +131,7 @@ proc ocvolt::check::direct_states {base results vdd} {
     set lines [dict create]
     set number 0
     set closed 0
-    foreach line [split [string trimright [ocvolt::characterise::read_text $results] \n] \n] {
+    foreach line [split [string trimright [ocvolt::read_text $results] \n] \n] {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {$words eq "end"} {

@@ -1,5 +1,4 @@
 package provide ocvolt::extract 1.0
-package require ocvolt::characterise
 package require ocvolt
 package require ocvolt::corners
 package require ocvolt::netlist
@@ -102,7 +101,7 @@ proc ocvolt::extract::cell {base {build ""}} {
         ocvolt::fail "$output holds no transistor"
     }
     set channel [open $target w]
-    puts -nonewline $channel [canonical [ocvolt::characterise::read_text $output]]
+    puts -nonewline $channel [canonical [ocvolt::read_text $output]]
     close $channel
     return $target
 }

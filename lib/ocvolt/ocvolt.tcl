@@ -27,6 +27,45 @@ proc ocvolt::say {message} {
     flush stdout
 }
 
+proc ocvolt::read_text {path} {
+    if {![file exists $path]} {
+        ocvolt::fail "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a generated file of key and value lines, under a first comment naming its generator
+proc ocvolt::write_dict {path comment values} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# $comment"
+    dict for {key value} $values {
+        puts $channel [list $key $value]
+    }
+    close $channel
+    return $path
+}
+
+proc ocvolt::read_dict {path keys} {
+    set values [dict create]
+    foreach line [split [ocvolt::read_text $path] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        if {[catch {llength $line} count] || $count != 2} {
+            ocvolt::fail "$path: unreadable line \"[string range $line 0 60]\""
+        }
+        dict set values {*}$line
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            ocvolt::fail "$path has no $key"
+        }
+    }
+    return $values
+}
+
 proc ocvolt::usage {} {
     variable commands
     set lines {}

@@ -34,7 +34,7 @@ proc ocvolt::report::leakage {args} {
             set means [dict create]
             foreach flavour {kit lvt mvt} {
                 set path [ocvolt::characterise::results_file $flavour $corner $base]
-                set results [ocvolt::characterise::read_dict $path {leakage}]
+                set results [ocvolt::read_dict $path {leakage}]
                 set states [dict get $results leakage]
                 foreach part $parts {
                     dict set means $flavour $part [mean [lmap state $states {dict get $state $part}]]
