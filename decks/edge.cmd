@@ -4,10 +4,15 @@ if bad > 0
   set factor = 4
 @TRY@
 end
-* charge of the edge: from the ramp's start to five output slews past the output's threshold
+* charge of the edge: from the ramp's start to the later of the ramp's end and five output slews past
+* the output's threshold, since a slow ramp into a fast output is still charging the input and the
+* first stage when the output has settled
 let cross = -999
 meas tran cross when v(@OUT@)=@OUTLEVEL@ @EDGE@=1
 let stop = cross + 5*slew
+if stop < $t0rv
+  let stop = $t0rv
+end
 if cross < 0
   let stop = $tendv
 end

@@ -16,12 +16,12 @@ The design review of the architecture found ten faults, each shown by an ngspice
      - The variant was first judged against the fast twin. Moving one NMOS of the nor3_1 twin back to nfet_01v8 slowed its rise, the worst edge, by 0.8% to 4.4% at tt_025C_1v80, because nfet_01v8 has more junction capacitance. No device passed the 0.5% rule, so no variant existed and the mvt library had no inverter for ABC.
      - High
      - The kit cell is the original. A device sets the worst edge only when its move speeds that edge by at least 0.5% and by more than the other edge. A variant is accepted when each arc's worst delay is at most 1% above the kit cell's, and the change of each edge is reported as well.
-     - Test variants-classify-nor3 in ``tests/variants.test`` (nor3_1's PMOS devices set the worst edge and its NMOS devices do not), and the variant report ``build/reports/variant_report.csv`` at the sample corners.
+     - Test variants-classify-nor3 in ``tests/variants.test`` asserts that nor3_1's PMOS devices set the worst edge and its NMOS devices do not. It fails, because the rule classes the NMOS as setting the worst edge too (DR-16), and it stands as the listed miss ``plan:miss:variants_classify_nor3``. The variant report ``build/reports/variant_report.csv`` at the sample corners shows the restore loop giving the NMOS back.
    * - DR-2
      - The leakage parts added the current of every device of a series stack and left out the well current. For nor3_1 at ff_100C_1v95 in state A&B&C, the three off PMOS summed to 10.19 pA against a supply current of 8.49 pA, and the balance check dropped nor3_1 from that corner.
      - High
      - Leakage is the power of every source, wells and inputs included. Subthreshold current is the supply current less the gate and junction currents, and the currents of the four pg_pins and the inputs must balance within 1% or 1 pA.
-     - Test leakage-balance-nor3-ff in ``tests/characterise.test`` (states A&B&C and A&B&!C at ff_100C_1v95), and test leakage-resistor, which puts a resistor in place of the cell and compares with a hand calculation.
+     - Tests in ``tests/characterise.test``: leakage-parts-junction (one nfet with drain, gate and source on VPWR and body on VNB, whose junction part must equal the whole current delivered, with 65% through the drain junction and 35% through the source junction, and subthreshold near zero), leakage-parts-input-ground and leakage-parts-input-supply (1 Gohm from A to VGND or VPWR, which draws vdd\ :sup:`2`/R through the input pin in one state and nothing in the other), leakage-balance-nor3-ff (the balance of states A&B&C and A&B&!C at ff_100C_1v95), and leakage-resistor.
    * - DR-3
      - A plain operating point loses the stored state of dfrtp_1. After a clocked transient to Q high, ``op`` settled with Q at 4.7 nV, and the Q-high state at ff_100C_1v95 read 0.726 nA against 0.400 nA with the latch held.
      - High
@@ -85,7 +85,7 @@ The runs that built the first sample found the faults below in the plan or in it
    * - DR-12
      - The trapezoidal method rings in the current of a capacitive branch, so the supply current at one instant is not the static current. For inv_1 at ss_n40C_1v28 with 181 fF, VPB read -1.27 uA at the window's end, and the static correction turned the rise energy into -205 fJ.
      - Medium
-     - The static current is the mean over the last fifth of the window.
+     - Superseded by DR-18. The fix took the static current as the mean over the last fifth of the window, which still carried the slow tail of the internal nodes.
      - ``signoff`` arcs, energy items of the sample.
    * - DR-13
      - The default charge tolerance is too loose for the small currents at 1.10 V and -40 C. nor3_1 A to Y rise at ss_n40C_1v10 read 12.874 ns under the step rule against 12.896 ns at a 0.5 ps step (-0.17%).
@@ -131,7 +131,7 @@ The design as built (doc/design.rst) changes the architecture in eight places: e
      - Energy depended on the window, because the current at the window's end, still carrying the slow tail of the internal nodes, was subtracted as static current. nor3_1's fall energy at tt_025C_1v80, 10 ps and 0.5 fF read 2.18, 2.47 and 2.76 fJ with windows of 0.21, 0.46 and 2.1 ns, against a state leakage of 0.06 pA, and row 0 of the table stepped 13% between its first two loads.
      - Medium
      - The charge is integrated from the ramp's start to five output slews past the output's threshold, and the leakage taken out is that of the state's own operating point after the edge. The same point then reads 2.296 fJ with window factors 1, 4 and 16, and the first three loads of the row read 2.296, 2.349 and 2.429 fJ.
-     - Test energy-window in ``tests/review.test``.
+     - Test energy-window in ``tests/review.test``, and test characterise-energy-switched-inverter in ``tests/characterise.test``, which compares rise and fall energy with hand figures (C2 V\ :sup:`2` = 3.24 fJ and C1 V\ :sup:`2` = 9.72 fJ) of a cell of two switches and two capacitors.
    * - DR-19
      - The restore loop could give back every fast device, so its last candidate was the kit cell, which passes at 0%, and a variant could never be rejected.
      - Medium
@@ -199,3 +199,88 @@ The second review of the plan was done by reading it. Each case was checked agai
      - A minimum pulse width taken where Q stops switching lies where clock-to-Q has already grown far beyond the delay tables.
      - Not built yet (dfrtp_1).
      - The shortest clock pulse at which clock-to-Q grows by at most 10% and Q keeps its new state, and the same for the reset pulse with reset-to-Q.
+
+Findings of the checks and grids
+--------------------------------
+
+A review of the checks and tests that landed with the first sample found checks that could not fail and figures that had no hand calculation. The tests written for them found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-24
+     - The charge of an edge was integrated to five output slews past the output's threshold, which can come before the input ramp ends when a slow ramp drives a fast output. A case of a switched capacitor on the input read 1.82 fF rising and 2.46 fF falling at a 1.5 ns slew against 2 fF and 3 fF by hand, and a case with a crowbar path read its energy 43% and 45% low. buf_1 at tt_025C_1v80, 1.5 ns and 0.5 fF read 6.48 fJ rising and 11.93 fJ falling, against 5.98 fJ and 13.09 fJ with the whole ramp.
+     - Medium
+     - The charge is integrated to the later of the ramp's end and five output slews past the output's threshold.
+     - Tests characterise-pin-capacitance-slow-ramp and characterise-crowbar-slow-ramp in ``tests/characterise.test`` (both fail on the old deck).
+   * - DR-25
+     - The cache key left out the ``.spiceinit``, which ngspice reads before the deck, and the simulator's version, and it keyed each model file by its path and size. A ``.spiceinit`` with another option, a newer ngspice, or a model file edited in one digit reused the results of the old ones.
+     - Medium
+     - The ``.spiceinit`` is written from ``decks/spiceinit``, and the key holds its text, the lines that ``ngspice -v`` prints, and the text of each model file.
+     - Tests cache-key-netlist, cache-key-model, cache-key-spiceinit and cache-key-simulator in ``tests/cache.test`` (the model, ``.spiceinit`` and version cases fail on the old key).
+   * - DR-26
+     - ``ocvolt check variants`` passed a claim that rejects the variant without reading the build, so a build that accepted it, or a claim left rejected after a build that accepted, went unseen. A missing or garbled claim ended the check with a Tcl error instead of its FAIL line.
+     - Medium
+     - The check compares the accepted flag of the build's recipe with the claim's and fails on a difference either way. Every claim, recipe, netlist and results file that can't be read fails the check with its FAIL line.
+     - The tests of ``tests/checkvariants.test``, one for each way the check can fail, on a claim and build of their own under ``tests/cases/checkvariants/``.
+   * - DR-27
+     - No output pin carried ``max_capacitance`` and no pin ``max_transition``, so OpenSTA extrapolated past the tables without a word.
+     - Medium
+     - Each output pin carries ``max_capacitance`` (the largest load of the grid) and every pin ``max_transition`` (the largest slew).
+     - Tests liberty-2.11, liberty-7.3 and liberty-7.4 in ``tests/liberty.test``. OpenSTA reports 0.0521 pF on a 0.052 pF pin as violated and 0.0519 pF as met, and the same for a slew of 1.51 ns against 1.49 ns.
+   * - DR-28
+     - An operating point with a node held only by capacitors makes ngspice warn of a singular matrix and fall back to a transient operating point, which it reports as a success. The runner accepted such a session, and a test cell with a floating output read a leakage power of -505 nW with its currents balanced.
+     - Medium
+     - A session whose log shows a singular matrix or the transient fallback fails and is not cached.
+     - Test runner-op-singular in ``tests/runner.test`` (passes the session on the old runner).
+   * - DR-29
+     - Three figures were compared only with themselves. The leakage parts were checked against their own definitions, energy against itself with a four times longer window, and pin capacitance on a plain capacitor, which draws the same charge on both edges.
+     - Medium
+     - The self-comparisons are dropped. Each part is compared with a hand calculation on a cell whose edges or states differ.
+     - The leakage, energy and pin capacitance tests named in DR-2, DR-18 and DR-24.
+
+Cases of the third review
+-------------------------
+
+The third review read the plan after its grid refinement, Liberty paragraph, inversion section and budgets were changed, and checked each case against the text and the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - The refinement ran the kit flavour at tt_025C_1v80 and ss_n40C_1v10 only, and judged midpoints on rows and columns only. At a cell's centre the errors of both axes add, so in the last cell of lvt nor3_1 C to Y fall at ff_100C_1v95 a load midpoint 2.46% off and a slew midpoint 2.47% off both passed while the centre lay about 7% off. A draw of 1176 random off-grid points over the seven sample libraries, simulated outside the project, found misses of 5.02% and 5.06% in that cell.
+     - High
+     - Every flavour is refined at every corner of the written libraries. The centre of the last cell and of every cell touching a checked row or column is judged as well, and both intervals split where a centre misses. Passes repeat until the whole grid is judged clean, at most three times, and a table that still misses leaves its cell out at that corner with its error.
+     - Tests refine-layout-centres, refine-centre-miss, refine-centre-inside, refine-fast-corner, refine-plan-flavours and refine-lvt-nor3-ff in ``tests/refine.test``, and ``make grids``. The draw is not a gate of the project and is run again with a new seed at the next review.
+   * - R3-2
+     - The budget ran one full grid a pin for a222oi_1, but the Liberty asks for the fastest side state under its own ``when`` as well, which would have had the five screening points only, so a222oi_1 would have been left out of every library.
+     - High
+     - The fastest state of an arc with more than one sensitising state is run on the full grid and budgeted (858 transients a flavour and point for a222oi_1). An arc with one sensitising state gets no such group.
+     - Not built yet. It comes with a222oi_1 (``plan:cell:a222oi_1``), whose arcs are judged by ``signoff`` on both groups and whose min and max paths are timed in OpenSTA.
+   * - R3-3
+     - An area taken from the layout's bounding box would be 23% to 50% large. nor3_1's geometry spans 2.22 um by 3.20 um against an abutment box of 1.84 um by 2.72 um.
+     - Low
+     - None needed in the code, which reads the FIXED_BBOX and writes 5.0048 for nor3_1, the kit's area.
+     - Tests extract-1.1 and liberty-2.9, which compare with the literal areas.
+   * - R3-4
+     - An inversion study that follows the global least delay reports "none" for a curve whose -40 C end is lowest although it has a minimum near 80 C, and a check that follows the same least delay agrees with it.
+     - Medium
+     - Every local minimum of the 15 C spline is a candidate with its own 1 C window, and the check compares interior minima deeper than 10 ppm both ways.
+     - Not built yet. It belongs to the inversion step and its check (``plan:step:inversion`` and ``plan:check:inversion``), which come with a test of that curve.
+   * - R3-5
+     - The release check widened every "none" to a full sweep (about 518,000 short transients), and the release was budgeted at a guessed 0.1 s a transient with no line for refinement.
+     - Medium
+     - Windows stop widening at the ends of the range, a "none" is confirmed by the knots and a 1 C window at its end, and the release is budgeted at the measured 0.07 CPU s an edge with refinement.
+     - Not built yet. It belongs to the release build and the inversion check (``plan:step:release`` and ``plan:check:inversion``).

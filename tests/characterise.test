@@ -83,11 +83,14 @@ proc test_cell {name} {
         arcs [ocvolt::cell::arcs {A} {Y !A}]]
 }
 
-# one session of a test cell at one operating point, run and parsed
-proc run_session {cell netlist corner grid points leakage} {
+# one session of a test cell at one operating point, run and parsed, its deck rewritten by patch if given
+proc run_session {cell netlist corner grid points leakage {patch {}}} {
     set plan [dict create corners [list [ocvolt::corners::get $corner]] grid $grid points $points \
         leakage $leakage purpose test]
     lassign [ocvolt::deck::session $cell $netlist $plan] deck modelfiles
+    if {[llength $patch]} {
+        set deck [{*}$patch $deck]
+    }
     set key [ocvolt::cache::key $deck [dict get $netlist text] $modelfiles]
     set job [dict create key $key deck $deck netlist [dict get $netlist text] \
         label "[dict get $netlist subckt] test" points 1]
@@ -98,6 +101,40 @@ proc run_session {cell netlist corner grid points leakage} {
 # two of inv_1's kit index values on each axis
 set grid {index_1 {2.30506e-11 1.22474e-10} index_2 {1.33517e-15 9.52062e-15}}
 
+# the same loads with a slowest slew of 1.5 ns, a ramp of 2.5 ns
+set slow_grid {index_1 {2.30506e-11 1.5e-9} index_2 {1.33517e-15 9.52062e-15}}
+
+set all_points {{0 0} {{0 0} {0 1} {1 0} {1 1}}}
+
+# the levels of Y and A at the end of each edge's charge window, added to the point's results
+proc window_deck {deck} {
+    set windows [regsub -all -line {^meas tran qi integ i\(\S+\) from=\S+ to=(\S+)$} $deck {&
+meas tran output_end find v(y) at=\1
+meas tran input_end find v(a) at=\1
+set output_endv = "$\&output_end"
+set input_endv = "$\&input_end"} deck]
+    set results [regsub -all -line {^(set result\d = "(rise|fall)_bad [^"]*)"$} $deck \
+        {\1 \2_output_end $output_endv \2_input_end $input_endv"} deck]
+    if {$windows == 0 || $results != $windows} {
+        error "the deck has $windows charge windows (\"meas tran qi integ ...\") and $results edge results to extend"
+    }
+    return $deck
+}
+
+proc missing_items {results} {
+    set missing [dict get $results missing]
+    return [expr {[llength $missing] ? $missing : "none"}]
+}
+
+proc point_figures {parsed key names} {
+    set values [dict get $parsed point $key]
+    set figures [dict create]
+    foreach name $names {
+        dict set figures $name [dict get $values $name]
+    }
+    return $figures
+}
+
 # pin capacitance
 
 test characterise-pin-capacitance {a 2 fF capacitor on A reads 2 fF on both edges} -body {
@@ -107,6 +144,92 @@ test characterise-pin-capacitance {a 2 fF capacitor on A reads 2 fF on both edge
     dict create rise_bad [dict get $values rise_bad] fall_bad [dict get $values fall_bad] \
         cap_rise [dict get $values cap_rise] cap_fall [dict get $values cap_fall]
 } -match figures -result {rise_bad 0 fall_bad 0 cap_rise {2e-15 0.02} cap_fall {2e-15 0.02}}
+
+# Ca 1 fF on A, and Cb 2 fF through a switch that is on while A is below half the supply
+proc switched_capacitance {name grid} {
+    set cell [test_cell $name]
+    set parsed [run_session $cell [case_netlist $name] tt_025C_1v80 $grid $::all_points 1 window_deck]
+    set results [ocvolt::characterise::assemble $cell kit tt_025C_1v80 $grid $parsed test]
+    set figures [dict create missing [missing_items $results]]
+    foreach edge {rise fall} {
+        dict set figures cap_$edge [dict get $results capacitance A $edge]
+    }
+    dict for {item value} [point_figures $parsed {tt_025C_1v80 A Y 0 1 1} {rise_input_end fall_input_end}] {
+        dict set figures centre_$item $value
+    }
+    return $figures
+}
+
+test characterise-pin-capacitance-switched {Ca 1 fF and Cb 2 fF switched: rise (Ca + Cb/2) = 2 fF, fall (Ca + Cb) = 3 fF, through assemble} -body {
+    switched_capacitance pin_capacitance_switch $grid
+} -match figures -result {missing none cap_rise {2e-15 0.02} cap_fall {3e-15 0.02}
+    centre_rise_input_end {0 0 0.018} centre_fall_input_end {1.8 0.01}}
+
+# a ramp of 2.5 ns into an output of about 146 ps slew, so the charge window must reach the ramp's end
+test characterise-pin-capacitance-slow-ramp {the same cell at a 1.5 ns slew: rise 2 fF, fall 3 fF, A at its rail at the window's end} -body {
+    switched_capacitance pin_capacitance_switch $slow_grid
+} -match figures -result {missing none cap_rise {2e-15 0.02} cap_fall {3e-15 0.02}
+    centre_rise_input_end {0 0 0.018} centre_fall_input_end {1.8 0.01}}
+
+# the switched capacitors, a 1 kohm inverter with 1 fF on Y, and a crowbar of 100 kohm from VPWR to
+# VGND that conducts while A is between 0.3 V and 1.5 V, for two thirds of the ramp. Both energies
+# hold vdd^2/100k over that time, and the output rise adds 1 fF * vdd^2.
+proc crowbar_figures {point} {
+    set cell [test_cell pin_capacitance_crowbar]
+    set parsed [run_session $cell [case_netlist pin_capacitance_crowbar] tt_025C_1v80 $::slow_grid \
+        $::all_points 1 window_deck]
+    set results [ocvolt::characterise::assemble $cell kit tt_025C_1v80 $::slow_grid $parsed test]
+    lassign $point row column
+    set figures [dict create missing [missing_items $results]]
+    foreach table {rise_energy fall_energy} {
+        dict set figures $table [lindex [dict get [lindex [dict get $results timing] 0] $table] $row $column]
+    }
+    if {$point eq {1 1}} {
+        foreach edge {rise fall} {
+            dict set figures cap_$edge [dict get $results capacitance A $edge]
+        }
+    } else {
+        dict for {name value} [point_figures $parsed [list tt_025C_1v80 A Y 0 $row $column] {cap_rise cap_fall}] {
+            dict set figures $name $value
+        }
+    }
+    dict for {name value} [point_figures $parsed [list tt_025C_1v80 A Y 0 $row $column] {rise_input_end fall_input_end}] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# ramp 38.4 ps: crowbar 3.24e-5 W for 25.6 ps, 0.830 fJ
+test characterise-crowbar-fast-ramp {crowbar cell at 23 ps and 9.5 fF: rise energy 4.07 fJ, fall 0.830 fJ, caps 2 fF and 3 fF} -body {
+    crowbar_figures {0 1}
+} -match figures -result {missing none rise_energy {4.0698e-15 0.02} fall_energy {8.2982e-16 0.02}
+    cap_rise {2e-15 0.02} cap_fall {3e-15 0.02} rise_input_end {0 0 0.018} fall_input_end {1.8 0.01}}
+
+# ramp 2.5 ns: crowbar 3.24e-5 W for 1.667 ns, 54.0 fJ, and the output settles over 1 ns before the ramp ends
+test characterise-crowbar-slow-ramp {crowbar cell at 1.5 ns and 9.5 fF: rise energy 57.24 fJ, fall 54.0 fJ, caps 2 fF and 3 fF} -body {
+    crowbar_figures {1 1}
+} -match figures -result {missing none rise_energy {5.724e-14 0.02} fall_energy {5.4e-14 0.02}
+    cap_rise {2e-15 0.02} cap_fall {3e-15 0.02} rise_input_end {0 0 0.018} fall_input_end {1.8 0.01}}
+
+# energy
+
+# an inverter of two switches of 10 kohm, with C2 1 fF from Y to VGND and R1 1 kohm and C1 3 fF in
+# series from Y to VPWR: VPWR delivers (C2 + load) * vdd on an output rise and C1 * vdd on a fall
+test characterise-energy-switched-inverter {rise C2*vdd^2 = 3.24 fJ, fall C1*vdd^2 = 9.72 fJ at every point, Y settled at each window's end} -body {
+    set parsed [run_session [test_cell energy_inverter] [case_netlist energy_inverter] tt_025C_1v80 \
+        $grid $all_points 0 window_deck]
+    set figures [dict create]
+    foreach point {{0 0} {0 1} {1 0} {1 1}} {
+        dict for {name value} [point_figures $parsed [list tt_025C_1v80 A Y 0 {*}$point] \
+            {rise_bad fall_bad rise_energy fall_energy rise_output_end fall_output_end}] {
+            dict set figures [join $point ""]/$name $value
+        }
+    }
+    return $figures
+} -match figures -result [concat {*}[lmap point {00 01 10 11} {
+    list $point/rise_bad 0 $point/fall_bad 0 $point/rise_energy {3.24e-15 0.02} $point/fall_energy {9.72e-15 0.02} \
+        $point/rise_output_end {1.8 0.002} $point/fall_output_end {0 0 0.0036}
+}]]
 
 # leakage
 
@@ -132,6 +255,8 @@ foreach when {!A A} {
         $when/junction {0 0 1e-18} $when/balance {0 0 1.8e-11} $when/failed none
 }
 
+# Y is tied to VGND through 1 Gohm, which draws nothing, because the runner fails an operating point
+# with a node that has no DC path
 test leakage-resistor {1 Gohm from VPWR to VGND leaks vdd^2/R in every state} -body {
     resistor_leakage leakage_resistor
 } -match figures -result $resistor_bounds
@@ -141,6 +266,89 @@ test leakage-resistor {1 Gohm from VPWR to VGND leaks vdd^2/R in every state} -b
 test leakage-resistor-device {the same resistor beside one device with all four terminals on VGND} -body {
     resistor_leakage leakage_resistor_device
 } -match figures -result $resistor_bounds
+
+# the drain and source junction currents of X0, read apart beside the deck's own figures
+proc junction_deck {deck} {
+    set reading [string map {INSTANCE @m.xdut.x0.msky130_fd_pr__nfet_01v8} {let drain_junction = INSTANCE[ibd]
+let source_junction = INSTANCE[ibs]
+\1 drain $\&drain_junction source $\&source_junction\2}]
+    set count [regsub -all -line {^(echo "leakage [^"]*)(" >> results.txt)$} $deck $reading deck]
+    if {$count == 0} {
+        error "the deck has no leakage line to extend (echo \"leakage ...\" >> results.txt)"
+    }
+    return $deck
+}
+
+# one nfet with drain, gate and source on VPWR and its body on VNB: all that VPWR delivers crosses
+# the two junctions, and none the channel. Y is tied to VGND through 1 Gohm, because a node held by
+# capacitors alone sends the operating point to ngspice's transient fallback, which leaves junction
+# charging current in the source currents.
+test leakage-parts-junction {nfet with d, g and s on VPWR at ff_100C_1v95: junction = supply = |ibd| + |ibs|, subthreshold and gate 0} -body {
+    set vdd 1.95
+    set parsed [run_session [test_cell leakage_junction] [case_netlist leakage_junction] ff_100C_1v95 \
+        $grid {} 1 junction_deck]
+    set figures [dict create]
+    foreach vector [ocvolt::cell::vectors {A}] {
+        set raw [dict get $parsed leakage [list ff_100C_1v95 [dict get $vector A]]]
+        set state [ocvolt::characterise::leakage_state {} $raw {A} $vector $vdd]
+        set when [dict get $state when]
+        set supply [expr {-[dict get $raw vpwr] - [dict get $raw vpb]}]
+        set device [expr {abs([dict get $raw drain]) + abs([dict get $raw source])}]
+        dict set figures $when/failed [expr {[dict exists $state failed] ? [dict get $state failed] : "none"}]
+        dict set figures $when/supply $supply
+        dict set figures $when/device_to_supply [expr {$device / $supply}]
+        dict set figures $when/power_to_device [expr {[dict get $state power] / ($vdd * $device)}]
+        dict set figures $when/current_to_device [expr {[dict get $state current] / $device}]
+        dict set figures $when/junction_to_supply [expr {[dict get $state junction] / $supply}]
+        dict set figures $when/subthreshold_to_supply [expr {[dict get $state subthreshold] / $supply}]
+        dict set figures $when/gate [dict get $state gate]
+        dict set figures $when/drain_share [expr {abs([dict get $raw drain]) / $device}]
+        dict set figures $when/source_share [expr {abs([dict get $raw source]) / $device}]
+    }
+    return $figures
+} -match figures -result [concat {*}[lmap when {!A A} {
+    list $when/failed none $when/supply {> 1e-12} $when/device_to_supply {1 0.01} $when/power_to_device {1 0.01} \
+        $when/current_to_device {1 0.01} $when/junction_to_supply {1 0.01} $when/subthreshold_to_supply {0 0 0.01} \
+        $when/gate {0 0 1e-18} $when/drain_share {> 0.1} $when/source_share {> 0.1}
+}]]
+
+proc input_leakage {name} {
+    set parsed [run_session [test_cell $name] [case_netlist $name] tt_025C_1v80 $::grid {} 1]
+    set figures [dict create]
+    foreach vector [ocvolt::cell::vectors {A}] {
+        set raw [dict get $parsed leakage [list tt_025C_1v80 [dict get $vector A]]]
+        set state [ocvolt::characterise::leakage_state {} $raw {A} $vector 1.8]
+        set when [dict get $state when]
+        dict set figures $when/failed [expr {[dict exists $state failed] ? [dict get $state failed] : "none"}]
+        foreach item {power current subthreshold gate junction} {
+            dict set figures $when/$item [dict get $state $item]
+        }
+    }
+    return $figures
+}
+
+proc input_bounds {drawing} {
+    set bounds {}
+    foreach when {!A A} {
+        if {$when eq $drawing} {
+            lappend bounds $when/failed none $when/power {3.24e-9 0.01} $when/current {1.8e-9 0.01} \
+                $when/subthreshold {1.8e-9 0.01}
+        } else {
+            lappend bounds $when/failed none $when/power {0 0 1e-15} $when/current {0 0 1e-15} \
+                $when/subthreshold {0 0 1e-15}
+        }
+        lappend bounds $when/gate {0 0 1e-18} $when/junction {0 0 1e-18}
+    }
+    return $bounds
+}
+
+test leakage-parts-input-ground {1 Gohm from A to VGND: in A the input source delivers vdd/R, power 3.24 nW, current and subthreshold 1.8 nA; in !A all 0} -body {
+    input_leakage leakage_input_ground
+} -match figures -result [input_bounds A]
+
+test leakage-parts-input-supply {1 Gohm from A to VPWR: in !A VPWR delivers vdd/R into the input, power 3.24 nW, current and subthreshold 1.8 nA; in A all 0} -body {
+    input_leakage leakage_input_supply
+} -match figures -result [input_bounds !A]
 
 # leakage balance of nor3_1
 
@@ -152,7 +360,7 @@ proc nor3_netlist {} {
     return $path
 }
 
-test leakage-balance-nor3-ff {nor3_1 at ff_100C_1v95: the currents balance, power counts every source, the parts add up} -body {
+test leakage-balance-nor3-ff {nor3_1 at ff_100C_1v95: the currents balance, VPB carries a share of the power} -body {
     set cell [ocvolt::cell::load nor3_1]
     set jobs [ocvolt::characterise::jobs $cell [nor3_netlist] leakage {ff_100C_1v95} \
         [ocvolt::corners::kit_index nor3_1] {} 1]
@@ -165,29 +373,16 @@ test leakage-balance-nor3-ff {nor3_1 at ff_100C_1v95: the currents balance, powe
         set raw [dict get $parsed leakage [list ff_100C_1v95 $bits]]
         set state [ocvolt::characterise::leakage_state $bits $raw {A B C} $vector $vdd]
         set when [dict get $state when]
-
-        # every source's voltage times the current it delivers
-        set sum [expr {-$vdd * [dict get $raw vpwr] - $vdd * [dict get $raw vpb] \
-            - 0 * [dict get $raw vgnd] - 0 * [dict get $raw vnb]}]
-        dict for {pin level} $vector {
-            set sum [expr {$sum - $level * $vdd * [dict get $raw in_$pin]}]
-        }
         set power [dict get $state power]
-        set current [dict get $state current]
-        set parts [expr {[dict get $state subthreshold] + [dict get $state gate] + [dict get $state junction]}]
         dict set figures $when/failed [expr {[dict exists $state failed] ? [dict get $state failed] : "none"}]
         dict set figures $when/balance [dict get $state balance]
         dict set figures $when/power $power
-        dict set figures $when/power_against_sum [expr {$power / $sum - 1}]
         dict set figures $when/vpb_share [expr {-$vdd * [dict get $raw vpb] / $power}]
-        dict set figures $when/parts_against_current [expr {$parts / $current - 1}]
     }
     return $figures
 } -match figures -result {
-    A&B&C/failed none A&B&C/balance {0 0 1e-12} A&B&C/power number A&B&C/power_against_sum {0 0 1e-9}
-    A&B&C/vpb_share {> 0.01} A&B&C/parts_against_current {0 0 1e-9}
-    A&B&!C/failed none A&B&!C/balance {0 0 1e-12} A&B&!C/power number A&B&!C/power_against_sum {0 0 1e-9}
-    A&B&!C/vpb_share {> 0.01} A&B&!C/parts_against_current {0 0 1e-9}
+    A&B&C/failed none A&B&C/balance {0 0 1e-12} A&B&C/power number A&B&C/vpb_share {> 0.01}
+    A&B&!C/failed none A&B&!C/balance {0 0 1e-12} A&B&!C/power number A&B&!C/vpb_share {> 0.01}
 }
 
 # made-up currents: VPWR and VPB draw the supply, VGND, VNB and input A return it less the imbalance

@@ -6,8 +6,8 @@ file delete -force $scratch
 file mkdir $scratch
 
 # a kit root that holds one unreadable layout and the real technology files
-proc junk_kit {} {
-    set kit [file join $::scratch junkkit]
+proc nokit {} {
+    set kit [file join $::scratch nokit]
     set folder [file join $kit sky130A libs.ref sky130_fd_sc_hd mag]
     file mkdir $folder
     set channel [open [file join $folder sky130_fd_sc_hd__junk_1.mag] w]
@@ -57,7 +57,7 @@ test extract-2.2 {an absent layout fails and names it} -body {
 
 test extract-2.3 {an unreadable layout fails and leaves no netlist} -setup {
     set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) [junk_kit]
+    set ::env(PDK_ROOT) [nokit]
 } -body {
     list [catch {ocvolt::extract::cell junk_1 $scratch} message] \
         [string match {Magic wrote no netlist for *sky130_fd_sc_hd__junk_1.mag; see *magic.log} $message] \

@@ -1,30 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# stand-ins for packages not in place yet, removed at the end of the file
-set stubs {}
-if {[package versions ocvolt::cell] eq ""} {
-    namespace eval ::ocvolt::cell {}
-    proc ::ocvolt::cell::load {base} {
-        set channel [open [ocvolt::path cells $base.tcl]]
-        set cell [read $channel]
-        close $channel
-        dict set cell kit_name sky130_fd_sc_hd__$base
-        return $cell
-    }
-    proc ::ocvolt::cell::name {base flavour} {
-        return [dict get {kit sky130_fd_sc_hd__ lvt ocvolt_hd_lvt__ mvt ocvolt_hd_mvt__} $flavour]$base
-    }
-    package provide ocvolt::cell 1.0
-    lappend stubs ocvolt::cell
-}
-if {[package versions ocvolt::extract] eq ""} {
-    namespace eval ::ocvolt::extract {}
-    proc ::ocvolt::extract::area {base} {
-        return [dict get {nor3_1 5.0048 inv_1 3.7536} $base]
-    }
-    package provide ocvolt::extract 1.0
-    lappend stubs ocvolt::extract
-}
+package require ocvolt::cell
+package require ocvolt::extract
 package require ocvolt::liberty
 
 set corner tt_025C_1v80
@@ -230,8 +207,9 @@ test liberty-2.8 {output pin, function and arc attributes} -body {
 } -result {output !(A|B|C) negative_unate combinational 3 3}
 
 test liberty-2.9 {area and pg_pin groups} -body {
+    # the abutment box of nor3_1 is 1.84 um by 2.72 um, 5.0048 um2
     set cell [kit_cell nor3_1]
-    set found [list [expr {[ocvolt::liberty::attribute $cell area] == [ocvolt::extract::area nor3_1]}]]
+    set found [list [ocvolt::liberty::attribute $cell area]]
     foreach pg [ocvolt::liberty::groups $cell pg_pin] {
         lappend found [lindex $pg 2 0] [ocvolt::liberty::attribute $pg pg_type] \
             [ocvolt::liberty::attribute $pg voltage_name]
@@ -240,7 +218,7 @@ test liberty-2.9 {area and pg_pin groups} -body {
         }
     }
     set found
-} -result {1 VPWR primary_power VPWR VPB VGND primary_ground VGND VNB VPB nwell VPB VNB pwell VNB}
+} -result {5.0048 VPWR primary_power VPWR VPB VGND primary_ground VGND VNB VPB nwell VPB VNB pwell VNB}
 
 test liberty-2.10 {a timing when string is written to the arc and its power} -setup {
     set build [makeDirectory liberty-when]
@@ -258,6 +236,24 @@ test liberty-2.10 {a timing when string is written to the arc and its power} -se
 } -cleanup {
     removeDirectory liberty-when
 } -result {A A}
+
+test liberty-2.11 {limits of the grid: max_transition on every pin, max_capacitance on the outputs} -body {
+    # the case of nor3_1 has index_1 up to 1.5e-09 s and index_2 up to 5.2e-14 F, that of inv_1
+    # index_1 up to 1.5e-09 s and index_2 up to 6.8e-14 F
+    set found {}
+    foreach base {nor3_1 inv_1} {
+        foreach pin [ocvolt::liberty::groups [kit_cell $base] pin] {
+            set limits [list [lindex $pin 2 0] [ocvolt::liberty::attribute $pin max_transition]]
+            if {[ocvolt::liberty::attribute $pin direction] eq "output"} {
+                lappend limits [ocvolt::liberty::attribute $pin max_capacitance]
+            } elseif {![catch {ocvolt::liberty::attribute $pin max_capacitance}]} {
+                lappend limits "input with max_capacitance"
+            }
+            lappend found $base $limits
+        }
+    }
+    set found
+} -result {nor3_1 {A 1.5} nor3_1 {B 1.5} nor3_1 {C 1.5} nor3_1 {Y 1.5 0.052} inv_1 {A 1.5} inv_1 {Y 1.5 0.068}}
 
 test liberty-3.1 {a cell with a missing point is left out and named with the point} -setup {
     set build [makeDirectory liberty-missing]
@@ -303,6 +299,20 @@ test liberty-3.3 {a cell whose capacitance or leakage was not measured is left o
 } -cleanup {
     removeDirectory liberty-missing
 } -result {{left out sky130_fd_sc_hd__inv_1 at tt_025C_1v80: no capacitance of A; no leakage of state !A: currents do not balance} {ocvolt_hd_kit__tt_025C_1v80 not written: no cell left}}
+
+test liberty-3.5 {a cell whose grid misses between points at its corner is left out, named with the error} -setup {
+    set build [makeDirectory liberty-between]
+    place $build [flavoured [case nor3_1] lvt]
+    set result [flavoured [case inv_1] lvt]
+    dict set result missing {{between {A to Y cell_fall misses by 5.06% (4.10 ps) between points near slew 1.2e-09 s, load 4.5e-14 F}}}
+    place $build $result
+} -body {
+    set said [writer $build -flavours lvt]
+    set library [ocvolt::liberty::read_library [library_file $build lvt]]
+    list [lindex $said 0] [lmap cell [ocvolt::liberty::groups $library cell] {lindex $cell 2}]
+} -cleanup {
+    removeDirectory liberty-between
+} -result {{left out ocvolt_hd_lvt__inv_1 at tt_025C_1v80: the grid misses between points: A to Y cell_fall misses by 5.06% (4.10 ps) between points near slew 1.2e-09 s, load 4.5e-14 F} ocvolt_hd_lvt__nor3_1}
 
 test liberty-3.4 {a capacitance absent without a missing row fails} -setup {
     set build [makeDirectory liberty-missing]
@@ -537,6 +547,31 @@ test liberty-7.2 {Yosys reads the library with no warning} -body {
     list $status $problems [regexp {Imported 2 cell types} $log]
 } -result {0 {} 1}
 
+# one nor3_1 of the kit library, loaded through the port Y
+# the report is read without -violators, with which OpenSTA printed no row for a load below 0.053 pF
+proc sta_check {check setting} {
+    if {[auto_execok sta] eq ""} {
+        error "sta is not on PATH"
+    }
+    set netlist [file join $::cases liberty nor3_1_load.v]
+    set script [makeFile "read_liberty [kit_library]\nread_verilog $netlist\nlink_design nor3_1_load\n$setting\nreport_check_types $check -digits 4\n" check_types.sta]
+    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} log]
+    removeFile check_types.sta
+    set problems [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}]
+    set rows [regexp -all -inline -line {^gate/\S+\s+\S+\s+\S+\s+\S+ \(\w+\)$} $log]
+    list $status $problems $rows
+}
+
+test liberty-7.3 {OpenSTA flags a load just past max_capacitance of nor3_1 (0.052 pF) and not one just inside} -body {
+    list [sta_check -max_capacitance "set_load 0.0521 \[get_ports Y\]"] \
+        [sta_check -max_capacitance "set_load 0.0519 \[get_ports Y\]"]
+} -result {{0 {} {{gate/Y                                  0.0520    0.0521   -0.0001 (VIOLATED)}}} {0 {} {{gate/Y                                  0.0520    0.0519    0.0001 (MET)}}}}
+
+test liberty-7.4 {OpenSTA flags an input slew just past max_transition of nor3_1 (1.5 ns) and not one just inside} -body {
+    list [sta_check -max_slew "set_input_transition 1.51 \[get_ports A\]"] \
+        [sta_check -max_slew "set_input_transition 1.49 \[get_ports A\]"]
+} -result {{0 {} {{gate/A                                  1.5000    1.5100   -0.0100 (VIOLATED)}}} {0 {} {{gate/A                                  1.5000    1.4900    0.0100 (MET)}}}}
+
 test liberty-8.1 {an unclosed group fails to parse} -body {
     ocvolt::liberty::parse "library (x) \{ cell (y) \{ area : 1; \}"
 } -returnCodes error -result {group library (x) is not closed}
@@ -553,8 +588,4 @@ test liberty-8.4 {text that is not a library fails to parse} -body {
     ocvolt::liberty::parse "cell (x) \{ \}"
 } -returnCodes error -result {the text does not start with a library group}
 
-foreach package $stubs {
-    package forget $package
-    namespace delete ::$package
-}
 cleanupTests

@@ -186,17 +186,29 @@ test energy-window {nor3_1 A to Y at tt_025C_1v80, loads 0 and 1 of row 0: every
 
 # committed grids against the decks written now
 
-proc review_grid {keys {without {}}} {
+# a grid of one or two passes: the kit's index, then the kit's index with one slew added
+proc review_passes {count} {
+    review_nor3
     set index [ocvolt::corners::kit_index nor3_1]
-    set grid [dict create index_1 [dict get $index index_1] index_2 [dict get $index index_2] refine_keys $keys]
-    ocvolt::write_dict [ocvolt::characterise::grid_file nor3_1] "the kit's index of nor3_1 with the given keys" \
-        [dict remove $grid {*}$without]
+    set passes {}
+    set grid $index
+    for {set pass 1} {$pass <= $count} {incr pass} {
+        if {$pass == 2} {
+            dict set grid index_1 [lsort -real [concat [dict get $index index_1] 7.5e-10]]
+        }
+        set plan [ocvolt::characterise::refine_plan nor3_1 $grid]
+        lappend passes [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
+            keys [lmap job [dict get $plan jobs] {dict get $job key}]]
+    }
+    return $passes
 }
 
-proc review_keys {} {
-    review_nor3
-    set plan [ocvolt::characterise::refine_plan nor3_1 [ocvolt::corners::kit_index nor3_1]]
-    return [lmap job [dict get $plan jobs] {dict get $job key}]
+proc review_grid {passes {final {}} {without {}}} {
+    set last [lindex $passes end]
+    set grid [dict create index_1 [dict get $last index_1] index_2 [dict get $last index_2] misses {} passes $passes]
+    set grid [dict merge $grid $final]
+    ocvolt::write_dict [ocvolt::characterise::grid_file nor3_1] "the kit's index of nor3_1 with the given passes" \
+        [dict remove $grid {*}$without]
 }
 
 test check-grids-none {a grids folder with no grid fails} -setup {
@@ -208,33 +220,54 @@ test check-grids-none {a grids folder with no grid fails} -setup {
     set ocvolt::root $kept_root
 } -match glob -result 1 -output "*check grids: FAIL no grid under cells/grids*"
 
-test check-grids-current {a grid written with the keys of the refinement plan now passes} -setup {
+test check-grids-current {a grid of two passes, each with the keys of its plan now, passes} -setup {
     set ocvolt::root $nor3_root
 } -body {
-    review_grid [review_keys]
+    review_grid [review_passes 2]
     ocvolt::check::grids
 } -cleanup {
     set ocvolt::root $kept_root
 } -match glob -result 0 -output "*check grids: PASS 1 grids, 0 stale or unreadable*"
 
-test check-grids-stale {a grid with one key of another deck fails with "run make grids"} -setup {
+test check-grids-stale {a second pass with one key of another deck fails with "run make grids"} -setup {
     set ocvolt::root $nor3_root
 } -body {
-    set keys [review_keys]
-    review_grid [lreplace $keys end end [string repeat 0 64]]
+    set passes [review_passes 2]
+    set keys [dict get [lindex $passes 1] keys]
+    lset passes 1 [dict replace [lindex $passes 1] keys [lreplace $keys end end [string repeat 0 64]]]
+    review_grid $passes
     ocvolt::check::grids nor3_1
 } -cleanup {
     set ocvolt::root $kept_root
-} -match glob -result 1 -output "nor3_1: the grid was refined from other decks; run make grids\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
+} -match glob -result 1 -output "nor3_1: pass 2 of the grid was refined from other decks, netlists or models; run make grids\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
 
-test check-grids-no-keys {a grid without refine_keys fails and says so} -setup {
+test check-grids-other-index {a first pass on another index than the kit's fails} -setup {
     set ocvolt::root $nor3_root
 } -body {
-    review_grid [review_keys] refine_keys
+    review_grid [lrange [review_passes 2] 1 1]
     ocvolt::check::grids nor3_1
 } -cleanup {
     set ocvolt::root $kept_root
-} -match glob -result 1 -output "nor3_1: */cells/grids/nor3_1.tcl has no refine_keys\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
+} -match glob -result 1 -output "nor3_1: the grid was refined from another index than the kit's; run make grids\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
+
+test check-grids-not-last {a grid that is not the one its last pass judged fails} -setup {
+    set ocvolt::root $nor3_root
+} -body {
+    set passes [review_passes 2]
+    review_grid $passes [dict create index_1 [dict get [lindex $passes 0] index_1]]
+    ocvolt::check::grids nor3_1
+} -cleanup {
+    set ocvolt::root $kept_root
+} -match glob -result 1 -output "nor3_1: the grid is not the one its last pass judged; run make grids\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
+
+test check-grids-no-passes {a grid without its passes fails and says so} -setup {
+    set ocvolt::root $nor3_root
+} -body {
+    review_grid [review_passes 1] {} passes
+    ocvolt::check::grids nor3_1
+} -cleanup {
+    set ocvolt::root $kept_root
+} -match glob -result 1 -output "nor3_1: */cells/grids/nor3_1.tcl has no passes\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
 
 test check-grids-missing {a cell named without a grid file fails and says so} -setup {
     set ocvolt::root $nor3_root

@@ -92,6 +92,133 @@ test variants-judge-swapped {the variant's other edge becomes its worst: judged 
     judged {{100e-12 80e-12} {80e-12 100e-12}} {{90e-12 101.01e-12} {100.99e-12 90e-12}}
 } -result {{tt_025C_1v80 0 0 0}}
 
+# restore order
+
+test variants-restore-order-x0 {X0 helped more than X1: X1 is given back first, X2 sets no worst edge} -body {
+    ocvolt::variants::restore_order {
+        X0 {sets_worst 1 worst_gain 0.031}
+        X1 {sets_worst 1 worst_gain 0.012}
+        X2 {sets_worst 0 worst_gain 0.004}
+    }
+} -result {X1 X0}
+
+test variants-restore-order-x1 {X1 helped more than X0: X0 is given back first, X2 sets no worst edge} -body {
+    ocvolt::variants::restore_order {
+        X0 {sets_worst 1 worst_gain 0.012}
+        X1 {sets_worst 1 worst_gain 0.031}
+        X2 {sets_worst 0 worst_gain 0.045}
+    }
+} -result {X0 X1}
+
+test variants-restore-order-none {no device sets a worst edge: nothing to give back} -body {
+    ocvolt::variants::restore_order {
+        X0 {sets_worst 0 worst_gain 0.003}
+        X1 {sets_worst 0 worst_gain 0.0}
+    }
+} -result {}
+
+# variant report, on made-up results of inv_1
+
+proc report_root {name} {
+    set folder [makeDirectory $name]
+    file link -symbolic [file join $folder cells] [file join $::root cells]
+    file copy [file join $::cases variants report] [file join $folder build]
+    return $folder
+}
+
+proc report_rows {folder} {
+    set kept $ocvolt::root
+    set ocvolt::root $folder
+    try {
+        set path [quietly {ocvolt::variants::report {inv_1} {tt_025C_1v80 ss_n40C_1v28}}]
+    } finally {
+        set ocvolt::root $kept
+    }
+    set lines [split [string trimright [ocvolt::read_text $path] \n] \n]
+    set header [split [lindex $lines 0] ,]
+    set rows [dict create]
+    foreach line [lrange $lines 1 end] {
+        set row [dict create]
+        foreach name $header value [split $line ,] {
+            dict set row $name $value
+        }
+        dict set rows [dict get $row corner] $row
+    }
+    return $rows
+}
+
+proc picked {rows names} {
+    set found {}
+    dict for {corner row} $rows {
+        lappend found $corner [lmap name $names {dict get $row $name}]
+    }
+    return $found
+}
+
+# kit and mvt delays of the case in ps, rise/fall at each point, with the kit's faster edge marked:
+#   tt_025C_1v80  kit (0,0) 100/60*  (0,1) 200*/300  (1,0) 150/120*  (1,1) 400*/500
+#                 mvt       90/75          230/290          140/100          395/480
+#   ss_n40C_1v28  kit (0,0) 300/200* (0,1) 500*/700  (1,0) 400/350*  (1,1) 900*/1000
+#                 mvt       280/240        510/690          390/340          850/990
+# the faster edge changes at tt by +15 (fall), +30 (rise), -20 (fall) and -5 ps (rise), so it is
+# slowed most by 30 ps, 30/200 = 15.0% of the kit's rise (the 15/60 = 25% at (0,0) is not the point
+# slowed most), and sped most by 20 ps, and at ss it changes by +40 (fall), +10 (rise), -10 (fall) and
+# -50 ps (rise), giving 40 ps, 40/200 = 20.0%, and -50 ps.
+# read on the other edge, both corners would give -10 ps as the most slowed.
+# the worst edge changes at tt by 90/100, 290/300, 140/150 and 480/500, at most -3.33%, and at ss by
+# 280/300, 690/700, 390/400 and 990/1000, at most -1.00%.
+test variants-report-delays {faster edge slowed most and sped most, and the worst edge, at each corner} -setup {
+    set folder [report_root variants-report]
+} -body {
+    picked [report_rows $folder] {worst_edge_change_pct faster_edge_most_slowed_ps faster_edge_most_slowed_pct faster_edge_most_sped_ps}
+} -cleanup {
+    removeDirectory variants-report
+} -result {tt_025C_1v80 {-3.33 30.0 15.0 -20.0} ss_n40C_1v28 {-1.00 40.0 20.0 -50.0}}
+
+# leakage of the case (!A and A):
+#   tt_025C_1v80  kit 20 and 40 pW, mean 30 pW; lvt 5.0 and 7.0 nW, mean 6.0 nW; mvt 2.4 and 3.6 nW, mean 3.0 nW
+#   ss_n40C_1v28  kit 6 and 10 fW, mean 8 fW; lvt 11 and 13 fW, mean 12 fW; mvt 9 and 11 fW, mean 10 fW
+# so mvt over kit is 3.0 nW / 30 pW = 100 and 10 / 8 = 1.25, and mvt over lvt is 3.0 / 6.0 = 0.5
+# and 10 / 12 = 0.833, where swapped denominators would give 0.01, 0.8, 2 and 1.2.
+test variants-report-leakage {mean leakage of each flavour and the variant against the kit cell and the twin} -setup {
+    set folder [report_root variants-report]
+} -body {
+    picked [report_rows $folder] {leakage_kit_w leakage_lvt_w leakage_mvt_w mvt_over_kit mvt_over_lvt}
+} -cleanup {
+    removeDirectory variants-report
+} -result {tt_025C_1v80 {3e-11 6e-09 3e-09 100.000 0.500} ss_n40C_1v28 {8e-15 1.2e-14 1e-14 1.250 0.833}}
+
+test variants-report-recipe {acceptance, candidates and restored devices come from the recipe} -setup {
+    set folder [report_root variants-report]
+} -body {
+    picked [report_rows $folder] {cell accepted candidates restored}
+} -cleanup {
+    removeDirectory variants-report
+} -result {tt_025C_1v80 {inv_1 1 2 X0} ss_n40C_1v28 {inv_1 1 2 X0}}
+
+test variants-report-missing {a missing mvt results file fails and names it} -setup {
+    set folder [report_root variants-report]
+    file delete [file join $folder build results mvt ss_n40C_1v28 inv_1.tcl]
+} -body {
+    report_rows $folder
+} -cleanup {
+    removeDirectory variants-report
+} -returnCodes error -match glob -result {*/variants-report/build/results/mvt/ss_n40C_1v28/inv_1.tcl is missing}
+
+test variants-report-garbled {a results file without leakage fails and names it} -setup {
+    set folder [report_root variants-report]
+    set path [file join $folder build results lvt tt_025C_1v80 inv_1.tcl]
+    set text [ocvolt::read_text $path]
+    regsub -line {^leakage .*$} $text "" text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    report_rows $folder
+} -cleanup {
+    removeDirectory variants-report
+} -returnCodes error -match glob -result {*/variants-report/build/results/lvt/tt_025C_1v80/inv_1.tcl has no leakage}
+
 # leakage of the claim
 
 test variants-leakage-fraction {1 nW claimed: 4.99% either way passes, 5.01% fails} -body {

@@ -3,8 +3,8 @@ cell nor3_1
 screening_corners {tt_025C_1v80 ss_n40C_1v10}
 accepted 1
 candidates 4
-restores {{device X3 failed_points 18} {device X2 failed_points 14} {device X5 failed_points 8}}
+restores {{device X3 failed_points 80} {device X2 failed_points 59} {device X5 failed_points 33}}
 devices {X0 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.3686} X1 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.3070} X2 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 1 worst_gain 0.0219} X3 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 1 worst_gain 0.0189} X4 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.3349} X5 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 1 worst_gain 0.0352}}
-acceptance {corners {tt_025C_1v80 ss_n40C_1v28 ff_100C_1v95} worst_change_pct -18.61 faster_most_slowed_ps 41.6 faster_most_sped_ps -3.8 failed_points 0}
+acceptance {corners {tt_025C_1v80 ss_n40C_1v28 ff_100C_1v95} worst_change_pct -18.60 faster_most_slowed_ps 41.7 faster_most_sped_ps -3.8 failed_points 0}
 leakage_mean_w {tt_025C_1v80 1.16604e-10 ss_n40C_1v28 1.02474e-14 ff_100C_1v95 4.03146e-08}
 leakage_ff_100C_1v95_w {!A&!B&!C 2.2962e-10 !A&!B&C 1.63895e-07 !A&B&!C 7.4958e-08 !A&B&C 4.68455e-09 A&!B&!C 6.74478e-08 A&!B&C 4.68606e-09 A&B&!C 4.37717e-09 A&B&C 2.23883e-09}

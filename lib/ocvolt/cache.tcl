@@ -1,22 +1,57 @@
 package provide ocvolt::cache 1.0
+package require ocvolt
 
 namespace eval ocvolt::cache {
     variable marker end
+    variable simulator ""
 }
 
-# the kit's model files are keyed by path and size, everything else by its text
-proc ocvolt::cache::key {deck netlist modelfiles} {
-    set text "deck\n$deck\nnetlist\n$netlist\n"
-    foreach path $modelfiles {
-        if {![file exists $path]} {
-            ocvolt::fail "model file $path is missing"
-        }
-        append text "model $path [file size $path]\n"
+# the .spiceinit of every run folder, which ngspice reads before the deck
+proc ocvolt::cache::spiceinit {} {
+    return [ocvolt::read_text [ocvolt::path decks spiceinit]]
+}
+
+# the version lines that ngspice prints, read once
+proc ocvolt::cache::simulator {} {
+    variable simulator
+    if {$simulator ne ""} {
+        return $simulator
     }
+    if {[auto_execok ngspice] eq ""} {
+        ocvolt::fail "ngspice is not on PATH, so no session key can be made"
+    }
+    if {[catch {exec ngspice -v} text] || ![regexp {ngspice-\S+} $text]} {
+        ocvolt::fail "ngspice -v printed no version: [string range $text 0 200]"
+    }
+    set simulator [string trim $text]
+    return $simulator
+}
+
+proc ocvolt::cache::sha256 {text} {
     if {[catch {exec sha256sum << $text} digest]} {
         ocvolt::fail "sha256sum failed: $digest"
     }
     return [lindex $digest 0]
+}
+
+proc ocvolt::cache::digest {path} {
+    if {![file isfile $path]} {
+        ocvolt::fail "model file $path is missing"
+    }
+    if {[catch {exec sha256sum $path} digest]} {
+        ocvolt::fail "sha256sum of $path failed: $digest"
+    }
+    return [lindex $digest 0]
+}
+
+# a session is keyed by everything ngspice reads: the deck, the netlist, the .spiceinit,
+# the simulator's version and the text of each model file
+proc ocvolt::cache::key {deck netlist modelfiles} {
+    set text "deck\n$deck\nnetlist\n$netlist\nspiceinit\n[spiceinit]\nsimulator\n[simulator]\n"
+    foreach path $modelfiles {
+        append text "model $path [digest $path]\n"
+    }
+    return [sha256 $text]
 }
 
 proc ocvolt::cache::folder {key} {
@@ -52,7 +87,7 @@ proc ocvolt::cache::store {key run} {
     set staging $folder.part
     file delete -force $staging
     file mkdir $staging
-    foreach name {deck.sp netlist.spice results.txt cpu.txt} {
+    foreach name {.spiceinit deck.sp netlist.spice results.txt cpu.txt} {
         if {![file exists [file join $run $name]]} continue
         file copy [file join $run $name] [file join $staging $name]
     }

@@ -388,6 +388,36 @@ proc ocvolt::check::mapping {args} {
     return [verdict mapping 1 "$count $noun [shown $design]"]
 }
 
+# "current", or how the grid differs from one refined from the kit's index by the decks written now
+proc ocvolt::check::grid_state {base} {
+    set grid [ocvolt::read_dict [ocvolt::characterise::grid_file $base] {index_1 index_2 passes}]
+    set passes [dict get $grid passes]
+    if {![llength $passes]} {
+        return "the grid records no refinement pass"
+    }
+    set kit [ocvolt::corners::kit_index $base]
+    set number 0
+    foreach pass $passes {
+        incr number
+        foreach key {index_1 index_2 keys} {
+            if {[catch {dict get $pass $key}]} {
+                ocvolt::fail "pass $number of the grid has no $key"
+            }
+        }
+        if {$number == 1 && ([dict get $pass index_1] ne [dict get $kit index_1] || [dict get $pass index_2] ne [dict get $kit index_2])} {
+            return "the grid was refined from another index than the kit's"
+        }
+        set plan [ocvolt::characterise::refine_plan $base $pass]
+        if {[lmap job [dict get $plan jobs] {dict get $job key}] ne [dict get $pass keys]} {
+            return "pass $number of the grid was refined from other decks, netlists or models"
+        }
+    }
+    if {[dict get $pass index_1] ne [dict get $grid index_1] || [dict get $pass index_2] ne [dict get $grid index_2]} {
+        return "the grid is not the one its last pass judged"
+    }
+    return current
+}
+
 # each committed grid was refined from the decks that the flow writes now
 proc ocvolt::check::grids {args} {
     package require ocvolt::characterise
@@ -403,18 +433,12 @@ proc ocvolt::check::grids {args} {
     set rows {}
     set failures {}
     foreach base $bases {
-        if {[catch {
-            set grid [ocvolt::read_dict [ocvolt::characterise::grid_file $base] {index_1 index_2 refine_keys}]
-            set plan [ocvolt::characterise::refine_plan $base [ocvolt::corners::kit_index $base]]
-            set keys [lmap job [dict get $plan jobs] {dict get $job key}]
-        } message]} {
-            lappend failures "$base: $message"
-            lappend rows [list $base fail $message]
-            continue
-        }
-        if {$keys ne [dict get $grid refine_keys]} {
-            lappend failures "$base: the grid was refined from other decks; run make grids"
-            lappend rows [list $base fail stale]
+        if {[catch {grid_state $base} state]} {
+            lappend failures "$base: $state"
+            lappend rows [list $base fail $state]
+        } elseif {$state ne "current"} {
+            lappend failures "$base: $state; run make grids"
+            lappend rows [list $base fail $state]
         } else {
             lappend rows [list $base pass current]
         }

@@ -199,6 +199,9 @@ proc ocvolt::liberty::left_out {result excluded build} {
                 leakage {
                     lappend reasons "no leakage of state [lindex $part 1]: [lindex $part 2]"
                 }
+                between {
+                    lappend reasons "the grid misses between points: [lindex $part 1]"
+                }
                 default {
                     lappend reasons "no value of [join $part { }]"
                 }
@@ -477,6 +480,10 @@ proc ocvolt::liberty::cell_group {result} {
             [simple value [number [expr {[dict get $state power] * 1e9}]]]]]
     }
 
+    # limits of the characterised grid, past which OpenSTA would extrapolate
+    set max_transition [number [expr {[tcl::mathfunc::max {*}[dict get $result index_1]] * 1e9}]]
+    set max_capacitance [number [expr {[tcl::mathfunc::max {*}[dict get $result index_2]] * 1e12}]]
+
     # input pins
     foreach pin [dict get $info inputs] {
         set rise [dict get $result capacitance $pin rise]
@@ -486,6 +493,7 @@ proc ocvolt::liberty::cell_group {result} {
             [simple capacitance [number [expr {($rise + $fall) / 2 * 1e12}]]] \
             [simple rise_capacitance [number [expr {$rise * 1e12}]]] \
             [simple fall_capacitance [number [expr {$fall * 1e12}]]] \
+            [simple max_transition $max_transition] \
             [simple related_power_pin VPWR] \
             [simple related_ground_pin VGND]]]
     }
@@ -499,6 +507,8 @@ proc ocvolt::liberty::cell_group {result} {
         set pinbody [list \
             [simple direction output] \
             [simple function [dict get $info function $pin]] \
+            [simple max_capacitance $max_capacitance] \
+            [simple max_transition $max_transition] \
             [simple related_power_pin VPWR] \
             [simple related_ground_pin VGND]]
         foreach timing [dict get $result timing] {

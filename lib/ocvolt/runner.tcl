@@ -8,6 +8,12 @@ namespace eval ocvolt::runner {
         {^Error: measure\s}
         {^\s*meas(ure)?\s.*failed!$}
     }
+    # an operating point that ngspice could only reach by its transient fallback, where a node has no
+    # DC path, which leaves a leakage state and the start of an edge undefined
+    variable undefined {
+        {^\s*Warning: singular matrix}
+        {Transient op started}
+    }
 }
 
 proc ocvolt::runner::cores {} {
@@ -18,9 +24,7 @@ proc ocvolt::runner::cores {} {
 }
 
 proc ocvolt::runner::spiceinit {folder} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    write [file join $folder .spiceinit] [ocvolt::cache::spiceinit]
 }
 
 proc ocvolt::runner::write {path text} {
@@ -63,9 +67,15 @@ proc ocvolt::runner::cpu {path} {
 
 proc ocvolt::runner::errors {log} {
     variable expected
+    variable undefined
     set found {}
     set channel [open $log]
     foreach line [split [read $channel] \n] {
+        foreach pattern $undefined {
+            if {[regexp $pattern $line]} {
+                lappend found [string trim $line]
+            }
+        }
         if {![regexp -nocase {^\s*(error|fatal)} $line]} {
             continue
         }

@@ -117,6 +117,17 @@ proc ocvolt::variants::classify {kitdelays moveddelays} {
     return $sensitivity
 }
 
+# the fast devices in the order they are given back, the one whose move helped least first
+proc ocvolt::variants::restore_order {sensitivity} {
+    set gains {}
+    dict for {device figures} $sensitivity {
+        if {[dict get $figures sets_worst]} {
+            lappend gains [list $device [dict get $figures worst_gain]]
+        }
+    }
+    return [lmap pair [lsort -real -index 1 $gains] {lindex $pair 0}]
+}
+
 # step 4 on two sets of delays at the same points: worst of each arc within 1% of the kit cell's
 proc ocvolt::variants::judge {kitdelays variantdelays} {
     variable accept
@@ -256,16 +267,14 @@ proc ocvolt::variants::derive {bases corners workers} {
         set sensitivity [classify [dict get $screened kit] [dict remove $screened kit]]
         dict set work $base kitscreen [dict get $screened kit]
         set variantmodels [dict get $item kitmodels]
-        set fast {}
         dict for {device figures} $sensitivity {
             if {[dict get $figures sets_worst]} {
                 dict set variantmodels $device [dict get $item fastmodels $device]
-                lappend fast $device
             }
         }
         dict set work $base sensitivity $sensitivity
         dict set work $base variantmodels $variantmodels
-        dict set work $base order [lsort -real -index 1 [lmap device $fast {list $device [dict get $sensitivity $device worst_gain]}]]
+        dict set work $base order [restore_order $sensitivity]
         dict set work $base restores {}
         dict set work $base candidates 0
     }
@@ -285,7 +294,7 @@ proc ocvolt::variants::derive {bases corners workers} {
         # the last fast device is never given back: the kit cell itself is no variant
         while {[llength [dict get $verdict failed]] && [llength [dict get $work $base order]] > 1} {
             set order [dict get $work $base order]
-            set restored [lindex $order 0 0]
+            set restored [lindex $order 0]
             dict set work $base order [lrange $order 1 end]
             dict set work $base variantmodels $restored [dict get $work $base kitmodels $restored]
             dict set work $base restores [linsert [dict get $work $base restores] end \

@@ -1,0 +1,191 @@
+source [file join [file dirname [info script]] common.tcl]
+package require ocvolt::checkvariants
+
+set corner ff_100C_1v95
+set kept_root $ocvolt::root
+
+proc copy_tree {source target} {
+    foreach path [glob -nocomplain -directory $source *] {
+        set destination [file join $target [file tail $path]]
+        if {[file isdirectory $path]} {
+            file mkdir $destination
+            copy_tree $path $destination
+        } else {
+            file copy -force $path $destination
+        }
+    }
+}
+
+# the check on a root of its own: the base case, the named case over it, then the files removed
+proc checked {name {removed {}} args} {
+    global cases root kept_root corner report
+    set folder [makeDirectory checkvariants-$name-[pid]]
+    file link -symbolic [file join $folder cells] [file join $root cells]
+    copy_tree [file join $cases checkvariants base] $folder
+    if {$name ne "base"} {
+        if {![file isdirectory [file join $cases checkvariants $name]]} {
+            error "no case $name"
+        }
+        copy_tree [file join $cases checkvariants $name] $folder
+    }
+    foreach path $removed {
+        file delete [file join $folder $path]
+    }
+    set ocvolt::root $folder
+    try {
+        set code [ocvolt::check::variants -corners $corner {*}$args]
+        set channel [open [file join $folder build reports variants.csv]]
+        set report [string trim [read $channel]]
+        close $channel
+    } finally {
+        set ocvolt::root $kept_root
+        removeDirectory checkvariants-$name-[pid]
+    }
+    return $code
+}
+
+set mvt_netlist build/netlists/ocvolt_hd_mvt__inv_1.spice
+
+# normal operation
+
+test checkvariants-pass {the base case passes and reports each item} -body {
+    list [checked base] $report
+} -result [list 0 [join {
+    cell,corner,item,claim,built,result
+    inv_1,-,accepted,1,1,pass
+    inv_1,-,flavour/X0,sky130_fd_pr__nfet_01v8,sky130_fd_pr__nfet_01v8,pass
+    inv_1,-,flavour/X1,sky130_fd_pr__pfet_01v8,sky130_fd_pr__pfet_01v8,pass
+    {inv_1,ff_100C_1v95,acceptance,at most 1%,0.00%,pass}
+    inv_1,ff_100C_1v95,leakage/!A,1e-10,1e-10,pass
+    inv_1,ff_100C_1v95,leakage/A,1e-07,1e-07,pass} \n]] -output "check variants: PASS 1 cells, 0 failures\n"
+
+# device flavours
+
+test checkvariants-wrong-flavour {X0 on the twin's nfet_01v8_lvt in the mvt netlist fails} -body {
+    checked wrong_flavour
+} -result 1 -output [join {
+    "inv_1: device X0 is sky130_fd_pr__nfet_01v8_lvt, the claim says sky130_fd_pr__nfet_01v8"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-netlist-lacks {a device of the claim that the mvt netlist lacks fails} -body {
+    checked netlist_lacks
+} -result 1 -output [join {
+    "inv_1: device X1 is absent, the claim says sky130_fd_pr__pfet_01v8"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-extra-device {a device of the mvt netlist that the claim lacks fails} -body {
+    checked extra_device
+} -result 1 -output [join {
+    "inv_1: device X2 is not in the claim"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-missing-netlist {a missing mvt netlist fails} -body {
+    checked base $mvt_netlist
+} -result 1 -output [join {
+    "inv_1: build/netlists/ocvolt_hd_mvt__inv_1.spice is missing"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+# claim and build recipe
+
+test checkvariants-missing-claim {a cell named with no claim fails} -body {
+    checked base variants/inv_1.tcl inv_1
+} -result 1 -output [join {
+    "inv_1: the claim can't be read: variants/inv_1.tcl is missing"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-no-claim {a claims folder with no claim fails} -body {
+    list [checked base variants/inv_1.tcl] [lindex [split $report \n] 1]
+} -result {1 {-,-,claim,-,-,no claim under variants}} -match glob -output "check variants: FAIL no claim under */variants\n"
+
+test checkvariants-garbled-claim {a claim with a line cut short fails} -body {
+    checked garbled_claim
+} -result 1 -output "inv_1: the claim can't be read: variants/inv_1.tcl: unreadable line\
+    \"devices \{X0 \{kit sky130_fd_pr__nfet_01v8 twin\"\ncheck variants: FAIL 1 cells, 1 failures\n"
+
+test checkvariants-claim-rejected-build-accepted {a rejected claim beside an accepted build fails} -body {
+    checked claim_rejected
+} -result 1 -output [join {
+    "inv_1: the build accepts the variant, the claim rejects it"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-claim-accepted-build-rejected {an accepted claim beside a rejected build fails} -body {
+    checked build_rejected
+} -result 1 -output [join {
+    "inv_1: the build rejects the variant, the claim accepts it"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+# the mvt results of both_rejected are 1.01% above the kit cell's, which only an accepted claim judges
+test checkvariants-both-rejected {a rejected claim beside a rejected build passes and reports both flags} -body {
+    list [checked both_rejected] $report
+} -result [list 0 [join {
+    cell,corner,item,claim,built,result
+    inv_1,-,accepted,0,0,pass
+    "inv_1,-,claim,-,-,\"the claim rejects the variant, so no mvt cell is built\""} \n]] \
+    -output "check variants: PASS 1 cells, 0 failures\n"
+
+test checkvariants-missing-recipe {a rejected claim with no build recipe fails} -body {
+    checked claim_rejected build/variants/inv_1.tcl
+} -result 1 -output [join {
+    "inv_1: the build recipe can't be read: build/variants/inv_1.tcl is missing"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-garbled-recipe {a build recipe whose accepted flag is no 0 or 1 fails} -body {
+    checked garbled_recipe
+} -result 1 -output [join {
+    "inv_1: the build recipe can't be read: build/variants/inv_1.tcl: accepted is \"maybe\", not 0 or 1"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+# step 4: the kit cell's worst edge is the rise at row 0 column 1 (100 ps) and the fall at row 1
+# column 1 (100 ps), and the variant's other edge there is 12.5% above the kit cell's same edge
+test checkvariants-step4-rise-past {the rise 1.01% above the kit cell's worst fails, the fall 0.99% passes} -body {
+    checked step4_rise_past
+} -result 1 -output [join {
+    "inv_1 at ff_100C_1v95: worst delay 1.01% above the kit cell's at 1 points (arc 0 row 0 column 1)"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-step4-fall-past {the fall 1.01% above the kit cell's worst fails, the rise 0.99% passes} -body {
+    checked step4_fall_past
+} -result 1 -output [join {
+    "inv_1 at ff_100C_1v95: worst delay 1.01% above the kit cell's at 1 points (arc 0 row 1 column 1)"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-step4-inside {the rise and the fall 0.99% above the kit cell's worst pass} -body {
+    list [checked step4_inside] [lsearch -inline [split $report \n] *acceptance*]
+} -result {0 {inv_1,ff_100C_1v95,acceptance,at most 1%,0.99%,pass}} \
+    -output "check variants: PASS 1 cells, 0 failures\n"
+
+test checkvariants-missing-results {missing mvt results at the leakage corner fail step 4 and the leakage} -body {
+    checked base build/results/mvt/ff_100C_1v95/inv_1.tcl
+} -result 1 -output [join {
+    "inv_1 at ff_100C_1v95: build/results/mvt/ff_100C_1v95/inv_1.tcl is missing"
+    "inv_1 at ff_100C_1v95: build/results/mvt/ff_100C_1v95/inv_1.tcl is missing"
+    "check variants: FAIL 1 cells, 2 failures" ""} \n]
+
+# leakage at ff_100C_1v95 (1.95 V): 5% of 100 nW is 5 nW, and 10 pA at the supply is 19.5 pW
+test checkvariants-leakage-fraction-past {state A 5.1% above its claim of 100 nW fails} -body {
+    checked leakage_fraction_past
+} -result 1 -output [join {
+    "inv_1 at ff_100C_1v95: state A leaks 1.051e-07 W, the claim 1e-07 W"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-leakage-fraction-inside {state A 4.9% below its claim of 100 nW passes} -body {
+    checked leakage_fraction_inside
+} -result 0 -output "check variants: PASS 1 cells, 0 failures\n"
+
+test checkvariants-leakage-floor-past {state !A 19.6 pW below its claim of 100 pW fails} -body {
+    checked leakage_floor_past
+} -result 1 -output [join {
+    "inv_1 at ff_100C_1v95: state !A leaks 8.04e-11 W, the claim 1e-10 W"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-leakage-floor-inside {state !A 19.4 pW above its claim of 100 pW passes} -body {
+    checked leakage_floor_inside
+} -result 0 -output "check variants: PASS 1 cells, 0 failures\n"
+
+test checkvariants-missing-state {a claimed state missing from the results fails} -body {
+    checked missing_state
+} -result 1 -output [join {
+    "inv_1 at ff_100C_1v95: state A is not in the results"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+cleanupTests

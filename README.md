@@ -23,7 +23,7 @@ The sample is sky130_fd_sc_hd__nor3_1 and the support cells inv_1, buf_1 and nan
 | `check-mapping` | `bin/ocvolt check mapping` |
 | `check-pending` | `bin/ocvolt check pending` |
 | `signoff` | `signoff run signoff/sample.toml` |
-| `grids` | refines the grids of the sample's cells again into cells/grids |
+| `grids` | refines the grids of the sample's cells again from the kit's index into cells/grids, in the kit, lvt and claimed mvt flavours at the sample corners |
 | `claims` | copies build/variants/*.tcl to the committed claims under variants/ |
 | `clean` | removes build/ |
 
@@ -48,8 +48,8 @@ Each check prints one closing line, `check NAME: PASS` or `check NAME: FAIL`, wi
 
 | check | fails when |
 |---|---|
-| variants | the device flavours of the mvt netlist differ from the committed claim, the variant's worst delay is more than 1% above the kit cell's, or a state's leakage at ff_100C_1v95 differs from the claim by more than 5% or 10 pA |
-| grids | a committed grid under cells/grids was refined from other decks than the flow writes now (run `make grids`), or a grid file is unreadable |
+| variants | the build's recipe accepts the variant where the committed claim rejects it or the other way round, the device flavours of the mvt netlist differ from the claim, the variant's worst delay is more than 1% above the kit cell's, a state's leakage at ff_100C_1v95 differs from the claim by more than 5% or 10 pA, or a claim, recipe, netlist or results file is missing or unreadable |
+| grids | a committed grid under cells/grids was not refined from the kit's index, or one of its passes ran other decks, netlists or models than the flow writes now (run `make grids`), or a grid file is unreadable |
 | leakage | a state's leakage in a written library differs from a direct ngspice run of that state, from a deck of its own with its output confirmed, by more than 5% or 10 pA, whichever is larger, or a state can't be run or is missing |
 | mapping | Yosys and ABC can't map designs/sample.v onto a library under build/lib, a cell of the result is not from that library, or no library is found |
 | pending | a row of signoff/pending names an accuracy figure or has no reason, or the file is missing |
