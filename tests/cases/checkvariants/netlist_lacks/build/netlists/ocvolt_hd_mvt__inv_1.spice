@@ -1,0 +1,5 @@
+* made-up mvt netlist of inv_1: X1 left out
+
+.subckt ocvolt_hd_mvt__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

@@ -1,0 +1,6 @@
+* made-up mvt netlist of inv_1: X0 on the twin's nfet_01v8_lvt
+
+.subckt ocvolt_hd_mvt__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
