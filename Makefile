@@ -36,10 +36,12 @@ check-pending:
 signoff:
 	signoff run signoff/sample.toml
 
-# the committed grids of the sample's cells, refined again from the kit's index
+# the grid of every cell described under cells/, refined again from the kit's index
+GRID_CELLS = $(basename $(notdir $(wildcard cells/*.tcl)))
+
 grids:
-	$(OCVOLT) extract nor3_1 inv_1 buf_1 nand2_1
-	$(OCVOLT) characterise -regrid nor3_1 inv_1 buf_1 nand2_1
+	$(OCVOLT) extract $(GRID_CELLS)
+	$(OCVOLT) characterise -regrid $(GRID_CELLS)
 
 # the committed claims of the variants, renewed from the last run
 claims:

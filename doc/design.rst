@@ -29,11 +29,11 @@ Each input vector is a DC operating point with ``gmin=1e-15`` and ``abstol=1e-16
 Grid
 ----
 
-The grid starts from the kit's index of the cell and is refined in every flavour whose library can hold the cell (the kit cell, its twin, and the variant whose device flavours the committed claim under ``variants/`` gives) at every corner of the written libraries (tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95). The points judged are the midpoint of every interval along each axis on the first, middle and last rows and columns, and the centre of every cell that touches one of those rows or columns, the last cell of both axes among them. A centre is judged against the bilinear interpolation of its four corners, because at a centre the errors of both axes add. An index point is added wherever a judged point of a delay or slew table misses its interpolation by more than 2.5% and 1 ps. A midpoint adds its own axis's value, and a centre adds the values of both axes. Midpoints are rounded to six digits, as the Liberty index is written.
+The grid starts from the kit's index of the cell and is refined in every flavour whose library can hold the cell (the kit cell, its twin, and the variant whose device flavours the committed claim under ``variants/`` gives) at every corner of the written libraries (tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95). The points judged are the midpoint of every interval along each axis on the first, middle and last rows and columns, and the centre of every cell that touches one of those rows or columns, the last cell of both axes among them. A centre is judged against the bilinear interpolation of its four corners, because at a centre the errors of both axes add. An index point is added wherever a judged point of a delay or slew table misses its interpolation by more than 2.5% and 1 ps. The tables are judged as the Liberty writer writes them, with the slowest side state at each point and edge and that state's transition. A midpoint adds its own axis's value, and a centre adds the values of both axes. Midpoints are rounded to six digits, as the Liberty index is written.
 
 Refinement runs in passes. Each pass simulates the judged points of the whole grid, and the next pass judges the grid with the points that the last one added, for at most three passes. A table that still misses after the third pass is recorded in the grid file with its error, and its cell is left out of that flavour's library at that corner with the error given as the reason.
 
-The refined grid is committed as ``cells/grids/CELL.tcl``, with its generator named in its first line, and used for every flavour and operating point. It records each pass's index and the keys of its sessions, the worst judged point of the last pass, and any miss left. ``ocvolt check grids`` computes the keys of each pass again without simulating, and fails when one differs or when the first pass did not start from the kit's index. ``make grids`` refines the sample's cells again from the kit's index and writes those files anew. A cell without a grid file is refined before its first characterisation, without the variant if it has no claim yet, so a cell's grid must be refined again once its first claim is committed.
+The refined grid is committed as ``cells/grids/CELL.tcl``, with its generator named in its first line, and used for every flavour and operating point. It records each pass's index and the keys of its sessions, the worst judged point of the last pass, and any miss left. ``ocvolt check grids`` computes the keys of each pass again without simulating, and fails when one differs or when the first pass did not start from the kit's index. ``make grids`` refines the grid of every cell under ``cells/`` again from the kit's index, and each file is replaced only when its refinement is done. The grids are judged at the sample corners only, and the release must judge them at each of its operating points before it writes a library (design review DR-30). A cell without a grid file is refined before its first characterisation, without the variant if it has no claim yet, so a cell's grid must be refined again once its first claim is committed.
 
 Side states
 -----------

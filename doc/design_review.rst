@@ -284,3 +284,48 @@ The third review read the plan after its grid refinement, Liberty paragraph, inv
      - Medium
      - Windows stop widening at the ends of the range, a "none" is confirmed by the knots and a 1 C window at its end, and the release is budgeted at the measured 0.07 CPU s an edge with refinement.
      - Not built yet. It belongs to the release build and the inversion check (``plan:step:release`` and ``plan:check:inversion``).
+
+Review of the refinement, key and check changes
+-----------------------------------------------
+
+The changes above (refinement in every flavour and at every sample corner, the session key, the singular operating point, the charge window, the accepted flag of ``check variants`` and the Liberty limits) were reviewed by a reader who had no part in them, with runs of the project's own procedures on a copy of the tree. The key, the singular operating point and the charge window showed no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-30
+     - The grids are judged at the three sample corners, but a release writes libraries at eighteen operating points. Judged with the refinement's own procedures at the ff corners of the release, the committed grid of lvt inv_1 missed in cell_fall at ff_n40C_1v95 by 2.97% (1.21 ps) and 2.76% (1.38 ps) in the last interval of both axes, with no cell left out.
+     - Medium
+     - None yet, because the release is not built. The release must judge every grid in every flavour at every one of its operating points before it writes a library, and leave out and list what misses. One judging pass of the four sample cells at fifteen more corners in three flavours is about 2.5 CPU hours.
+     - The release build (``plan:step:release``).
+   * - DR-31
+     - The refinement judged each side state's table alone, but the Liberty table without ``when`` holds the slowest state at each point. Two states, each exactly bilinear, that cross at a load midpoint passed unjudged, while the table as written bent there by 8.3% (10 ps).
+     - Medium
+     - The judged tables are built as the writer builds them: at each point and edge the slowest state, with that state's transition.
+     - Test refine-side-states in ``tests/refine.test``.
+   * - DR-32
+     - ``max_capacitance`` is the largest load of the grid at every corner. At ss_n40C_1v28, lvt nor3_1's rise transition reaches 5.95 ns at 52.2 fF, and 105 of its 315 values lie above the 1.5 ns ``max_transition``.
+     - Medium
+     - None in the limits, which are the largest index of the tables. OpenSTA reports such an output against its ``max_transition`` (lvt nor3_1 at ss_n40C_1v28 with 40 fF on Y: slew 4.63 ns against a limit of 1.50 ns, violated), so nothing is extrapolated without a word. The kit's own ss_n40C_1v28 library ends its slew index at 5 ns, which a grid of each corner would allow.
+     - Test liberty-7.4 in ``tests/liberty.test``, and a one-off OpenSTA run on the sample's ss_n40C_1v28 lvt library.
+   * - DR-33
+     - The cost of ``make grids`` and the sample's new budget line were not stated.
+     - Low
+     - Both are given in doc/results.rst. Each pass simulates its whole plan again, including the points of earlier passes, and that reuse is not built.
+     - ``make grids`` and ``.ci/run``, as doc/results.rst gives them.
+   * - DR-34
+     - ``check variants`` compared the accepted flags of a claim judged at other corners than the run. A claim rejected at ss_n40C_1v10, beside a build accepted at ff_100C_1v95, failed the check on every run.
+     - Low
+     - A claim that rejects the variant and was judged at a corner the run does not judge is reported as not compared, and fails as before when the run judges all its corners.
+     - Tests checkvariants-claim-rejected-elsewhere and checkvariants-claim-rejected-elsewhere-seen in ``tests/checkvariants.test``.
+   * - DR-35
+     - A new cell is refined before it has a claim, so its grid goes stale once its first claim is committed, and ``make grids`` renewed the four sample cells only. ``-regrid`` also deleted the committed grids before it started, so a run that stopped early left no grid.
+     - Low
+     - ``make grids`` renews the grid of every cell under ``cells/``, and a grid file is written only when its refinement is done. The second refinement of a new cell remains, and doc/design.rst says so.
+     - ``make grids``, and the check-grids stage of CI.

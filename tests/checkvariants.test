@@ -108,6 +108,18 @@ test checkvariants-claim-rejected-build-accepted {a rejected claim beside an acc
     "inv_1: the build accepts the variant, the claim rejects it"
     "check variants: FAIL 1 cells, 1 failures" ""} \n]
 
+# a claim judged at ss_n40C_1v10 too may have failed there, where a run at ff_100C_1v95 can't see
+test checkvariants-claim-rejected-elsewhere {a claim rejected at a corner the run does not judge, beside an accepted build, is reported and not failed} -body {
+    list [checked claim_rejected_elsewhere] $report
+} -result [list 0 [join {
+    cell,corner,item,claim,built,result
+    "inv_1,-,accepted,0,1,\"not compared: the claim was also judged at ss_n40C_1v10, which this run does not judge\""} \n]] \
+    -output "check variants: PASS 1 cells, 0 failures\n"
+
+test checkvariants-claim-rejected-elsewhere-seen {the same claim fails when the run judges ss_n40C_1v10 as well} -body {
+    checked claim_rejected_elsewhere {} -corners {ss_n40C_1v10 ff_100C_1v95}
+} -result 1 -match glob -output "*inv_1: the build accepts the variant, the claim rejects it*check variants: FAIL 1 cells, 1 failures*"
+
 test checkvariants-claim-accepted-build-rejected {an accepted claim beside a rejected build fails} -body {
     checked build_rejected
 } -result 1 -output [join {

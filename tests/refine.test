@@ -153,37 +153,64 @@ test refine-floor-past {1.1 ps off a 40 ps delay is past both bounds} -body {
 
 # results of a pass
 
-proc refine_results {bad} {
+# a results file of one arc at ff_100C_1v95: for each state a delay and a transition by point
+proc refine_results {states {bad {}}} {
     set folder [makeDirectory refine-results]
     set path [file join $folder results.txt]
     set channel [open $path w]
     foreach point $::chosen {
         lassign $point row column
-        set value [expr {(200 + 50 * $row + 25 * $column) * 1e-12}]
-        set flag [expr {$point eq $bad}]
-        puts $channel "point ff_100C_1v95 A Y 0 $row $column fall_bad $flag cell_fall $value fall_transition $value fall_energy 0 cap_rise 0 rise_bad 0 cell_rise $value rise_transition $value rise_energy 0 cap_fall 0"
+        set state 0
+        foreach {delay transition} $states {
+            set flag [expr {$point eq $bad}]
+            set fall [expr [string map [list row $row column $column] $delay]]
+            set slew [expr [string map [list row $row column $column] $transition]]
+            puts $channel "point ff_100C_1v95 A Y $state $row $column fall_bad $flag cell_fall $fall fall_transition $slew fall_energy 0 cap_rise 0 rise_bad 0 cell_rise $fall rise_transition $slew rise_energy 0 cap_fall 0"
+            incr state
+        }
     }
     puts $channel end
     close $channel
     return $path
 }
 
-test refine-values {a pass's results give one series a flavour, corner, arc and table} -body {
-    set path [refine_results {}]
-    set plan [dict create jobs [list [dict create key one flavour lvt]]]
-    set values [ocvolt::characterise::refine_values $plan [dict create one $path]]
-    list [lsort [dict keys $values]] [dict get $values {lvt ff_100C_1v95 A Y 0 cell_fall} {3 3}]
-} -cleanup {
-    removeDirectory refine-results
-} -result {{{lvt ff_100C_1v95 A Y 0 cell_fall} {lvt ff_100C_1v95 A Y 0 cell_rise} {lvt ff_100C_1v95 A Y 0 fall_transition} {lvt ff_100C_1v95 A Y 0 rise_transition}} 4.25e-10}
-
-test refine-values-bad {a judged point whose edge failed fails the refinement} -body {
-    set path [refine_results {3 3}]
+proc pass_values {states {bad {}}} {
+    set path [refine_results $states $bad]
     set plan [dict create jobs [list [dict create key one flavour lvt]]]
     ocvolt::characterise::refine_values $plan [dict create one $path]
+}
+
+test refine-values {a pass's results give one series a flavour, corner, arc and table} -body {
+    set values [pass_values {{(200 + 50 * row + 25 * column) * 1e-12} {(30 + row) * 1e-12}}]
+    list [lsort [dict keys $values]] [dict get $values {lvt ff_100C_1v95 A Y slowest cell_fall} {3 3}]
+} -cleanup {
+    removeDirectory refine-results
+} -result {{{lvt ff_100C_1v95 A Y slowest cell_fall} {lvt ff_100C_1v95 A Y slowest cell_rise} {lvt ff_100C_1v95 A Y slowest fall_transition} {lvt ff_100C_1v95 A Y slowest rise_transition}} 4.25e-10}
+
+test refine-values-bad {a judged point whose edge failed fails the refinement} -body {
+    pass_values {{(200 + 50 * row + 25 * column) * 1e-12} {(30 + row) * 1e-12}} {3 3}
 } -cleanup {
     removeDirectory refine-results
 } -returnCodes error -result {refining: lvt point ff_100C_1v95 A Y 0 3 3 has no fall value}
+
+# two side states, each exactly bilinear: state 0 at 100 + 10 row + 20 column ps with a 40 ps
+# transition, state 1 flat at 125 + 10 row ps with a 70 ps transition, in rows and columns of the
+# interleaved grid. The table as written (the slower at each point) reads 125, 125 and 140 ps on row
+# 0 at columns 0, 1 and 2, so at column 1 it lies 7.5 ps (6%) below interpolation, on every row and
+# at the centres beside it (which add their slews too), while each state alone interpolates exactly
+test refine-side-states {the slowest state at each point is judged, with its own transition} -body {
+    set values [pass_values {{(100 + 10 * row + 20 * column) * 1e-12} 40e-12 {(125 + 10 * row) * 1e-12} 70e-12}]
+    set judged [ocvolt::characterise::refine_additions $wide $chosen $values]
+    set table {lvt ff_100C_1v95 A Y slowest}
+    list [format %.6g [dict get $values [list {*}$table cell_fall] {0 1}]] \
+        [format %.6g [dict get $values [list {*}$table fall_transition] {0 1}]] \
+        [format %.6g [dict get $values [list {*}$table fall_transition] {0 4}]] \
+        [lmap value [dict get $judged index_1] {format %.6g $value}] \
+        [lmap value [dict get $judged index_2] {format %.6g $value}] \
+        [lmap miss [dict get $judged misses] {expr {[lindex $miss 5] eq "cell_fall" ? [lrange $miss 6 7] : [continue]}}]
+} -cleanup {
+    removeDirectory refine-results
+} -result {1.25e-10 7e-11 4e-11 {5.5e-11 5.5e-10} 5.5e-15 {{1e-11 5.5e-15} {5.5e-11 5.5e-15} {1e-10 5.5e-15} {5.5e-10 5.5e-15} {1e-09 5.5e-15}}}
 
 # the plan: every flavour at every corner of the written libraries
 

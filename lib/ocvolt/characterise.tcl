@@ -13,7 +13,6 @@ namespace eval ocvolt::characterise {
     variable refine_fraction 0.025
     variable refine_floor 1e-12
     variable refine_passes 3
-    variable refine_tables {cell_rise rise_transition cell_fall fall_transition}
 }
 
 proc ocvolt::characterise::options {arguments defaults} {
@@ -42,10 +41,7 @@ proc ocvolt::characterise::regrid {args} {
     if {![llength $bases]} {
         ocvolt::fail "name at least one cell"
     }
-    foreach base $bases {
-        file delete [grid_file $base]
-    }
-    grids $bases [dict get $options jobs]
+    grids $bases [dict get $options jobs] 1
     return 0
 }
 
@@ -107,13 +103,14 @@ proc ocvolt::characterise::grid {base {workers 0}} {
     return $grid
 }
 
-# refine the grids of the cells that have none, pass by pass: a pass judges the whole grid, and
-# the next one judges the grid with the points that the last one added
-proc ocvolt::characterise::grids {bases {workers 0}} {
+# refine the grids of the cells that have none, or of every cell named when renewing, pass by pass:
+# a pass judges the whole grid, and the next one judges the grid with the points that the last one
+# added; a grid file is written only when its refinement is done
+proc ocvolt::characterise::grids {bases {workers 0} {renew 0}} {
     variable refine_passes
     set active [dict create]
     foreach base $bases {
-        if {[file exists [grid_file $base]]} continue
+        if {!$renew && [file exists [grid_file $base]]} continue
         dict set active $base [dict create grid [ocvolt::corners::kit_index $base] passes {} misses {} worst {}]
     }
     for {set pass 1} {$pass <= $refine_passes && [dict size $active]} {incr pass} {
@@ -269,10 +266,11 @@ proc ocvolt::characterise::refine_plan {base grid} {
     return [dict merge $layout [dict create jobs $jobs]]
 }
 
-# values of a pass by series (flavour corner related_pin pin state table), each by {row column}
+# values of a pass by series (flavour corner related_pin pin group table), each by {row column}, taken
+# as the Liberty writer takes them: the table without when holds at each point and edge the slowest
+# side state, and its transition is that state's
 proc ocvolt::characterise::refine_values {plan results} {
-    variable refine_tables
-    set values [dict create]
+    set states [dict create]
     foreach job [dict get $plan jobs] {
         set flavour [dict get $job flavour]
         dict for {key point} [dict get [parse [dict get $results [dict get $job key]]] point] {
@@ -282,8 +280,21 @@ proc ocvolt::characterise::refine_values {plan results} {
                     ocvolt::fail "refining: $flavour point $key has no $edge value"
                 }
             }
-            foreach table $refine_tables {
-                dict set values [list $flavour $corner $related $pin $state $table] [list $row $column] [dict get $point $table]
+            set arc [list $flavour $corner $related $pin]
+            set place [list $row $column]
+            set found [expr {[dict exists $states $arc $place] ? [dict get $states $arc $place] : {}}]
+            dict set states $arc $place [linsert $found end $point]
+        }
+    }
+    set values [dict create]
+    dict for {arc points} $states {
+        dict for {place found} $points {
+            foreach edge {rise fall} {
+                set slowest [lindex [lsort -real -decreasing -index 1 \
+                    [lmap point $found {list $point [dict get $point cell_$edge]}]] 0 0]
+                foreach table [list cell_$edge ${edge}_transition] {
+                    dict set values [list {*}$arc slowest $table] $place [dict get $slowest $table]
+                }
             }
         }
     }

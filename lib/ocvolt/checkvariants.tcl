@@ -93,6 +93,19 @@ proc ocvolt::check::variants {args} {
         }
         set accepted [dict get $claim accepted]
         set ok [expr {[dict get $built accepted] == $accepted}]
+
+        # a claim rejected at a corner that this run does not judge can't be seen to differ
+        set unseen {}
+        if {[dict exists $claim acceptance corners]} {
+            set unseen [lmap corner [dict get $claim acceptance corners] {
+                expr {$corner in [dict get $settings -corners] ? [continue] : $corner}
+            }]
+        }
+        if {!$ok && !$accepted && [llength $unseen]} {
+            lappend rows [list $base - accepted $accepted [dict get $built accepted] \
+                "not compared: the claim was also judged at [join $unseen {, }], which this run does not judge"]
+            continue
+        }
         lappend rows [list $base - accepted $accepted [dict get $built accepted] [expr {$ok ? "pass" : "fail"}]]
         if {!$ok} {
             set verbs [expr {$accepted ? {rejects accepts} : {accepts rejects}}]

@@ -23,7 +23,7 @@ The sample is sky130_fd_sc_hd__nor3_1 and the support cells inv_1, buf_1 and nan
 | `check-mapping` | `bin/ocvolt check mapping` |
 | `check-pending` | `bin/ocvolt check pending` |
 | `signoff` | `signoff run signoff/sample.toml` |
-| `grids` | refines the grids of the sample's cells again from the kit's index into cells/grids, in the kit, lvt and claimed mvt flavours at the sample corners |
+| `grids` | refines the grid of every cell under cells/ again from the kit's index into cells/grids, in the kit, lvt and claimed mvt flavours at the sample corners |
 | `claims` | copies build/variants/*.tcl to the committed claims under variants/ |
 | `clean` | removes build/ |
 
