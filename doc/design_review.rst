@@ -288,7 +288,7 @@ The third review read the plan after its grid refinement, Liberty paragraph, inv
 Review of the refinement, key and check changes
 -----------------------------------------------
 
-The changes above (refinement in every flavour and at every sample corner, the session key, the singular operating point, the charge window, the accepted flag of ``check variants`` and the Liberty limits) were reviewed by a reader who had no part in them, with runs of the project's own procedures on a copy of the tree. The key, the singular operating point and the charge window showed no fault.
+A reader who had no part in the changes above (refinement in every flavour and at every sample corner, the session key, the singular operating point, the charge window, the accepted flag of ``check variants`` and the Liberty limits) read the code of the refinement, the key, the runner, the decks and ``check variants`` in full and the Liberty writer's limits and ``left_out`` only, and ran the project's own procedures on a copy of the tree. It found no fault in the key, the singular operating point or the charge window.
 
 .. list-table::
    :header-rows: 1

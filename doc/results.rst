@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from ``make check`` on the sample (nor3_1, inv_1, buf_1 and nand2_1 in the kit, lvt and mvt flavours at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95), run on 2026-12-19 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c. The variant figures are those of ``build/reports/variant_report.csv`` from that run.
+The figures below come from ``.ci/run`` on a fresh clone of commit c6bfd42, which runs every stage of ``make check`` on the sample (nor3_1, inv_1, buf_1 and nand2_1 in the kit, lvt and mvt flavours at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95), run on 2026-12-20 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c, unless a paragraph names another run. The variant figures are those of ``build/reports/variant_report.csv`` from that run.
 
 Sign-off
 --------
@@ -17,21 +17,52 @@ Median error of the kit cells' delays and slews against the kit's own tables, fr
      - Median
      - Kit flavour
    * - tt_025C_1v80
-     - 8.9%
+     - 9.06%
      - written
    * - ss_n40C_1v28
-     - 22.5%
+     - 19.3%
      - left out
    * - ff_100C_1v95
-     - 22.7%
+     - 22.3%
      - left out
 
-The tt_025C_1v80 figure is that of the sample run. The other two come from a ``signoff`` run on the same build with the kit library listed at every corner, before the kit flavour was left out there. At ss_n40C_1v28 inv_1 lies furthest from the kit's tables (33.4%), and at ff_100C_1v95 nand2_1 (23.8%).
+The tt_025C_1v80 figure is that of the sample run, the median of 6,980 entries, with buf_1 furthest from the kit's tables (9.85%). The other two come from ``signoff run --only reference`` on a configuration that lists the kit library at every corner (not committed), on a sample build of the code of commit 3ad8c2f, whose tables equal those of c6bfd42. At ss_n40C_1v28 inv_1 lies furthest from the kit's tables (32.1%), and at ff_100C_1v95 nor3_1 (23.0%). The earlier grid gave 8.9%, 22.57% and 22.75%.
+
+Grids
+-----
+
+``make grids`` refined the four grids from the kit's 7 x 7 index in every flavour at the three sample corners. It ran 99 sessions over three passes (481, 1,000 and 1,402 CPU s as the runner printed them, 7 minutes 20 seconds on 8 workers), and left no miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Grid
+     - Passes
+     - Worst judged point of the last pass
+   * - nor3_1
+     - 15 x 21
+     - 3
+     - lvt B to Y fall_transition at ff_100C_1v95, 2.08% (0.76 ps)
+   * - inv_1
+     - 15 x 19
+     - 3
+     - lvt A to Y cell_fall at ff_100C_1v95, 3.24% (0.70 ps)
+   * - buf_1
+     - 9 x 11
+     - 2
+     - lvt A to X cell_rise at ff_100C_1v95, 2.33% (1.11 ps)
+   * - nand2_1
+     - 13 x 16
+     - 3
+     - kit A to Y rise_transition at tt_025C_1v80, 3.08% (0.81 ps)
+
+The worst points lie past 2.5% but within 1 ps, so they pass the rule. Test refine-lvt-nor3-ff simulates lvt nor3_1 C to Y at ff_100C_1v95 at the quarter points of the grid over its last two slew intervals and every load from 24 fF up, where a draw outside the project had found misses of 5.02% and 5.06%. On the new grid the largest interpolation error there is 0.19 of the arc bound of 5% or 2 ps (cell_fall), against 1.10 of it (cell_fall, about 5.5%) on the earlier 11 x 7 grid, run by the same test.
 
 Variants
 --------
 
-Every variant was accepted. The screening classified every device of nor3_1 as setting the worst edge (design review DR-16), the variant with all six fast was 13% slower than the kit cell at ff_100C_1v95 and slow input slews, and the restore loop gave back X3, X2 and X5, the three NMOS. The accepted nor3_1 variant has its three PMOS on pfet_01v8 and its NMOS on the kit's nfet_01v8.
+Every variant was accepted. The screening classified every device of nor3_1 as setting the worst edge (design review DR-16). The variant with all six fast failed step 4 at 80 table points, and the restore loop gave back X3, X2 and X5, the three NMOS, with 59, 33 and then no points failing. The accepted nor3_1 variant has its three PMOS on pfet_01v8 and its NMOS on the kit's nfet_01v8.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +74,7 @@ Every variant was accepted. The screening classified every device of nor3_1 as s
    * - nor3_1
      - X0 X1 X4 (PMOS)
      - -18.6% (ff_100C_1v95)
-     - 41.6 ps (ff_100C_1v95)
+     - 41.7 ps (ff_100C_1v95)
    * - inv_1
      - X1 (PMOS)
      - -20.0% (tt_025C_1v80)
@@ -153,7 +184,7 @@ Leakage
 Budget
 ------
 
-``.ci/run`` on a fresh clone on 2026-12-20 (8 cores, empty HOME) ended green in 7 minutes and printed "sample budget: 28.4 CPU minutes", the CPU time of every stage that it waited for. The sessions of the sample build took, in CPU seconds as the runner printed them:
+``.ci/run`` on a fresh clone of commit c6bfd42 (8 cores, empty HOME) ended green in 8 minutes 41 seconds and printed "sample budget: 31.6 CPU minutes", the CPU time of every stage that it waited for. A run of commit 3ad8c2f, with the same decks and grids, printed 23.6 CPU minutes, and the sample on the earlier grids 26.0 to 28.4. The sessions of the sample build took, in CPU seconds as the runner printed them:
 
 .. list-table::
    :header-rows: 1
@@ -163,22 +194,21 @@ Budget
      - CPU s
    * - variant screening
      - 40
-     - 155
+     - 98
    * - kit and lvt characterisation
      - 24
-     - 618
+     - 750
    * - mvt characterisation, first candidates
      - 12
-     - 297
+     - 347
    * - nor3_1 restore candidates, judged in part
      - 9
-     - 56
+     - 42
    * - nor3_1 final candidate, in full
      - 3
-     - 120
+     - 179
    * - direct leakage check
      - 28
-     - 5
+     - 3
 
-The rest is the tests (73 s of wall time), the extraction, Yosys, and ``signoff`` with its four faults (94 s of wall time). The grid refinement, 214 CPU s for the four cells, runs only in ``make grids``, since the grids are committed.
-
+The rest is the tests (72 s of wall time), the extraction, ``ocvolt check grids`` (25 s), Yosys, and ``signoff`` with its four faults (104 s of wall time). The grid refinement runs only in ``make grids``, since the grids are committed.

@@ -222,12 +222,7 @@ proc ocvolt::characterise::refine_netlists {base} {
         ocvolt::fail "$kit is missing; run ocvolt extract $base first"
     }
     set text [ocvolt::read_text $kit]
-    set fast [dict create]
-    foreach device [dict get [ocvolt::netlist::read $kit] devices] {
-        dict set fast [dict get $device name] [ocvolt::netlist::fast_model [dict get $device model] \
-            [dict get $device params w] [dict get $device params l]]
-    }
-    set flavours [dict create lvt $fast]
+    set flavours [dict create lvt [ocvolt::netlist::twin_models [ocvolt::netlist::read $kit]]]
     set claim [ocvolt::path variants $base.tcl]
     if {[file exists $claim]} {
         set recipe [ocvolt::read_dict $claim {accepted devices}]

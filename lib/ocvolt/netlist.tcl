@@ -264,3 +264,13 @@ proc ocvolt::netlist::fast_model {model width length} {
     }
     return $model
 }
+
+# each device's model in the twin: the fastest flavour with a bin at its size
+proc ocvolt::netlist::twin_models {netlist} {
+    set models [dict create]
+    foreach device [dict get $netlist devices] {
+        dict set models [dict get $device name] [fast_model [dict get $device model] \
+            [dict get $device params w] [dict get $device params l]]
+    }
+    return $models
+}

@@ -207,14 +207,10 @@ proc ocvolt::variants::prepare {base} {
     set kitpath [kit_netlist $base]
     set netlist [ocvolt::netlist::read $kitpath]
     set kitmodels [dict create]
-    set fastmodels [dict create]
     foreach device [dict get $netlist devices] {
-        set name [dict get $device name]
-        set model [dict get $device model]
-        dict set kitmodels $name $model
-        dict set fastmodels $name [ocvolt::netlist::fast_model $model \
-            [dict get $device params w] [dict get $device params l]]
+        dict set kitmodels [dict get $device name] [dict get $device model]
     }
+    set fastmodels [ocvolt::netlist::twin_models $netlist]
     derived $base [ocvolt::cell::name $base lvt] $fastmodels
     set netlists [dict create kit $kitpath]
     dict for {device model} $kitmodels {
