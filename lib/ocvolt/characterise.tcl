@@ -221,7 +221,6 @@ proc ocvolt::characterise::refine_netlists {base} {
     if {![file exists $kit]} {
         ocvolt::fail "$kit is missing; run ocvolt extract $base first"
     }
-    set text [ocvolt::read_text $kit]
     set flavours [dict create lvt [ocvolt::netlist::twin_models [ocvolt::netlist::read $kit]]]
     set claim [ocvolt::path variants $base.tcl]
     if {[file exists $claim]} {
@@ -237,12 +236,7 @@ proc ocvolt::characterise::refine_netlists {base} {
     set netlists [dict create kit $kit]
     dict for {flavour models} $flavours {
         set name [ocvolt::cell::name $base $flavour]
-        set path [ocvolt::path build grids netlists $name.spice]
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel [ocvolt::netlist::remodel $text $name $models]
-        close $channel
-        dict set netlists $flavour $path
+        dict set netlists $flavour [ocvolt::netlist::derive $kit $name $models [ocvolt::path build grids netlists $name.spice]]
     }
     return $netlists
 }

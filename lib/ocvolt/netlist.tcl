@@ -274,3 +274,13 @@ proc ocvolt::netlist::twin_models {netlist} {
     }
     return $models
 }
+
+# a netlist of the same cell with the given device models, under a new subcircuit name, written to path
+proc ocvolt::netlist::derive {source name models path} {
+    set text [remodel [ocvolt::read_text $source] $name $models]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}

@@ -38,10 +38,7 @@ proc ocvolt::variants::kit_netlist {base} {
 
 # the netlist of a cell with the given device models, under a new subcircuit name
 proc ocvolt::variants::derived {base name models} {
-    set source [kit_netlist $base]
-    set path [ocvolt::path build netlists $name.spice]
-    write $path [ocvolt::netlist::remodel [ocvolt::read_text $source] $name $models]
-    return $path
+    return [ocvolt::netlist::derive [kit_netlist $base] $name $models [ocvolt::path build netlists $name.spice]]
 }
 
 proc ocvolt::variants::screening_points {cell grid} {
