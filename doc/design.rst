@@ -15,7 +15,7 @@ Every run has its own folder under ``build/run/``, its own ``.spiceinit`` (a cop
 Delay, slew and energy
 ----------------------
 
-Each table point is two transients, one for each input edge. Each starts from the DC operating point of the state before its edge, with the input ramping over ``slew * derate / (upper - lower)`` (slew/0.6 on this kit), and runs for ten times the expected delay after the ramp. The time step is bounded by a thirtieth of the expected output slew of that edge. The expected delay is that of the previous point of the row scaled by the load ratio, and the expected slew is that point's slew unscaled. The first point of a row takes both from the first point of the previous row, and the first row from a first estimate. A first estimate is a coarse transient of 200 ns in 2,000 steps, run at the first point of each arc at each operating point, and wherever the slew grows more than threefold from the previous row's first point or the load more than threefold from the previous point of the row.
+Each table point is two transients, one for each input edge. Each starts from the DC operating point of the state before its edge, with the input ramping over ``slew * derate / (upper - lower)`` (slew/0.6 on this kit), and runs for ten times the expected delay after the ramp. The time step is bounded by a fifteenth of the expected output slew of that edge, and within that bound ngspice's truncation-error control sets it. On lvt a222oi_1 at tt_025C_1v80 over 931 points of its 7 by 7 kit index, a fifteenth moved no delay by more than 0.10% (0.06 ps), no slew by more than 0.30%, no energy by more than 1.7% and no pin capacitance by more than 1.9% against the thirtieth used before, and took 145 CPU s against 210 CPU s. A tenth took 100 CPU s, but the crowbar energy of test characterise-crowbar-fast-ramp then read 3% off its hand calculation, outside the test's 2%. The expected delay is that of the previous point of the row scaled by the load ratio, and the expected slew is that point's slew unscaled. The first point of a row takes both from the first point of the previous row, and the first row from a first estimate. A first estimate is a coarse transient of 200 ns in 2,000 steps, run at the first point of each arc at each operating point, and wherever the slew grows more than threefold from the previous row's first point or the load more than threefold from the previous point of the row.
 
 An edge is accepted when its delay and slew were measured and its output sat within 2% of the swing of the starting rail at the ramp's start and of the final rail at the window's end. Otherwise it is run once more with a window four times as long. An edge that still fails has no value, its tables are not written, and the cell is left out of that library. The integration method is trapezoidal with ``reltol=1e-4`` and ``trtol=1``.
 
@@ -29,7 +29,7 @@ Each input vector is a DC operating point with ``gmin=1e-15`` and ``abstol=1e-16
 Grid
 ----
 
-The grid starts from the kit's index of the cell and is refined in every flavour whose library can hold the cell (the kit cell, its twin, and the variant whose device flavours the committed claim under ``variants/`` gives) at every corner of the written libraries (tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95). The points judged are the midpoint of every interval along each axis on the first, middle and last rows and columns, and the centre of every cell that touches one of those rows or columns, the last cell of both axes among them. A centre is judged against the bilinear interpolation of its four corners, because at a centre the errors of both axes add. An index point is added wherever a judged point of a delay or slew table misses its interpolation by more than 2.5% and 1 ps. The tables are judged as the Liberty writer writes them, with the slowest side state at each point and edge and that state's transition. A midpoint adds its own axis's value, and a centre adds the values of both axes. Midpoints are rounded to six digits, as the Liberty index is written.
+The grid starts from the kit's index of the cell and is refined in every flavour whose library can hold the cell (the kit cell, its twin, and the variant whose device flavours the committed claim under ``variants/`` gives) at every corner of the written libraries (tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95). The points judged are the midpoint of every interval along each axis on the first, middle and last rows and columns, and the centre of every cell that touches one of those rows or columns, the last cell of both axes among them. A centre is judged against the bilinear interpolation of its four corners, because at a centre the errors of both axes add. An index point is added wherever a judged point of a delay or slew table misses its interpolation by more than 2.5% and 1 ps. The tables are judged as the Liberty writer writes them, with the side state written at each point and edge (see Side states) and that state's transition. A midpoint adds its own axis's value, and a centre adds the values of both axes. Midpoints are rounded to six digits, as the Liberty index is written.
 
 Refinement runs in passes. Each pass simulates the judged points of the whole grid, and the next pass judges the grid with the points that the last one added, for at most three passes. A table that still misses after the third pass is recorded in the grid file with its error, and its cell is left out of that flavour's library at that corner with the error given as the reason.
 
@@ -38,12 +38,25 @@ The refined grid is committed as ``cells/grids/CELL.tcl``, with its generator na
 Side states
 -----------
 
-Every side state that sensitises an arc is run on the full grid, and a table without ``when`` holds the slowest state at each point, for each edge apart. The cells built so far have one side state for each arc. The screening of side states at the five screening points, which keeps the full grid to the slowest state, comes with a222oi_1, and so do ``when`` groups for the fastest state, which early paths need (a table of the slowest state alone makes hold analysis optimistic). Non-unate arcs, split by ``when``, come with mux2i_2 and fa_1.
+An arc with one sensitising side state (every arc of inv_1, buf_1, nand2_1 and nor3_1) is run in that state. An arc with more (a222oi_1 has nine for each pin) is screened first. Every state is simulated at the five screening points of each operating point, which are the four corners and the centre of the kit's index of the cell. The kit's index is used, not the refined grid, so that the refinement and the characterisation screen with the same decks and share their results in the cache. The full grid is then run in these states:
+
+- the slowest states, which are the fewest states such that at every screening point and edge one of them lies within 0.5% of the slowest delay there, chosen greedily, the state near the slowest at the most points first;
+- for each edge the fastest state, which is the one whose delay summed over the five points of every operating point of the run is least, or among the states within 0.5% of that sum one already chosen.
+
+A tie goes to the state listed first, in the order of the side inputs' binary count. The 0.5% is there because below it the order of the states follows the simulator's noise and the time step. On a222oi_1 the C1 and C2 fall delays of all nine states lie within 0.03% to 0.26% of each other, and without the tolerance the set of states changed with the time step and took up to 22 series a flavour and operating point. The fastest states are picked once for all operating points of a run, so that the libraries of a cell hold the same timing groups at every operating point (OpenSTA warns when the groups of a cell differ between the libraries of its corners), and the slowest states at each operating point apart.
+
+The table without ``when`` holds, for each edge, one state through the table: the state run that lies within 0.5% of the slowest at the most points. Where another state is slower than it by more than 0.5%, that point takes the slowest state. Each point's transition and energy are those of the state whose delay is written. Taking the slowest state at every point made the transition tables jump wherever two states' delays crossed within noise while their transitions differed, and the fall_transition tables of lvt a222oi_1 at ff_100C_1v95 then missed their interpolation between points by up to 8.3% (21.8 ps) after three passes of refinement. Each fastest state is written again as a timing group of its own under its full ``when`` (the side inputs only, as ``A2&!B1&!B2&!C1&!C2`` for A1 of a222oi_1) with the matching ``sdf_cond``, and these groups are written before the one without ``when``. OpenSTA takes the least delay of the groups of an arc on a minimum path and the greatest on a maximum path, so without these groups hold analysis would use the slowest state (design review R2-1). OpenSTA writes one SDF IOPATH for every group and, reading it back, annotates an IOPATH without COND to every arc of the pin pair, so without ``sdf_cond``, or with the table without ``when`` written first, the fastest state's delay is lost on a read-back. A fastest state's group has no internal power, because OpenSTA averages the internal power groups of a pin pair. An arc with one sensitising state gets no such group, since it would repeat the table without ``when``. Pin capacitance is read at the grid's centre in the first state run.
+
+An arc whose screen has a point without a value is run in every state and its cell is left out at that operating point with the reason, and no other cell is affected.
+
+Within a session the states of an arc are run point by point, each state in turn, so that every state after the first starts from the delay and slew that the state before it gave at the same point. Run state by state, nearly every screening point needed a first-estimate transient, and a screening session of a222oi_1 took 205 CPU s against 59 CPU s this way (tt_025C_1v80, kit flavour). For a cell with one state an arc the order and the decks are the same as before.
+
+The screen of each flavour and operating point is recorded in the results (``side_states``: the states run, the slowest and the fastest, by their ``when``), and a grid file records the screen that its refinement used, with the keys of the screening sessions, which ``ocvolt check grids`` computes again. The refinement judges the table without ``when`` and each fastest state's group, each as its own series. Non-unate arcs, split by ``when``, come with mux2i_2 and fa_1.
 
 Variants
 --------
 
-``ocvolt variants`` writes the twin (every device on the fastest flavour with a model bin at its size) and, for each device that has a faster flavour, a netlist with that device alone moved. All of them, with the kit cell, are run at the five screening points (the four corners and the centre of the refined grid) at tt_025C_1v80 and ss_n40C_1v10. A device sets a worst edge when, at some screening point, moving it shortens that arc's worst-edge delay by at least 0.5% and by a larger fraction than it shortens the other edge. Those devices take the fast flavour in the variant, and all others keep the kit's.
+``ocvolt variants`` writes the twin (every device on the fastest flavour with a model bin at its size) and, for each device that has a faster flavour, a netlist with that device alone moved. All of them, with the kit cell, are run at the five screening points (the four corners and the centre of the refined grid) at tt_025C_1v80 and ss_n40C_1v10, in the side states that the kit cell's screen at those two corners finds slowest somewhere. The fastest states are left out there, because a device is judged by the worst edge. A device sets a worst edge when, at some screening point, moving it shortens that arc's worst-edge delay by at least 0.5% and by a larger fraction than it shortens the other edge. Those devices take the fast flavour in the variant, and all others keep the kit's.
 
 The variant is accepted when, for every arc and at every table point of every operating point of the run, the larger of its rise and fall delay is at most 1% above the kit cell's. A rejected variant gives back its fast devices one at a time, the one whose move helped least first. Each candidate is judged at the screening points and at the points that failed, and only a candidate that holds there is characterised at every point of the run. A cell whose last candidate still fails is rejected and left out of the mvt library. The claim (``variants/CELL.tcl``) holds each device's kit, twin and variant flavour, the screening figures, the acceptance figures, the variant's mean leakage at each corner and its leakage in every state at ff_100C_1v95.
 
@@ -57,7 +70,6 @@ Parts not built yet
 
 The cells, steps and checks that are not built yet stand in ``signoff/pending``. Rules found for them so far:
 
-- a222oi_1: the fastest side state of each arc is characterised as well and written as its own timing group with ``when``, because early paths need it.
 - ebufn_4: each state with TE_B high is solved with Z held at each rail, Z's source counted in the power and the balance, and the larger value written.
 - dfrtp_1: the minimum pulse width of clock and reset is the shortest pulse at which the clock-to-Q (or reset-to-Q) delay grows by at most 10% and Q keeps its new state.
 - paths: designs/paths.v instances the six cells through wrappers bound to each flavour's names and kept through mapping, and the check fails when a cell of the library is in no simulated path.

@@ -41,7 +41,7 @@ The design review of the architecture found ten faults, each shown by an ngspice
      - a222oi_1 has nine side states for each pin, not six. Running every state at every point brought the release to 275,000 transients before refinement, about 50 CPU hours.
      - High
      - Side states are screened at the five screening points. The full grid is run for the slowest state, and for every state only where the screen disagrees. The release budget is stated for each cell.
-     - The release run, which is not built yet. It reports the transients and the CPU seconds per transient.
+     - Tests sidestates-pick-* and sidestates-selection* in ``tests/sidestates.test``, and the sample's a222oi_1 sessions, whose CPU seconds doc/results.rst gives. The release run, which is not built yet, will report the transients and the CPU seconds per transient.
    * - DR-7
      - A time step tied to the input slew gave no speed-up at low supply. nor3_1 at ss_n40C_1v10 with a 10 ps input and 52 fF needs a 170 ns window and took 11.4 s at a 0.5 ps step.
      - Medium
@@ -185,8 +185,8 @@ The second review of the plan was done by reading it. Each case was checked agai
      - Rule
    * - R2-1
      - A table without ``when`` holds the slowest side state, and OpenSTA uses it for early paths too, so a hold path through a222oi_1 can pass while the real path is about a third faster.
-     - Not built yet (a222oi_1). The cells built so far have one side state for each arc.
-     - The fastest state of each arc is characterised as well and written as its own timing group with ``when``. Path simulation uses the slowest state for late paths and the fastest for early paths.
+     - Built with a222oi_1. Test sidestates-r2-1 in ``tests/sidestates.test`` times A1 to Y of a222oi_1 in OpenSTA on a written library and compares the min and max paths with ngspice's fastest and slowest of the nine states from a deck of the test's own. Test sidestates-sdf repeats the timing after an SDF round trip, and ``signoff``'s arcs check judges every group.
+     - The fastest state of each arc is characterised as well and written as its own timing group with ``when`` and ``sdf_cond``, ahead of the group without ``when``. Path simulation uses the slowest state for late paths and the fastest for early paths.
    * - R2-2
      - ebufn_4's disabled states are solved with Z floating, where the weaker of the two off stages limits the current, although a bus holds Z at a rail.
      - Not built yet (ebufn_4).
@@ -268,7 +268,7 @@ The third review read the plan after its grid refinement, Liberty paragraph, inv
      - The budget ran one full grid a pin for a222oi_1, but the Liberty asks for the fastest side state under its own ``when`` as well, which would have had the five screening points only, so a222oi_1 would have been left out of every library.
      - High
      - The fastest state of an arc with more than one sensitising state is run on the full grid and budgeted (858 transients a flavour and point for a222oi_1). An arc with one sensitising state gets no such group.
-     - Not built yet. It comes with a222oi_1 (``plan:cell:a222oi_1``), whose arcs are judged by ``signoff`` on both groups and whose min and max paths are timed in OpenSTA.
+     - ``signoff``'s arcs check on the sample's a222oi_1 libraries, which judges the group without ``when`` and every fastest group, and test sidestates-r2-1.
    * - R3-3
      - An area taken from the layout's bounding box would be 23% to 50% large. nor3_1's geometry spans 2.22 um by 3.20 um against an abutment box of 1.84 um by 2.72 um.
      - Low
@@ -329,3 +329,53 @@ A reader who had no part in the changes above (refinement in every flavour and a
      - Low
      - ``make grids`` renews the grid of every cell under ``cells/``, and a grid file is written only when its refinement is done. The second refinement of a new cell remains, and doc/design.rst says so.
      - ``make grids``, and the check-grids stage of CI.
+   * - DR-36
+     - An SDF written by OpenSTA and read back took the slowest state on early paths again. On a library with a default A to Y arc of 0.300 ns and ``when`` arcs of 0.100 and 0.120 ns, the minimum path read 0.100 ns before ``write_sdf`` and ``read_sdf`` and 0.300 ns after, with no warning, because an IOPATH without COND is annotated to every arc of the pin pair in the order written.
+     - High
+     - Every ``when`` group carries the matching ``sdf_cond``, and the groups under ``when`` are written before the one without.
+     - Test sidestates-sdf in ``tests/sidestates.test``. The same test run on a copy of the writer without ``sdf_cond`` fails.
+   * - DR-37
+     - A screening point of a222oi_1 without a value stopped the whole characterisation, since the screen runs before any job is built, so the other cells of the run were not written either.
+     - Medium
+     - An arc whose screen has a point without a value is run in every state, and its cell is left out at that operating point with the reason.
+     - Tests sidestates-selection-bad and sidestates-assemble-failed in ``tests/sidestates.test``.
+   * - DR-38
+     - States within the simulator's noise decided the selection. The C1 and C2 fall delays of a222oi_1 spread over 0.03% to 0.26% across all nine states, a change of the time step moved the kit flavour's choice at ss_n40C_1v28 from one slowest state to two or three, and a flavour and operating point ran 18 to 22 series of states against the 12 budgeted.
+     - Medium
+     - A state within 0.5% of the slowest counts as near the slowest, the fewest states that cover every screening point and edge are run, and among fastest states within 0.5% one already chosen is taken.
+     - Tests sidestates-pick-near, sidestates-pick-past, sidestates-pick-past-reversed and sidestates-pick-chosen in ``tests/sidestates.test``.
+   * - DR-39
+     - The grid file of a222oi_1 was a scratch copy of the kit's index with no pass, which ``characterise`` accepted, so the tables would not have been judged between points.
+     - Medium
+     - ``make grids`` refined it in every flavour at the sample corners, and ``ocvolt check grids`` fails on a grid without a recorded pass.
+     - The check-grids stage of CI.
+   * - DR-40
+     - The fastest states of a cell differed between operating points (a222oi_1 C1 fastest in two states at tt_025C_1v80 and one at ss_n40C_1v28), and OpenSTA reading the libraries of two corners with ``define_corners`` warned that a timing group was not found.
+     - Low
+     - The fastest state of each edge is picked from the screens of every operating point of the run together, and every operating point is characterised and written with it.
+     - Test sidestates-joint-fastest in ``tests/sidestates.test``.
+   * - DR-41
+     - The variant acceptance and the Verilog ``specify`` lines left out every timing group with a ``when``, which would drop the two senses of a non-unate arc, each under its ``when``, once mux2i_2 and fa_1 are built.
+     - Low
+     - A timing entry of the results names its group (slowest or fastest), and only the fastest groups are left out.
+     - The non-unate arcs, which are not built yet (``plan:cell:mux2i_2``, ``plan:cell:fa_1``).
+   * - DR-42
+     - OpenSTA averages the internal power groups of a pin pair, so an internal power group under a fastest state's ``when`` lowered the power of every switching (a library with one such group went from 1.0e-4 W to 7.0e-5 W in ``report_power``).
+     - Low
+     - The fastest groups carry no internal power.
+     - An OpenSTA run on a hand-written library during the review, which is not kept as a test. The writer's rule is in doc/design.rst.
+   * - DR-43
+     - The table without ``when`` took the slowest state at each point, with that state's transition. Where the fall delays of two states of a222oi_1 lay within noise of each other and crossed between points, the fall_transition table jumped from one state's transition to the other's, and after three passes of refinement lvt and mvt a222oi_1 still missed at ff_100C_1v95 in the fall_transition of B1, B2, C1 and C2, by up to 8.3% (21.8 ps), which would have left both flavours out there.
+     - High
+     - The table without ``when`` holds one state for each edge, the one within 0.5% of the slowest at the most points, and another state only where it is slower by more than 0.5%. The refinement judges the table built the same way.
+     - Tests sidestates-written-states, sidestates-written-states-reversed and sidestates-written-states-tie in ``tests/sidestates.test``, and ``make grids``.
+   * - DR-44
+     - Screening the side states state by state ran a first-estimate transient at nearly every screening point. A screening session of a222oi_1 (270 points, kit flavour, tt_025C_1v80) took 205 CPU s.
+     - Low
+     - The states of an arc run point by point, each state in turn, so that each state after the first starts from the estimate of the state before it at the same point. The same session took 59 CPU s.
+     - The sample's side-state sessions, whose CPU seconds doc/results.rst gives.
+   * - DR-45
+     - After three passes of refinement the fall_transition tables of B1, B2, C1 and C2 to Y of lvt and mvt a222oi_1 at ff_100C_1v95 still miss bilinear interpolation between grid points, by up to 6.87% (20.4 ps), near 1.5 ns input slew and 3 fF, on a 13 x 24 grid. The first refinement, with the slowest state at each point, missed there by up to 8.3%.
+     - Medium
+     - None yet. Both flavours are left out at ff_100C_1v95 and listed in ``signoff/pending`` with the figure. The bend lies where a slow input ramp meets a small load, and halving the intervals did not reach it.
+     - ``make grids`` (cells/grids/a222oi_1.tcl records each miss).

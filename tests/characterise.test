@@ -486,7 +486,7 @@ proc side_tables {parsed} {
     set cell [dict create name sides inputs {A B} outputs {Y} function {Y !A} support 0 \
         arcs [ocvolt::cell::arcs {A B} {Y !A}]]
     set arc [lindex [dict get $cell arcs] 0]
-    set entry [ocvolt::characterise::arc_tables $cell 0 $arc tt_025C_1v80 $::grid $parsed]
+    set entry [ocvolt::characterise::arc_tables $cell 0 $arc tt_025C_1v80 $::grid $parsed {0 1}]
     return [lmap table {cell_rise rise_transition rise_energy cell_fall fall_transition fall_energy missing} {
         dict get $entry $table
     }]

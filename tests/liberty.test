@@ -222,20 +222,53 @@ test liberty-2.9 {area and pg_pin groups} -body {
 
 test liberty-2.10 {a timing when string is written to the arc and its power} -setup {
     set build [makeDirectory liberty-when]
-    set result [case inv_1]
+    set result [case nor3_1]
     set timing [lindex [dict get $result timing] 0]
-    dict set timing when A
-    dict set result timing [list $timing]
+    dict set timing when !B&!C
+    dict set result timing [list $timing {*}[lrange [dict get $result timing] 1 end]]
     place $build $result
 } -body {
     writer $build -flavours kit
     set library [ocvolt::liberty::read_library [library_file $build kit]]
     set cell [lindex [ocvolt::liberty::groups $library cell] 0]
-    list [ocvolt::liberty::attribute [arc $cell Y A] when] \
+    list [dict get $timing related_pin] [ocvolt::liberty::attribute [arc $cell Y A] when] \
         [ocvolt::liberty::attribute [power $cell Y A] when]
 } -cleanup {
     removeDirectory liberty-when
-} -result {A A}
+} -result {A !B&!C !B&!C}
+
+# a when that can't be read, or that names a pin that is no side input of the arc, stops the writer
+foreach {name when message} {
+    garbled !B&&!C {cannot read when "!B&&!C" at ""}
+    absent-pin !B&!D {when "!B&!D" names D, which is not one of B C}
+    related-pin A&!B&!C {when "A&!B&!C" names A, which is not one of B C}
+} {
+    test liberty-2.10-$name "a timing when $when fails with its reason" -setup {
+        set build [makeDirectory liberty-when-$name]
+        set result [case nor3_1]
+        set timing [lindex [dict get $result timing] 0]
+        dict set timing when $when
+        dict set result timing [list $timing {*}[lrange [dict get $result timing] 1 end]]
+        place $build $result
+    } -body {
+        writer $build -flavours kit
+    } -cleanup {
+        removeDirectory liberty-when-$name
+    } -returnCodes error -match glob -result "*key timing, arc 0 (A to Y): $message"
+}
+
+test liberty-2.10-leakage {a leakage when naming a pin the cell lacks fails with its reason} -setup {
+    set build [makeDirectory liberty-when-leakage]
+    set result [case nor3_1]
+    set states [dict get $result leakage]
+    lset states 0 [dict replace [lindex $states 0] when !A&!B&!D]
+    dict set result leakage $states
+    place $build $result
+} -body {
+    writer $build -flavours kit
+} -cleanup {
+    removeDirectory liberty-when-leakage
+} -returnCodes error -match glob -result {*key leakage: when "!A&!B&!D" names D, which is not one of A B C}
 
 test liberty-2.11 {limits of the grid: max_transition on every pin, max_capacitance on the outputs} -body {
     # the case of nor3_1 has index_1 up to 1.5e-09 s and index_2 up to 5.2e-14 F, that of inv_1

@@ -176,7 +176,8 @@ proc refine_results {states {bad {}}} {
 
 proc pass_values {states {bad {}}} {
     set path [refine_results $states $bad]
-    set plan [dict create jobs [list [dict create key one flavour lvt]]]
+    set plan [dict create base nand2_1 jobs [list [dict create key one flavour lvt]] selections [dict create lvt \
+        [dict create ff_100C_1v95 [list [dict create slowest {0 1} fastest {}] [dict create slowest 0 fastest {}]]]]]
     ocvolt::characterise::refine_values $plan [dict create one $path]
 }
 
@@ -223,7 +224,8 @@ test refine-plan-flavours {nor3_1 is refined as the kit cell, the twin and the c
     set ocvolt::root $scratch
 } -body {
     ocvolt::extract::cell nor3_1 [file join $scratch build]
-    set plan [ocvolt::characterise::refine_plan nor3_1 [ocvolt::corners::kit_index nor3_1]]
+    set plan [ocvolt::characterise::refine_plan nor3_1 [ocvolt::corners::kit_index nor3_1] \
+        [ocvolt::characterise::recorded_screens nor3_1 {}]]
     set sessions [lsort [lmap job [dict get $plan jobs] {list [dict get $job flavour] [dict get $job process]}]]
     set claim [ocvolt::read_dict [file join $root variants nor3_1.tcl] {devices}]
     set mvt [ocvolt::netlist::flavours [file join $scratch build grids netlists ocvolt_hd_mvt__nor3_1.spice]]
@@ -320,7 +322,7 @@ test refine-miss-left-out {a miss of lvt at ff_100C_1v95 leaves that cell and co
     set cell [dict create name case inputs {A} outputs {Y} function {Y !A} support 0 \
         arcs [ocvolt::cell::arcs {A} {Y !A}]]
     set grid [dict create index_1 {1e-11 1e-10} index_2 {1e-15 1e-14} \
-        misses {{lvt ff_100C_1v95 A Y 0 cell_fall 5.5e-11 5.5e-15 5.06 4.10}}]
+        misses {{lvt ff_100C_1v95 A Y slowest cell_fall 5.5e-11 5.5e-15 5.06 4.10}}]
     set parsed [dict create point {} leakage {}]
     foreach corner {ff_100C_1v95 tt_025C_1v80} {
         foreach row {0 1} {

@@ -196,7 +196,7 @@ proc review_passes {count} {
         if {$pass == 2} {
             dict set grid index_1 [lsort -real [concat [dict get $index index_1] 7.5e-10]]
         }
-        set plan [ocvolt::characterise::refine_plan nor3_1 $grid]
+        set plan [ocvolt::characterise::refine_plan nor3_1 $grid [ocvolt::characterise::recorded_screens nor3_1 {}]]
         lappend passes [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
             keys [lmap job [dict get $plan jobs] {dict get $job key}]]
     }

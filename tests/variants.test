@@ -246,7 +246,9 @@ test variants-classify-nor3 {nor3_1 at the five screening points at tt_025C_1v80
     }
     close $channel
 
-    set item [ocvolt::variants::prepare nor3_1]
+    set screen [dict get [ocvolt::characterise::screen [list [list nor3_1 kit \
+        [ocvolt::variants::kit_netlist nor3_1] $ocvolt::variants::screening_corners]] 1] nor3_1 kit]
+    set item [ocvolt::variants::prepare nor3_1 $screen]
     set corners {tt_025C_1v80}
     set jobs {}
     set owners {}

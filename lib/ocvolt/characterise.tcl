@@ -13,6 +13,7 @@ namespace eval ocvolt::characterise {
     variable refine_fraction 0.025
     variable refine_floor 1e-12
     variable refine_passes 3
+    variable tie_fraction 0.005
 }
 
 proc ocvolt::characterise::options {arguments defaults} {
@@ -76,6 +77,294 @@ proc ocvolt::characterise::every_arc {cell chosen} {
 
 
 
+# side states
+
+# the screening points of a grid: its four corners and its centre
+proc ocvolt::characterise::screening_points {cell grid} {
+    set last1 [expr {[llength [dict get $grid index_1]] - 1}]
+    set last2 [expr {[llength [dict get $grid index_2]] - 1}]
+    set chosen [list {0 0} [list 0 $last2] [list $last1 0] [list $last1 $last2] \
+        [list [expr {$last1 / 2}] [expr {$last2 / 2}]]]
+    return [every_arc $cell $chosen]
+}
+
+proc ocvolt::characterise::screened {cell} {
+    foreach arc [dict get $cell arcs] {
+        if {[llength [dict get $arc side_states]] > 1} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# every side state at the screening points of the kit's index, which refinement leaves alone, so
+# that the refinement and the characterisation screen with the same decks
+proc ocvolt::characterise::screen_jobs {cell netlistfile label corners} {
+    set grid [ocvolt::corners::kit_index [dict get $cell name]]
+    return [jobs $cell $netlistfile "side states $label" $corners $grid [screening_points $cell $grid] 0]
+}
+
+# the side states to characterise, from delays by state, point and edge {rise fall}. A state is
+# near the slowest of an edge at a point when it lies within 0.5% of the slowest, because below that
+# the order follows the simulator's noise and the step bound. The slowest states are the fewest that
+# leave no point and edge without a state near its slowest, taken greedily, the state near the
+# slowest at the most points first. The fastest state of an edge is the one of least delay summed
+# over the points, or among those within 0.5% of that sum one already chosen. A tie goes to the
+# state listed first.
+proc ocvolt::characterise::pick {delays} {
+    variable tie_fraction
+    if {![dict size $delays]} {
+        ocvolt::fail "no side state to pick from"
+    }
+    set states [lsort -integer [dict keys $delays]]
+    set points [dict keys [dict get $delays [lindex $states 0]]]
+    set open {}
+    set near [dict create]
+    set sums [dict create]
+    foreach point $points {
+        foreach edge {0 1} {
+            set values [dict create]
+            foreach state $states {
+                if {![dict exists $delays $state $point]} {
+                    ocvolt::fail "side state $state has no delay at point $point"
+                }
+                set value [lindex [dict get $delays $state $point] $edge]
+                if {![string is double -strict $value]} {
+                    ocvolt::fail "side state $state has delay \"$value\" at point $point"
+                }
+                dict set values $state $value
+                dict set sums $edge $state [expr {[dict exists $sums $edge $state] ? [dict get $sums $edge $state] + $value : $value}]
+            }
+            set highest [tcl::mathfunc::max {*}[dict values $values]]
+            lappend open [list $point $edge]
+            dict for {state value} $values {
+                if {$value >= $highest - $tie_fraction * abs($highest)} {
+                    dict lappend near $state [list $point $edge]
+                }
+            }
+        }
+    }
+
+    # slowest: cover every point and edge
+    set slowest {}
+    while {[llength $open]} {
+        set best {}
+        set bestcount 0
+        foreach state $states {
+            set count 0
+            foreach item [expr {[dict exists $near $state] ? [dict get $near $state] : {}}] {
+                if {$item in $open} {
+                    incr count
+                }
+            }
+            if {$count > $bestcount} {
+                set best $state
+                set bestcount $count
+            }
+        }
+        lappend slowest $best
+        set open [lmap item $open {expr {$item in [dict get $near $best] ? [continue] : $item}}]
+    }
+
+    # fastest: least summed delay of each edge
+    set fastest {}
+    foreach edge {0 1} {
+        set least [tcl::mathfunc::min {*}[dict values [dict get $sums $edge]]]
+        set candidates [lmap state $states {
+            expr {[dict get $sums $edge $state] <= $least + $tie_fraction * abs($least) ? $state : [continue]}
+        }]
+        set chosen {}
+        foreach state $candidates {
+            if {$state in $slowest || $state in $fastest} {
+                set chosen $state
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            foreach state $candidates {
+                if {$chosen eq "" || [dict get $sums $edge $state] < [dict get $sums $edge $chosen]} {
+                    set chosen $state
+                }
+            }
+        }
+        lappend fastest $chosen
+    }
+    return [dict create slowest [lsort -integer -unique $slowest] fastest [lsort -integer -unique $fastest]]
+}
+
+# the delays of each arc's side states at the screening points of a corner, by state, point and edge,
+# and the reason where a point has no value; an arc with one sensitising state has none
+proc ocvolt::characterise::screen_delays {cell corner parsed} {
+    set found {}
+    foreach arc [dict get $cell arcs] {
+        set count [llength [dict get $arc side_states]]
+        set delays [dict create]
+        set failed {}
+        if {$count > 1} {
+            dict for {key values} [dict get $parsed point] {
+                lassign $key keycorner related pin state row column
+                if {$keycorner ne $corner || $related ne [dict get $arc related_pin] || $pin ne [dict get $arc pin]} continue
+                foreach edge {rise fall} {
+                    if {[dict get $values ${edge}_bad] != 0 && $failed eq ""} {
+                        set failed "the screening point $key has no $edge value"
+                    }
+                }
+                dict set delays $state [list $row $column] [list [dict get $values cell_rise] [dict get $values cell_fall]]
+            }
+            if {[dict size $delays] != $count} {
+                ocvolt::fail "screening [dict get $cell name] at $corner: [dict get $arc related_pin] to [dict get $arc pin] has [dict size $delays] of its $count side states"
+            }
+        }
+        lappend found [dict create delays $delays failed $failed]
+    }
+    return $found
+}
+
+# the states of each arc at a corner: the slowest states of its screen, and the fastest of each edge,
+# which gets tables of its own under its when. An arc whose screen has a point without a value is
+# run in every state and marked failed, so that its cell is left out at that corner and no other
+# cell is.
+proc ocvolt::characterise::selection {cell corner parsed} {
+    set selection {}
+    foreach arc [dict get $cell arcs] found [screen_delays $cell $corner $parsed] {
+        set count [llength [dict get $arc side_states]]
+        if {$count == 1} {
+            lappend selection [dict create slowest 0 fastest {}]
+        } elseif {[dict get $found failed] ne ""} {
+            set every {}
+            for {set state 0} {$state < $count} {incr state} {
+                lappend every $state
+            }
+            lappend selection [dict create slowest $every fastest {} failed [dict get $found failed]]
+        } else {
+            lappend selection [pick [dict get $found delays]]
+        }
+    }
+    return $selection
+}
+
+# the fastest states of each arc from the screens of every corner together, from screen delays by
+# corner, so that the libraries of a cell hold the same timing groups at every operating point
+proc ocvolt::characterise::joint_fastest {bycorner} {
+    set fastest {}
+    set count [llength [lindex [dict values $bycorner] 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        set joint [dict create]
+        dict for {corner found} $bycorner {
+            set item [lindex $found $index]
+            if {[dict get $item failed] ne ""} continue
+            dict for {state points} [dict get $item delays] {
+                dict for {point edges} $points {
+                    dict set joint $state [list $corner {*}$point] $edges
+                }
+            }
+        }
+        lappend fastest [expr {[dict size $joint] ? [dict get [pick $joint] fastest] : {}}]
+    }
+    return $fastest
+}
+
+proc ocvolt::characterise::trivial_selection {cell} {
+    return [lmap arc [dict get $cell arcs] {dict create slowest 0 fastest {}}]
+}
+
+# the side states of every request {base flavour netlist corners}: base -> flavour -> keys and
+# selection by corner
+proc ocvolt::characterise::screen {requests workers} {
+    set jobs {}
+    set owners {}
+    foreach request $requests {
+        lassign $request base flavour path corners
+        set cell [ocvolt::cell::load $base]
+        if {![screened $cell]} continue
+        foreach job [screen_jobs $cell $path $flavour $corners] {
+            lappend jobs $job
+            lappend owners [list $base $flavour $corners [dict get $job key] [dict get $job process]]
+        }
+    }
+    set results [expr {[llength $jobs] ? [ocvolt::runner::run "side states" $jobs $workers] : {}}]
+    set screens [dict create]
+    foreach request $requests {
+        lassign $request base flavour path corners
+        set cell [ocvolt::cell::load $base]
+        set entry [dict create keys {} selection {}]
+        if {![screened $cell]} {
+            foreach corner $corners {
+                dict set entry selection $corner [trivial_selection $cell]
+            }
+        }
+        dict set screens $base $flavour $entry
+    }
+    set sessions [dict create]
+    foreach owner $owners {
+        lassign $owner base flavour corners key process
+        dict set sessions $base $flavour $process $key
+        dict set screens $base $flavour keys [linsert [dict get $screens $base $flavour keys] end $key]
+    }
+
+    # every corner written with the fastest states of all corners together
+    foreach request $requests {
+        lassign $request base flavour path corners
+        set cell [ocvolt::cell::load $base]
+        if {![screened $cell]} continue
+        set bycorner [dict create]
+        foreach corner $corners {
+            set process [dict get [ocvolt::corners::get $corner] process]
+            set parsed [parse [dict get $results [dict get $sessions $base $flavour $process]]]
+            dict set bycorner $corner [screen_delays $cell $corner $parsed]
+            dict set screens $base $flavour selection $corner [selection $cell $corner $parsed]
+        }
+        set joint [joint_fastest $bycorner]
+        foreach corner $corners {
+            set selection [lmap choice [dict get $screens $base $flavour selection $corner] states $joint {
+                expr {[dict exists $choice failed] ? $choice : [dict replace $choice fastest $states]}
+            }]
+            dict set screens $base $flavour selection $corner $selection
+            foreach arc [dict get $cell arcs] choice $selection {
+                set note [expr {[dict exists $choice failed] ? ", failed: [dict get $choice failed]" : ""}]
+                ocvolt::say "side states: [ocvolt::cell::name $base $flavour] [dict get $arc related_pin] to [dict get $arc pin] at $corner, slowest [join [whens $arc [dict get $choice slowest]] { }], fastest [join [whens $arc [dict get $choice fastest]] { }]$note"
+            }
+        }
+    }
+    return $screens
+}
+
+# the when string of side states of an arc
+proc ocvolt::characterise::whens {arc states} {
+    set pins [dict keys [lindex [dict get $arc side_states] 0]]
+    return [lmap state $states {ocvolt::cell::when [lindex [dict get $arc side_states] $state] $pins}]
+}
+
+# the points of the states chosen at the corners of one session, arc by arc and state by state
+proc ocvolt::characterise::chosen_points {selections chosen} {
+    set states [dict create]
+    foreach selection $selections {
+        set arcindex 0
+        foreach choice $selection {
+            foreach state [concat [dict get $choice slowest] [dict get $choice fastest]] {
+                dict set states $arcindex $state 1
+            }
+            incr arcindex
+        }
+    }
+    set points [dict create]
+    foreach arcindex [lsort -integer [dict keys $states]] {
+        foreach state [lsort -integer [dict keys [dict get $states $arcindex]]] {
+            dict set points [list $arcindex $state] $chosen
+        }
+    }
+    return $points
+}
+
+# corners by process, in the order given
+proc ocvolt::characterise::by_process {corners} {
+    set groups [dict create]
+    foreach corner $corners {
+        dict lappend groups [dict get [ocvolt::corners::get $corner] process] $corner
+    }
+    return $groups
+}
+
 proc ocvolt::characterise::grid_file {base} {
     return [ocvolt::path cells grids $base.tcl]
 }
@@ -113,11 +402,24 @@ proc ocvolt::characterise::grids {bases {workers 0} {renew 0}} {
         if {!$renew && [file exists [grid_file $base]]} continue
         dict set active $base [dict create grid [ocvolt::corners::kit_index $base] passes {} misses {} worst {}]
     }
+
+    # side states, screened once on the kit's index for every pass
+    set requests {}
+    dict for {base item} $active {
+        dict for {flavour path} [refine_netlists $base] {
+            lappend requests [list $base $flavour $path [refine_corners]]
+        }
+    }
+    set screens [screen $requests $workers]
+    dict for {base item} $active {
+        dict set active $base screens [dict get $screens $base]
+    }
+
     for {set pass 1} {$pass <= $refine_passes && [dict size $active]} {incr pass} {
         set plans [dict create]
         set jobs {}
         dict for {base item} $active {
-            set plan [refine_plan $base [dict get $item grid]]
+            set plan [refine_plan $base [dict get $item grid] [dict get $item screens]]
             dict set plans $base $plan
             lappend jobs {*}[dict get $plan jobs]
         }
@@ -147,6 +449,30 @@ proc ocvolt::characterise::grids {bases {workers 0} {renew 0}} {
     }
 }
 
+# the side states that a grid's refinement screened, checked against the screening decks written
+# now; a cell whose arcs have one state each needs no screen
+proc ocvolt::characterise::recorded_screens {base grid} {
+    set cell [ocvolt::cell::load $base]
+    set netlists [refine_netlists $base]
+    if {![screened $cell]} {
+        return [dict get [screen [lmap {flavour path} $netlists {list $base $flavour $path [refine_corners]}] 1] $base]
+    }
+    if {![dict exists $grid screens]} {
+        ocvolt::fail "the grid records no side-state screen"
+    }
+    set screens [dict get $grid screens]
+    dict for {flavour path} $netlists {
+        if {![dict exists $screens $flavour keys] || ![dict exists $screens $flavour selection]} {
+            ocvolt::fail "the grid records no side-state screen in the $flavour flavour"
+        }
+        set keys [lmap job [screen_jobs $cell $path $flavour [refine_corners]] {dict get $job key}]
+        if {$keys ne [dict get $screens $flavour keys]} {
+            ocvolt::fail "the side states of the $flavour flavour were screened with other decks, netlists or models"
+        }
+    }
+    return $screens
+}
+
 proc ocvolt::characterise::write_grid {base item} {
     variable refine_passes
     set kit [ocvolt::corners::kit_index $base]
@@ -160,6 +486,7 @@ proc ocvolt::characterise::write_grid {base item} {
     dict set values worst [dict get $item worst]
     dict set values misses [dict get $item misses]
     dict set values passes [dict get $item passes]
+    dict set values screens [dict get $item screens]
     foreach miss [dict get $item misses] {
         lassign $miss flavour corner related pin state table slew load percent picoseconds
         ocvolt::say "refine: $base $flavour $related to $pin $table at $corner misses by $percent% ($picoseconds ps) between points after $refine_passes passes; list sample:liberty:[ocvolt::cell::name $base $flavour]/$corner/present in signoff/pending"
@@ -241,24 +568,41 @@ proc ocvolt::characterise::refine_netlists {base} {
     return $netlists
 }
 
-# one pass of a cell's refinement: the judged points of every arc, in every flavour at every corner
-proc ocvolt::characterise::refine_plan {base grid} {
+# one pass of a cell's refinement: the judged points of every arc in the side states that its screen
+# chose, in every flavour at every corner
+proc ocvolt::characterise::refine_plan {base grid screens} {
     set cell [ocvolt::cell::load $base]
     set layout [refine_layout [dict get $grid index_1] [dict get $grid index_2]]
-    set points [every_arc $cell [dict get $layout chosen]]
     set jobs {}
+    set selections [dict create]
     dict for {flavour path} [refine_netlists $base] {
-        foreach job [jobs $cell $path "refine $flavour" [refine_corners] [dict get $layout wide] $points 0] {
-            lappend jobs [dict replace $job flavour $flavour]
+        if {![dict exists $screens $flavour selection]} {
+            ocvolt::fail "$base has no side-state screen in the $flavour flavour"
+        }
+        dict for {process corners} [by_process [refine_corners]] {
+            set chosen {}
+            foreach corner $corners {
+                if {![dict exists $screens $flavour selection $corner]} {
+                    ocvolt::fail "$base has no side-state screen in the $flavour flavour at $corner"
+                }
+                lappend chosen [dict get $screens $flavour selection $corner]
+                dict set selections $flavour $corner [dict get $screens $flavour selection $corner]
+            }
+            set points [chosen_points $chosen [dict get $layout chosen]]
+            foreach job [jobs $cell $path "refine $flavour" $corners [dict get $layout wide] $points 0] {
+                lappend jobs [dict replace $job flavour $flavour]
+            }
         }
     }
-    return [dict merge $layout [dict create jobs $jobs]]
+    return [dict merge $layout [dict create base $base jobs $jobs selections $selections]]
 }
 
 # values of a pass by series (flavour corner related_pin pin group table), each by {row column}, taken
-# as the Liberty writer takes them: the table without when holds at each point and edge the slowest
-# side state, and its transition is that state's
+# as the Liberty writer takes them: the table without when (group slowest) holds at each point and
+# edge the state that written_states gives, with that state's transition; each fastest state is a
+# group of its own, named by its when
 proc ocvolt::characterise::refine_values {plan results} {
+    set cell [ocvolt::cell::load [dict get $plan base]]
     set states [dict create]
     foreach job [dict get $plan jobs] {
         set flavour [dict get $job flavour]
@@ -269,25 +613,50 @@ proc ocvolt::characterise::refine_values {plan results} {
                     ocvolt::fail "refining: $flavour point $key has no $edge value"
                 }
             }
-            set arc [list $flavour $corner $related $pin]
-            set place [list $row $column]
-            set found [expr {[dict exists $states $arc $place] ? [dict get $states $arc $place] : {}}]
-            dict set states $arc $place [linsert $found end $point]
+            dict set states [list $flavour $corner $related $pin] [list $row $column] $state $point
         }
     }
     set values [dict create]
     dict for {arc points} $states {
+        lassign $arc flavour corner related pin
+        set arcindex [arc_index $cell $related $pin]
+        set choice [lindex [dict get $plan selections $flavour $corner] $arcindex]
+        set whens [whens [lindex [dict get $cell arcs] $arcindex] [dict get $choice fastest]]
+        foreach edge {rise fall} {
+            set delays [dict map {place found} $points {
+                dict map {state point} $found {dict get $point cell_$edge}
+            }]
+            dict for {place state} [written_states $delays] {
+                foreach table [list cell_$edge ${edge}_transition] {
+                    dict set values [list {*}$arc slowest $table] $place [dict get $points $place $state $table]
+                }
+            }
+        }
         dict for {place found} $points {
             foreach edge {rise fall} {
-                set slowest [lindex [lsort -real -decreasing -index 1 \
-                    [lmap point $found {list $point [dict get $point cell_$edge]}]] 0 0]
-                foreach table [list cell_$edge ${edge}_transition] {
-                    dict set values [list {*}$arc slowest $table] $place [dict get $slowest $table]
+                foreach state [dict get $choice fastest] when $whens {
+                    if {![dict exists $found $state]} {
+                        ocvolt::fail "refining: $flavour $related to $pin at $corner has no point $place in state $when"
+                    }
+                    foreach table [list cell_$edge ${edge}_transition] {
+                        dict set values [list {*}$arc $when $table] $place [dict get $found $state $table]
+                    }
                 }
             }
         }
     }
     return $values
+}
+
+proc ocvolt::characterise::arc_index {cell related pin} {
+    set arcindex 0
+    foreach arc [dict get $cell arcs] {
+        if {[dict get $arc related_pin] eq $related && [dict get $arc pin] eq $pin} {
+            return $arcindex
+        }
+        incr arcindex
+    }
+    ocvolt::fail "[dict get $cell name] has no arc $related to $pin"
 }
 
 # index points to add where interpolation misses a judged point: a midpoint adds its own axis's
@@ -345,8 +714,8 @@ proc ocvolt::characterise::refine_additions {wide chosen values} {
         misses $misses worst $worst]
 }
 
-# every grid point of every arc and side state
-proc ocvolt::characterise::full_points {cell grid} {
+# every grid point of the side states chosen at the corners of one session
+proc ocvolt::characterise::full_points {cell grid selections} {
     set rows [llength [dict get $grid index_1]]
     set columns [llength [dict get $grid index_2]]
     set all {}
@@ -360,7 +729,7 @@ proc ocvolt::characterise::full_points {cell grid} {
             ocvolt::fail "[dict get $cell name]: non-unate arc [dict get $arc related_pin] to [dict get $arc pin] needs tables split by when, which are not built yet"
         }
     }
-    return [every_arc $cell $all]
+    return [chosen_points $selections $all]
 }
 
 
@@ -438,58 +807,105 @@ proc ocvolt::characterise::matrix {rows columns} {
     return [lrepeat $rows [lrepeat $columns {}]]
 }
 
-# tables of one arc: at each point the slowest side state of each edge
-proc ocvolt::characterise::arc_tables {cell arcindex arc corner grid parsed} {
+# tables of one arc over the side states given: at each point the slowest of them for each edge
+proc ocvolt::characterise::arc_tables {cell arcindex arc corner grid parsed {states 0} {when {}}} {
     variable tables
     variable edges
     set rows [llength [dict get $grid index_1]]
     set columns [llength [dict get $grid index_2]]
     set entry [dict create related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
-        timing_sense [dict get $arc sense] timing_type combinational when {}]
+        timing_sense [dict get $arc sense] timing_type combinational when $when]
     foreach table $tables {
         dict set entry $table [matrix $rows $columns]
     }
     set missing {}
+    set found [dict create]
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            set found {}
-            for {set state 0} {$state < [llength [dict get $arc side_states]]} {incr state} {
+            foreach state $states {
                 set key [list $corner [dict get $arc related_pin] [dict get $arc pin] $state $row $column]
                 if {![dict exists $parsed point $key]} {
                     ocvolt::fail "no result for point $key"
                 }
-                lappend found [dict get $parsed point $key]
+                dict set found [list $row $column] $state [dict get $parsed point $key]
             }
-            dict for {delay edge} $edges {
-                set group [list $delay ${edge}_transition ${edge}_energy]
-                set failed 0
-                foreach values $found {
-                    foreach name [list ${edge}_bad {*}$group] {
-                        if {![dict exists $values $name]} {
-                            ocvolt::fail "point $key has no $name"
-                        }
-                    }
-                    if {[dict get $values ${edge}_bad] != 0} {
-                        set failed 1
+        }
+    }
+    dict for {delay edge} $edges {
+        set group [list $delay ${edge}_transition ${edge}_energy]
+        set delays [dict create]
+        dict for {place values} $found {
+            set failed 0
+            dict for {state figures} $values {
+                foreach name [list ${edge}_bad {*}$group] {
+                    if {![dict exists $figures $name]} {
+                        ocvolt::fail "point $corner [dict get $arc related_pin] [dict get $arc pin] $state $place has no $name"
                     }
                 }
-                if {$failed} {
-                    foreach table $group {
-                        lappend missing [list $table $row $column]
-                    }
-                    continue
+                if {[dict get $figures ${edge}_bad] != 0} {
+                    set failed 1
                 }
-                set slowest [lindex [lsort -real -decreasing -index 1 \
-                    [lmap values $found {list $values [dict get $values $delay]}]] 0 0]
+            }
+            if {$failed} {
                 foreach table $group {
-                    dict set entry $table [lreplace [dict get $entry $table] $row $row \
-                        [lreplace [lindex [dict get $entry $table] $row] $column $column [dict get $slowest $table]]]
+                    lappend missing [list $table {*}$place]
                 }
+                continue
+            }
+            dict set delays $place [dict map {state figures} $values {dict get $figures $delay}]
+        }
+        dict for {place state} [written_states $delays] {
+            lassign $place row column
+            foreach table $group {
+                dict set entry $table [lreplace [dict get $entry $table] $row $row \
+                    [lreplace [lindex [dict get $entry $table] $row] $column $column [dict get $found $place $state $table]]]
             }
         }
     }
     dict set entry missing $missing
     return $entry
+}
+
+# the state written at each point of a table without when, from delays by point and state: the state
+# near the slowest (within 0.5%) at the most points, and where another state is slower than it by
+# more than 0.5%, the slowest there; a tie goes to the state listed first. One state through the table
+# keeps its transition smooth where the states' delays lie within noise of each other and their
+# transitions do not.
+proc ocvolt::characterise::written_states {delays} {
+    variable tie_fraction
+    set counts [dict create]
+    dict for {place values} $delays {
+        set highest [tcl::mathfunc::max {*}[dict values $values]]
+        foreach state [lsort -integer [dict keys $values]] {
+            if {![dict exists $counts $state]} {
+                dict set counts $state 0
+            }
+            if {[dict get $values $state] >= $highest - $tie_fraction * abs($highest)} {
+                dict incr counts $state
+            }
+        }
+    }
+    set dominant {}
+    foreach state [lsort -integer [dict keys $counts]] {
+        if {$dominant eq "" || [dict get $counts $state] > [dict get $counts $dominant]} {
+            set dominant $state
+        }
+    }
+    set written [dict create]
+    dict for {place values} $delays {
+        set highest [tcl::mathfunc::max {*}[dict values $values]]
+        if {[dict get $values $dominant] >= $highest - $tie_fraction * abs($highest)} {
+            dict set written $place $dominant
+            continue
+        }
+        foreach state [lsort -integer [dict keys $values]] {
+            if {[dict get $values $state] == $highest} {
+                dict set written $place $state
+                break
+            }
+        }
+    }
+    return $written
 }
 
 proc ocvolt::characterise::leakage_state {key values inputs vector vdd} {
@@ -515,28 +931,63 @@ proc ocvolt::characterise::leakage_state {key values inputs vector vdd} {
     return $state
 }
 
-# the results of one cell at one operating point
-proc ocvolt::characterise::assemble {cell flavour corner grid parsed deck} {
+# the states of each arc that a session simulated at a corner, from its first grid point
+proc ocvolt::characterise::simulated {cell corner parsed} {
+    set found [lmap arc [dict get $cell arcs] {list}]
+    dict for {key values} [dict get $parsed point] {
+        lassign $key keycorner related pin state row column
+        if {$keycorner ne $corner || $row != 0 || $column != 0} continue
+        set arcindex [arc_index $cell $related $pin]
+        lset found $arcindex [lsort -integer -unique [linsert [lindex $found $arcindex] end $state]]
+    }
+    foreach arc [dict get $cell arcs] states $found {
+        if {![llength $states]} {
+            ocvolt::fail "no result for [dict get $arc related_pin] to [dict get $arc pin] at $corner"
+        }
+    }
+    return $found
+}
+
+# the results of one cell at one operating point: each arc's table without when holds the slowest of
+# the side states simulated, and each state that the screen found fastest somewhere has its own
+# tables under its when
+proc ocvolt::characterise::assemble {cell flavour corner grid parsed deck {selection {}}} {
+    if {![llength $selection]} {
+        set selection [trivial_selection $cell]
+    }
     set settings [ocvolt::corners::get $corner]
     set vdd [dict get $settings vdd]
     set results [dict create cell [ocvolt::cell::name [dict get $cell name] $flavour] \
         base [dict get $cell name] flavour $flavour corner $corner vdd $vdd temp [dict get $settings temp] \
         deck $deck index_1 [dict get $grid index_1] index_2 [dict get $grid index_2]]
     set timing {}
+    set screen {}
+    set screenfailed {}
     set arcindex 0
-    foreach arc [dict get $cell arcs] {
-        lappend timing [arc_tables $cell $arcindex $arc $corner $grid $parsed]
+    set simulated [simulated $cell $corner $parsed]
+    foreach arc [dict get $cell arcs] states $simulated choice $selection {
+        lappend timing [dict replace [arc_tables $cell $arcindex $arc $corner $grid $parsed $states] group slowest]
+        set fastest [dict get $choice fastest]
+        foreach state $fastest when [whens $arc $fastest] {
+            lappend timing [dict replace [arc_tables $cell $arcindex $arc $corner $grid $parsed [list $state] $when] group fastest]
+        }
+        if {[dict exists $choice failed]} {
+            lappend screenfailed "[dict get $arc related_pin] to [dict get $arc pin]: [dict get $choice failed]"
+        }
+        lappend screen [dict create related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
+            simulated [whens $arc $states] slowest [whens $arc [dict get $choice slowest]] fastest [whens $arc $fastest]]
         incr arcindex
     }
     dict set results timing $timing
+    dict set results side_states $screen
 
     set centre [list [expr {[llength [dict get $grid index_1]] / 2}] [expr {[llength [dict get $grid index_2]] / 2}]]
     set missing {}
     set capacitance [dict create]
     foreach pin [dict get $cell inputs] {
-        foreach arc [dict get $cell arcs] {
+        foreach arc [dict get $cell arcs] states $simulated {
             if {[dict get $arc related_pin] ne $pin} continue
-            set key [list $corner $pin [dict get $arc pin] 0 {*}$centre]
+            set key [list $corner $pin [dict get $arc pin] [lindex $states 0] {*}$centre]
             if {![dict exists $parsed point $key]} {
                 lappend missing [list capacitance $pin]
                 break
@@ -574,9 +1025,13 @@ proc ocvolt::characterise::assemble {cell flavour corner grid parsed deck} {
         foreach miss [dict get $grid misses] {
             lassign $miss missflavour misscorner related pin state table slew load percent picoseconds
             if {$missflavour eq $flavour && $misscorner eq $corner} {
-                lappend missing [list between "$related to $pin $table misses by $percent% ($picoseconds ps) between points near slew [format %.4g $slew] s, load [format %.4g $load] F"]
+                set group [expr {$state eq "slowest" ? "" : " when $state"}]
+                lappend missing [list between "$related to $pin$group $table misses by $percent% ($picoseconds ps) between points near slew [format %.4g $slew] s, load [format %.4g $load] F"]
             }
         }
+    }
+    foreach failure $screenfailed {
+        lappend missing [list screen $failure]
     }
     dict set results missing $missing
     return $results
@@ -596,15 +1051,24 @@ proc ocvolt::characterise::run {bases flavours corners {workers 0}} {
     set all {}
     set owners {}
     grids $bases $workers
+    set requests {}
+    foreach base $bases {
+        foreach flavour $flavours {
+            lappend requests [list $base $flavour [netlist_file $base $flavour] $corners]
+        }
+    }
+    set screens [screen $requests $workers]
     foreach base $bases {
         set cell [ocvolt::cell::load $base]
         set grid [grid $base $workers]
-        set points [full_points $cell $grid]
         foreach flavour $flavours {
-            set jobs [jobs $cell [netlist_file $base $flavour] characterise $corners $grid $points 1]
-            foreach job $jobs {
-                lappend all $job
-                lappend owners [list $base $flavour $grid [dict get $job key] [dict get $job process]]
+            dict for {process group} [by_process $corners] {
+                set selections [lmap corner $group {dict get $screens $base $flavour selection $corner}]
+                set points [full_points $cell $grid $selections]
+                foreach job [jobs $cell [netlist_file $base $flavour] characterise $group $grid $points 1] {
+                    lappend all $job
+                    lappend owners [list $base $flavour $grid [dict get $job key] [dict get $job process]]
+                }
             }
         }
     }
@@ -616,7 +1080,8 @@ proc ocvolt::characterise::run {bases flavours corners {workers 0}} {
         set parsed [parse [dict get $results $key]]
         foreach corner $corners {
             if {[dict get [ocvolt::corners::get $corner] process] ne $process} continue
-            set assembled [assemble $cell $flavour $corner $grid $parsed [file join build cache $key]]
+            set assembled [assemble $cell $flavour $corner $grid $parsed [file join build cache $key] \
+                [dict get $screens $base $flavour selection $corner]]
             lappend written [write_results $assembled]
             foreach item [dict get $assembled missing] {
                 ocvolt::say "characterise: [dict get $assembled cell] at $corner has no value for $item"

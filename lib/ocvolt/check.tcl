@@ -396,6 +396,9 @@ proc ocvolt::check::grid_state {base} {
         return "the grid records no refinement pass"
     }
     set kit [ocvolt::corners::kit_index $base]
+    if {[catch {ocvolt::characterise::recorded_screens $base $grid} screens]} {
+        return $screens
+    }
     set number 0
     foreach pass $passes {
         incr number
@@ -407,7 +410,7 @@ proc ocvolt::check::grid_state {base} {
         if {$number == 1 && ([dict get $pass index_1] ne [dict get $kit index_1] || [dict get $pass index_2] ne [dict get $kit index_2])} {
             return "the grid was refined from another index than the kit's"
         }
-        set plan [ocvolt::characterise::refine_plan $base $pass]
+        set plan [ocvolt::characterise::refine_plan $base $pass $screens]
         if {[lmap job [dict get $plan jobs] {dict get $job key}] ne [dict get $pass keys]} {
             return "pass $number of the grid was refined from other decks, netlists or models"
         }

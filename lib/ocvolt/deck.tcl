@@ -95,7 +95,7 @@ proc ocvolt::deck::constant {pin level} {
 }
 
 # one measured point: an input edge each way, each in its own transient with its own step
-proc ocvolt::deck::point {key cell arc state corner slew load firstrow firstcolumn ratio} {
+proc ocvolt::deck::point {key cell arc state corner slew load firstrow firstcolumn ratio {setsides 0}} {
     set vdd [dict get $corner vdd]
     set pin [dict get $arc related_pin]
     set output [dict get $arc pin]
@@ -105,7 +105,7 @@ proc ocvolt::deck::point {key cell arc state corner slew load firstrow firstcolu
     set ramp [expr {$slew * $derate / $span}]
 
     set sides {}
-    if {$firstcolumn} {
+    if {$firstcolumn || $setsides} {
         dict for {side level} $state {
             lappend sides [constant $side [number [expr {$level * $vdd}]]]
         }
@@ -222,10 +222,22 @@ proc ocvolt::deck::session {cell netlist plan} {
         lappend body [fill [template corner.cmd] [dict create CORNER $name \
             TEMP [number [dict get $corner temp]] VDD [number [dict get $corner vdd]]]]
         set arcs [dict get $cell arcs]
-        dict for {arcindex points} [dict get $plan points] {
-            set arc [lindex $arcs [lindex $arcindex 0]]
-            set stateindex [lindex $arcindex 1]
-            set state [lindex [dict get $arc side_states] $stateindex]
+        set byarc [dict create]
+        dict for {arcstate points} [dict get $plan points] {
+            dict lappend byarc [lindex $arcstate 0] [list [lindex $arcstate 1] $points]
+        }
+
+        # point by point, each side state of an arc in turn, so that a state's first estimate is the
+        # state measured just before it at the same point
+        dict for {arcindex entries} $byarc {
+            set arc [lindex $arcs $arcindex]
+            set points [lindex $entries 0 1]
+            foreach entry $entries {
+                if {[lindex $entry 1] ne $points} {
+                    ocvolt::fail "the side states of [dict get $arc related_pin] to [dict get $arc pin] are given different points"
+                }
+            }
+            set several [expr {[llength $entries] > 1}]
             set previous {}
             set rowstart -1
             foreach point [lsort -integer -index 0 [lsort -integer -index 1 $points]] {
@@ -238,10 +250,21 @@ proc ocvolt::deck::session {cell netlist plan} {
                     set ratio [expr {max(1.0, [lindex $slews $row] / [lindex $slews $rowstart])}]
                 }
                 set rowstart $row
-                set key [list $name [dict get $arc related_pin] [dict get $arc pin] $stateindex $row $column]
                 set firstrow [expr {$row == [lindex [lsort -integer -index 0 $points] 0 0]}]
-                lappend body [point $key $cell $arc $state $corner [lindex $slews $row] \
-                    [lindex $loads $column] $firstrow $first $ratio]
+                set leading 1
+                foreach entry $entries {
+                    set stateindex [lindex $entry 0]
+                    set state [lindex [dict get $arc side_states] $stateindex]
+                    set key [list $name [dict get $arc related_pin] [dict get $arc pin] $stateindex $row $column]
+                    if {$leading} {
+                        lappend body [point $key $cell $arc $state $corner [lindex $slews $row] \
+                            [lindex $loads $column] $firstrow $first $ratio $several]
+                    } else {
+                        lappend body [point $key $cell $arc $state $corner [lindex $slews $row] \
+                            [lindex $loads $column] 0 0 1.0 1]
+                    }
+                    set leading 0
+                }
                 set previous $point
             }
         }

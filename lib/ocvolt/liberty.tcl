@@ -202,6 +202,9 @@ proc ocvolt::liberty::left_out {result excluded build} {
                 between {
                     lappend reasons "the grid misses between points: [lindex $part 1]"
                 }
+                screen {
+                    lappend reasons "the side-state screen failed on [lindex $part 1]"
+                }
                 default {
                     lappend reasons "no value of [join $part { }]"
                 }
@@ -295,6 +298,12 @@ proc ocvolt::liberty::read_result {file flavour corner where} {
         if {[dict get $timing timing_type] eq ""} {
             ocvolt::fail "$where: key timing, $arc: empty timing_type"
         }
+        if {[dict get $timing when] ne ""} {
+            set sides [lsearch -all -inline -exact -not [dict get $info inputs] [dict get $timing related_pin]]
+            if {[catch {ocvolt::cell::parse_when [dict get $timing when] $sides} message]} {
+                ocvolt::fail "$where: key timing, $arc: $message"
+            }
+        }
         if {[catch {llength [dict get $timing missing]}]} {
             ocvolt::fail "$where: key timing, $arc: missing is not a list"
         }
@@ -352,6 +361,9 @@ proc ocvolt::liberty::read_result {file flavour corner where} {
             }
         }
         set when [dict get $state when]
+        if {[catch {ocvolt::cell::parse_when $when [dict get $info inputs]} message]} {
+            ocvolt::fail "$where: key leakage: $message"
+        }
         if {![string is double -strict [dict get $state power]]} {
             ocvolt::fail "$where: key leakage, state $when: power is not a number"
         }
@@ -511,7 +523,13 @@ proc ocvolt::liberty::cell_group {result} {
             [simple max_transition $max_transition] \
             [simple related_power_pin VPWR] \
             [simple related_ground_pin VGND]]
-        foreach timing [dict get $result timing] {
+        # the groups under when before the one without, each with its sdf_cond: OpenSTA annotates an
+        # SDF IOPATH without COND to every arc of the pin pair in the order written, so written the
+        # other way the default's delay would replace the fastest state's on a read-back
+        set ordered [concat \
+            [lmap timing [dict get $result timing] {expr {[dict get $timing when] ne "" ? $timing : [continue]}}] \
+            [lmap timing [dict get $result timing] {expr {[dict get $timing when] eq "" ? $timing : [continue]}}]]
+        foreach timing $ordered {
             if {[dict get $timing pin] ne $pin} continue
             set arc [list \
                 [simple related_pin [dict get $timing related_pin]] \
@@ -519,7 +537,7 @@ proc ocvolt::liberty::cell_group {result} {
                 [simple timing_type [dict get $timing timing_type]]]
             set power [list [simple related_pin [dict get $timing related_pin]]]
             if {[dict get $timing when] ne ""} {
-                lappend arc [simple when [dict get $timing when]]
+                lappend arc [simple when [dict get $timing when]] [simple sdf_cond [sdf_condition [dict get $timing when]]]
                 lappend power [simple when [dict get $timing when]]
             }
             foreach key {cell_rise rise_transition cell_fall fall_transition} {
@@ -528,11 +546,35 @@ proc ocvolt::liberty::cell_group {result} {
             foreach key {rise_power fall_power} source {rise_energy fall_energy} {
                 lappend power [table $key power_template_$size $result [dict get $timing $source] 1e12]
             }
-            lappend pinbody [group timing {} $arc] [group internal_power {} $power]
+            lappend pinbody [group timing {} $arc]
+
+            # a fastest state's energy is left out, because OpenSTA averages the internal power
+            # groups of a pin pair and would lower the power of every switching
+            if {![fastest_group $timing]} {
+                lappend pinbody [group internal_power {} $power]
+            }
         }
         lappend body [group pin [list $pin] $pinbody]
     }
     return [group cell [list [dict get $result cell]] $body]
+}
+
+proc ocvolt::liberty::fastest_group {timing} {
+    return [expr {[dict exists $timing group] && [dict get $timing group] eq "fastest"}]
+}
+
+# a when string as an SDF condition: A2&!B1 gives A2 == 1'b1 && B1 == 1'b0
+proc ocvolt::liberty::sdf_condition {when} {
+    set terms {}
+    foreach term [split $when &] {
+        set term [string trim $term]
+        if {[string index $term 0] eq "!"} {
+            lappend terms "[string trim [string range $term 1 end]] == 1'b0"
+        } else {
+            lappend terms "$term == 1'b1"
+        }
+    }
+    return [join $terms " && "]
 }
 
 proc ocvolt::liberty::table {type template result rows factor} {
@@ -731,6 +773,7 @@ proc ocvolt::liberty::verilog {name base {result {}}} {
         set column [expr {[llength [dict get $result index_2]] / 2}]
         lappend lines "" "    // delays at [dict get $result corner], the grid's centre point" "    specify"
         foreach timing [dict get $result timing] {
+            if {[fastest_group $timing]} continue
             set rise [number [expr {[lindex [dict get $timing cell_rise] $row $column] * 1e9}]]
             set fall [number [expr {[lindex [dict get $timing cell_fall] $row $column] * 1e9}]]
             lappend lines "        ([dict get $timing related_pin] => [dict get $timing pin]) = ($rise, $fall);"

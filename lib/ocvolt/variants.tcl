@@ -41,12 +41,16 @@ proc ocvolt::variants::derived {base name models} {
     return [ocvolt::netlist::derive [kit_netlist $base] $name $models [ocvolt::path build netlists $name.spice]]
 }
 
-proc ocvolt::variants::screening_points {cell grid} {
-    set last1 [expr {[llength [dict get $grid index_1]] - 1}]
-    set last2 [expr {[llength [dict get $grid index_2]] - 1}]
-    set centre [list [expr {$last1 / 2}] [expr {$last2 / 2}]]
-    set chosen [list {0 0} [list 0 $last2] [list $last1 0] [list $last1 $last2] $centre]
-    return [ocvolt::characterise::every_arc $cell $chosen]
+# the screening points of the grid in the side states that the kit cell's screen finds slowest at some
+# point of the screening corners; the fastest states are left out, because step 3 judges worst edges
+proc ocvolt::variants::screening_points {cell grid screen} {
+    variable screening_corners
+    set selections {}
+    foreach corner $screening_corners {
+        lappend selections [lmap choice [dict get $screen selection $corner] {dict replace $choice fastest {}}]
+    }
+    set chosen [dict values [ocvolt::characterise::screening_points $cell $grid]]
+    return [ocvolt::characterise::chosen_points $selections [lindex $chosen 0]]
 }
 
 # rise and fall delay of every arc at the points: corner arc row column -> {rise fall}
@@ -55,13 +59,19 @@ proc ocvolt::variants::delays {cell parsed corners points} {
     foreach corner $corners {
         set arcindex 0
         foreach arc [dict get $cell arcs] {
-            set arcpoints [dict get $points [list $arcindex 0]]
+            set states [lmap arcstate [dict keys $points] {
+                expr {[lindex $arcstate 0] == $arcindex ? [lindex $arcstate 1] : [continue]}
+            }]
+            if {![llength $states]} {
+                ocvolt::fail "no points of [dict get $arc related_pin] to [dict get $arc pin]"
+            }
+            set arcpoints [dict get $points [list $arcindex [lindex $states 0]]]
             foreach point $arcpoints {
                 lassign $point row column
                 set edges {}
                 foreach edge {rise fall} {
                     set worst {}
-                    for {set state 0} {$state < [llength [dict get $arc side_states]]} {incr state} {
+                    foreach state $states {
                         set key [list $corner [dict get $arc related_pin] [dict get $arc pin] $state $row $column]
                         if {![dict exists $parsed $key]} {
                             ocvolt::fail "no result for point $key"
@@ -167,6 +177,7 @@ proc ocvolt::variants::full_delays {base flavour corners} {
         set results [read_results $flavour $corner $base]
         set arcindex 0
         foreach entry [dict get $results timing] {
+            if {[dict exists $entry group] && [dict get $entry group] eq "fastest"} continue
             if {[llength [dict get $entry missing]]} {
                 ocvolt::fail "$base $flavour at $corner has points with no value"
             }
@@ -198,7 +209,7 @@ proc ocvolt::variants::mean_leakage {flavour corner base} {
 }
 
 # the twin and the screening netlists of a cell
-proc ocvolt::variants::prepare {base} {
+proc ocvolt::variants::prepare {base screen} {
     set cell [ocvolt::cell::load $base]
     set grid [ocvolt::characterise::grid $base]
     set kitpath [kit_netlist $base]
@@ -216,16 +227,19 @@ proc ocvolt::variants::prepare {base} {
         dict set netlists $device [derived $base ocvolt_screen_${base}_[string tolower $device] $moved]
     }
     return [dict create cell $cell grid $grid kitmodels $kitmodels fastmodels $fastmodels \
-        netlists $netlists points [screening_points $cell $grid]]
+        netlists $netlists points [screening_points $cell $grid $screen]]
 }
 
 # the twin, the classification, the variant, its acceptance and the restore loop, for several cells
 proc ocvolt::variants::derive {bases corners workers} {
     variable screening_corners
     ocvolt::characterise::grids $bases $workers
+    set screens [ocvolt::characterise::screen [lmap base $bases {
+        list $base kit [kit_netlist $base] $screening_corners
+    }] $workers]
     set work [dict create]
     foreach base $bases {
-        dict set work $base [prepare $base]
+        dict set work $base [prepare $base [dict get $screens $base kit]]
     }
 
     # screening: the kit cell, and each device moved alone
