@@ -45,7 +45,7 @@ An arc with one sensitising side state (every arc of inv_1, buf_1, nand2_1 and n
 
 A tie goes to the state listed first, in the order of the side inputs' binary count. The 0.5% is there because below it the order of the states follows the simulator's noise and the time step. On a222oi_1 the C1 and C2 fall delays of all nine states lie within 0.03% to 0.26% of each other, and without the tolerance the set of states changed with the time step and took up to 22 series a flavour and operating point. The fastest states are picked once for all operating points of a run, so that the libraries of a cell hold the same timing groups at every operating point (OpenSTA warns when the groups of a cell differ between the libraries of its corners), and the slowest states at each operating point apart.
 
-The table without ``when`` holds, for each edge, one state through the table: the state run that lies within 0.5% of the slowest at the most points. Where another state is slower than it by more than 0.5%, that point takes the slowest state. Each point's transition and energy are those of the state whose delay is written. Taking the slowest state at every point made the transition tables jump wherever two states' delays crossed within noise while their transitions differed, and the fall_transition tables of lvt a222oi_1 at ff_100C_1v95 then missed their interpolation between points by up to 8.3% (21.8 ps) after three passes of refinement. Each fastest state is written again as a timing group of its own under its full ``when`` (the side inputs only, as ``A2&!B1&!B2&!C1&!C2`` for A1 of a222oi_1) with the matching ``sdf_cond``, and these groups are written before the one without ``when``. OpenSTA takes the least delay of the groups of an arc on a minimum path and the greatest on a maximum path, so without these groups hold analysis would use the slowest state (design review R2-1). OpenSTA writes one SDF IOPATH for every group and, reading it back, annotates an IOPATH without COND to every arc of the pin pair, so without ``sdf_cond``, or with the table without ``when`` written first, the fastest state's delay is lost on a read-back. A fastest state's group has no internal power, because OpenSTA averages the internal power groups of a pin pair. An arc with one sensitising state gets no such group, since it would repeat the table without ``when``. Pin capacitance is read at the grid's centre in the first state run.
+The table without ``when`` holds, for each edge, one state through the table: the state run that lies within 0.5% of the slowest at the most points. Where another state is slower than it by more than 0.5%, that point takes the slowest state. Each point's transition is that of the state whose delay is written, and its energy is the mean over the states run, because a power table without ``when`` stands for every state and the slowest rising and falling states can differ. Written with the slowest states' energies, the rise and fall energies of lvt a222oi_1 from A1 at tt_025C_1v80 summed to 41.25 fJ at 10 ps and 0.5 fF, where ``signoff`` simulated 24.21 to 30.43 fJ over the nine states. Taking the slowest state at every point made the transition tables jump wherever two states' delays crossed within noise while their transitions differed, and the fall_transition tables of lvt a222oi_1 at ff_100C_1v95 then missed their interpolation between points by up to 8.3% (21.8 ps) after three passes of refinement. Each fastest state is written again as a timing group of its own under its full ``when`` (the side inputs only, as ``A2&!B1&!B2&!C1&!C2`` for A1 of a222oi_1) with the matching ``sdf_cond``, and these groups are written before the one without ``when``. OpenSTA takes the least delay of the groups of an arc on a minimum path and the greatest on a maximum path, so without these groups hold analysis would use the slowest state (design review R2-1). OpenSTA writes one SDF IOPATH for every group and, reading it back, annotates an IOPATH without COND to every arc of the pin pair, so without ``sdf_cond``, or with the table without ``when`` written first, the fastest state's delay is lost on a read-back. A fastest state's group has no internal power, because OpenSTA averages the internal power groups of a pin pair. An arc with one sensitising state gets no such group, since it would repeat the table without ``when``. Pin capacitance is read at the grid's centre in the first state run.
 
 An arc whose screen has a point without a value is run in every state and its cell is left out at that operating point with the reason, and no other cell is affected.
 

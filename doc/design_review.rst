@@ -375,7 +375,12 @@ A reader who had no part in the changes above (refinement in every flavour and a
      - The states of an arc run point by point, each state in turn, so that each state after the first starts from the estimate of the state before it at the same point. The same session took 59 CPU s.
      - The sample's side-state sessions, whose CPU seconds doc/results.rst gives.
    * - DR-45
-     - After three passes of refinement the fall_transition tables of B1, B2, C1 and C2 to Y of lvt and mvt a222oi_1 at ff_100C_1v95 still miss bilinear interpolation between grid points, by up to 6.87% (20.4 ps), near 1.5 ns input slew and 3 fF, on a 13 x 24 grid. The first refinement, with the slowest state at each point, missed there by up to 8.3%.
+     - After three passes of refinement the fall_transition tables of B1, B2, C1 and C2 to Y of lvt and mvt a222oi_1 at ff_100C_1v95 still miss bilinear interpolation between grid points, by up to 6.87% (20.4 ps), near 1.4 ns input slew and 3.7 fF, on a 13 x 24 grid. The first refinement, with the slowest state at each point, missed there by up to 8.3%.
      - Medium
      - None yet. Both flavours are left out at ff_100C_1v95 and listed in ``signoff/pending`` with the figure. The bend lies where a slow input ramp meets a small load, and halving the intervals did not reach it.
      - ``make grids`` (cells/grids/a222oi_1.tcl records each miss).
+   * - DR-46
+     - The energy tables of a table without ``when`` came from the state written for each edge, so the rise and the fall could come from two states. ``signoff``'s arcs check on the run of commit 3ebd471 found the rise and fall energy of lvt a222oi_1 from A1 at tt_025C_1v80 at 10 ps and 0.5 fF to be 41.25 fJ, where the supplies gave 24.21 to 30.43 fJ in each of the nine states, outside its factor of 1.35.
+     - Medium
+     - The energy of a table without ``when`` is the mean over the states run, at each point and edge, so the sum of rise and fall is the mean of the states' sums.
+     - Tests characterise-slowest-state-0 and characterise-slowest-state-1 in ``tests/characterise.test``, and ``signoff``'s arcs check.

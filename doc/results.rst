@@ -1,12 +1,12 @@
 Results
 =======
 
-The figures below come from ``.ci/run`` on a fresh clone of commit c6bfd42, which runs every stage of ``make check`` on the sample (nor3_1, inv_1, buf_1 and nand2_1 in the kit, lvt and mvt flavours at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95), run on 2026-12-20 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c, unless a paragraph names another run. The variant figures are those of ``build/reports/variant_report.csv`` from that run.
+The figures below come from ``.ci/run`` on a fresh clone of commit 3ebd471, which runs every stage of ``make check`` on the sample (nor3_1, a222oi_1, inv_1, buf_1 and nand2_1 in the kit, lvt and mvt flavours at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95), run on 2026-12-20 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c, unless a paragraph names another run. The variant figures are those of ``build/reports/variant_report.csv`` from that run.
 
 Sign-off
 --------
 
-``signoff run signoff/sample.toml`` ends in SIGNOFF OPEN. Every delay, slew, capacitance, leakage and energy item of the arcs check passed (562 of 562), and so did logic (52 of 52), reference and faults (4 of 4: each of the four faults of the specification was caught). The liberty check is open on the eight rows of the kit flavour that is left out at ss_n40C_1v28 and ff_100C_1v95.
+``signoff run signoff/sample.toml`` ended in SIGNOFF FAIL on that run, on one item of the arcs check: the rise and fall energy of lvt a222oi_1 from A1 at tt_025C_1v80, 10 ps and 0.5 fF, written as 41.25 fJ against 24.21 to 30.43 fJ in ngspice (design review DR-46). The energy of a table without ``when`` is now the mean over the states run. The other 1,319 items of the arcs check passed, every delay and slew of every a222oi_1 group among them, and so did logic (61 of 61), reference and faults (4 of 4). The liberty check is open on the twelve rows of ``signoff/pending`` that leave a cell out: the kit flavour at ss_n40C_1v28 and ff_100C_1v95, and lvt and mvt a222oi_1 at ff_100C_1v95.
 
 Median error of the kit cells' delays and slews against the kit's own tables, from ``signoff``'s reference check:
 
@@ -17,7 +17,7 @@ Median error of the kit cells' delays and slews against the kit's own tables, fr
      - Median
      - Kit flavour
    * - tt_025C_1v80
-     - 9.06%
+     - 6.57%
      - written
    * - ss_n40C_1v28
      - 19.3%
@@ -26,12 +26,31 @@ Median error of the kit cells' delays and slews against the kit's own tables, fr
      - 22.3%
      - left out
 
-The tt_025C_1v80 figure is that of the sample run, the median of 6,980 entries, with buf_1 furthest from the kit's tables (9.85%). The other two come from ``signoff run --only reference`` on a configuration that lists the kit library at every corner (not committed), on a sample build of the code of commit 3ad8c2f, whose tables equal those of c6bfd42. At ss_n40C_1v28 inv_1 lies furthest from the kit's tables (32.1%), and at ff_100C_1v95 nor3_1 (23.0%). The earlier grid gave 8.9%, 22.57% and 22.75%.
+The tt_025C_1v80 figure is the median of |own - kit| / kit over the 26,948 entries of ``build/signoff/sample/models/reference.tt_025C_1v80.csv`` from the run of 3ebd471, which ``signoff`` passed. By cell it is 6.19% for a222oi_1 (19,968 entries, 5.02% over the 7,488 of its tables without ``when`` and 8.36% over the 12,480 of its fastest groups, which ``signoff`` compares with the kit's single table of each arc), 9.86% for buf_1, 9.52% for inv_1, 8.34% for nand2_1 and 9.56% for nor3_1. The other two figures come from ``signoff run --only reference`` on a configuration that lists the kit library at every corner (not committed), on a sample build of commit 3ad8c2f with the four earlier cells. At ss_n40C_1v28 inv_1 lies furthest from the kit's tables (32.1%), and at ff_100C_1v95 nor3_1 (23.0%). They were not measured again with a222oi_1 or with the present step bound.
+
+Side states
+-----------
+
+The screen of a222oi_1 gave, at every sample corner and in every flavour, one or two slowest states an arc and, over the three corners together, the fastest states below. Test sidestates-r2-1 timed A1 to Y on a library written from a 3 x 3 grid at 122 ps and 5.74 fF: OpenSTA's max path was 409.9 ps and its min path 275.8 ps, against 409.9 ps and 275.7 ps for the slowest and the fastest of the nine states in the test's own deck. The same arrivals held after an SDF round trip (test sidestates-sdf). The ratio of the table without ``when`` to the fastest group for Y rising from A1 at 10 ps and 65.9 fF was 1.488, against 1.5 from the PMOS resistances (test sidestates-hand-ratio).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Fastest states (kit flavour)
+   * - A1 to Y
+     - A2&!B1&!B2&!C1&!C2, A2&!B1&B2&!C1&C2
+   * - B1 to Y
+     - !A1&!A2&B2&!C1&!C2, !A1&A2&B2&!C1&C2
+   * - C1 to Y
+     - !A1&!A2&!B1&!B2&C2
+
+A2, B2 and C2 mirror A1, B1 and C1.
 
 Grids
 -----
 
-``make grids`` refined the four grids from the kit's 7 x 7 index in every flavour at the three sample corners. It ran 99 sessions over three passes (481, 1,000 and 1,402 CPU s as the runner printed them, 7 minutes 20 seconds on 8 workers), and left no miss.
+The grids were refined again, because the step bound of the transients changed (a fifteenth of the output slew against a thirtieth). ``ocvolt characterise -regrid`` refined the four support and nor3_1 grids from the kit's 7 x 7 index in every flavour at the three sample corners, over three passes that the runner printed as 547, 1,376 and 2,149 CPU s (the first pass partly from the cache of a run that was stopped, and the machine shared with other runs). a222oi_1 was refined alone, with the claim of its variant, in 9 sessions a pass. Its last run printed 879 CPU s for the first pass (three sessions, six from the cache), 6,092 for the second (from the cache) and 12,853 for the third, about 1,400 CPU s a session of 10,000 points.
 
 .. list-table::
    :header-rows: 1
@@ -43,21 +62,25 @@ Grids
    * - nor3_1
      - 15 x 21
      - 3
-     - lvt B to Y fall_transition at ff_100C_1v95, 2.08% (0.76 ps)
+     - kit A to Y fall_transition at ff_100C_1v95, 1.91% (0.76 ps)
    * - inv_1
      - 15 x 19
      - 3
-     - lvt A to Y cell_fall at ff_100C_1v95, 3.24% (0.70 ps)
+     - lvt A to Y cell_fall at ff_100C_1v95, 3.43% (0.74 ps)
    * - buf_1
      - 9 x 11
      - 2
-     - lvt A to X cell_rise at ff_100C_1v95, 2.33% (1.11 ps)
+     - lvt A to X cell_rise at ff_100C_1v95, 2.32% (1.11 ps)
    * - nand2_1
      - 13 x 16
      - 3
-     - kit A to Y rise_transition at tt_025C_1v80, 3.08% (0.81 ps)
+     - kit A to Y rise_transition at tt_025C_1v80, 3.32% (0.81 ps)
+   * - a222oi_1
+     - 13 x 24
+     - 3
+     - lvt C1 to Y fall_transition at ff_100C_1v95, 6.87% (20.4 ps), a miss
 
-The worst points lie past 2.5% but within 1 ps, so they pass the rule. Test refine-lvt-nor3-ff simulates lvt nor3_1 C to Y at ff_100C_1v95 at the quarter points of the grid over its last two slew intervals and every load from 24 fF up, where a draw outside the project had found misses of 5.02% and 5.06%. On the new grid the largest interpolation error there is 0.19 of the arc bound of 5% or 2 ps (cell_fall), against 1.10 of it (cell_fall, about 5.5%) on the earlier 11 x 7 grid, run by the same test.
+The worst points of the support cells and nor3_1 lie past 2.5% but within 1 ps, so they pass the rule. a222oi_1 is left with 44 judged points that miss, all in the fall_transition tables of B1, B2, C1 and C2 to Y of the lvt and mvt flavours at ff_100C_1v95 (the two netlists have the same devices), near 1.4 ns input slew and 3.7 fF. Both flavours are left out of their ff_100C_1v95 libraries and listed in ``signoff/pending`` (design review DR-45). Test refine-lvt-nor3-ff simulates lvt nor3_1 C to Y at ff_100C_1v95 at the quarter points of the grid over its last two slew intervals and every load from 24 fF up, where a draw outside the project had found misses of 5.02% and 5.06%, and passes on the new grid.
 
 Variants
 --------
@@ -86,7 +109,13 @@ Every variant was accepted. The screening classified every device of nor3_1 as s
    * - nand2_1
      - X0 X3 (PMOS)
      - -20.1% (ff_100C_1v95)
-     - 76.9 ps (ff_100C_1v95)
+     - 77.0 ps (ff_100C_1v95)
+   * - a222oi_1
+     - all twelve
+     - -0.56% (ff_100C_1v95)
+     - none slowed
+
+The screening classified all twelve devices of a222oi_1 as setting the worst edge. Moved alone, each PMOS shortens an arc's worst edge by 28% to 32% at its best screening point, and each NMOS by 0.8% to 2.4%, in both cases by more than it shortens the other edge there. The variant with every device fast passed step 4 at the first candidate, so it equals the twin in every device and leaks as much. At every table point its worst edge lies at least 21.1% below the kit cell's at tt_025C_1v80, 40.6% at ss_n40C_1v28 and 0.56% at ff_100C_1v95.
 
 The worst-edge column gives the largest change of an arc's worst delay over every table point and corner, so every variant is faster than its kit cell everywhere. The faster edge slows most at the slowest input slew into the smallest loads, where the kit cell's faster edge is a few picoseconds or negative (the output crosses 50% before the input does), so a percentage means little there.
 
@@ -131,8 +160,26 @@ Mean leakage over every input vector:
      - 83.0 nW
      - 82.7 nW
      - 371 times
+   * - a222oi_1
+     - tt_025C_1v80
+     - 2.21 pW
+     - 254.9 pW
+     - 254.9 pW
+     - 115 times
+   * - a222oi_1
+     - ss_n40C_1v28
+     - 16.3 fW
+     - 18.7 fW
+     - 18.7 fW
+     - 1.15 times
+   * - a222oi_1
+     - ff_100C_1v95
+     - 299 pW
+     - 85.8 nW
+     - 85.8 nW
+     - 287 times
 
-The variants leak within 3% of their twins, because the devices that set the worst edge of these cells are their PMOS, and pfet_01v8 at 0.15 um leaks far more than the kit's pfet_01v8_hvt. The NMOS that stay on nfet_01v8 save little, since the off PMOS carry most of the leakage.
+The variants of nor3_1, inv_1 and nand2_1 leak within 3% of their twins, because the devices that set the worst edge of these cells are their PMOS, and pfet_01v8 at 0.15 um leaks far more than the kit's pfet_01v8_hvt. The NMOS that stay on nfet_01v8 save little, since the off PMOS carry most of the leakage.
 
 Leakage
 -------
@@ -178,37 +225,25 @@ Leakage
      - 7.5 fA
      - 5.1 fA
      - 2.4 fA
+   * - a222oi_1
+     - ff_100C_1v95
+     - kit
+     - 153.5 pA
+     - 148.4 pA
+     - 5.03 pA
+   * - a222oi_1
+     - ff_100C_1v95
+     - lvt
+     - 44.0 nA
+     - 44.0 nA
+     - 4.86 pA
 
 ``ocvolt check leakage`` ran every state of every cell written at the three sample corners (112 states of 28 cells and corners) from its own deck and found each within 5% or 10 pA of the written value. The two are the same device models solved at the same operating point, so they agree to the digits printed. The check is there to catch a state written under the wrong ``when``, at the wrong supply or temperature, or from a state that was not the one set.
 
 Budget
 ------
 
-``.ci/run`` on a fresh clone of commit c6bfd42 (8 cores, empty HOME) ended green in 8 minutes 41 seconds and printed "sample budget: 31.6 CPU minutes", the CPU time of every stage that it waited for. A run of commit 3ad8c2f, with the same decks and grids, printed 23.6 CPU minutes, and the sample on the earlier grids 26.0 to 28.4. The sessions of the sample build took, in CPU seconds as the runner printed them:
+``.ci/run`` on a fresh clone of commit 3ebd471 (8 cores, empty HOME) took 49 minutes 57 seconds and printed "sample budget: 179.0 CPU minutes", against 31.6 for the four cells without a222oi_1 (commit c6bfd42). a222oi_1 alone took 7,711 CPU s (128.5 CPU minutes) in the sample build, as the runner printed it: 678 s in 26 sessions of variant screening, 521 s in 10 side-state screening sessions, and 6,512 s in 9 characterisation sessions of about 5,600 to 6,200 points (the kit and lvt flavours and the mvt candidate at the three corners). The four other cells took 1,412 CPU s of characterisation and 151 CPU s of variant screening. The stages took 250 s (tests), 2,336 s (sample), 239 s (check grids, of which about 180 s is a222oi_1's three passes keyed again) and 164 s (``signoff``) of wall time.
 
-.. list-table::
-   :header-rows: 1
+At 0.11 to 0.12 CPU s a table point of a222oi_1, its 18 series of side states on a 13 x 24 grid make the sample's largest cost, and the three cells still to come would take the sample past 240 CPU minutes at this rate.
 
-   * - Step
-     - Sessions
-     - CPU s
-   * - variant screening
-     - 40
-     - 98
-   * - kit and lvt characterisation
-     - 24
-     - 750
-   * - mvt characterisation, first candidates
-     - 12
-     - 347
-   * - nor3_1 restore candidates, judged in part
-     - 9
-     - 42
-   * - nor3_1 final candidate, in full
-     - 3
-     - 179
-   * - direct leakage check
-     - 28
-     - 3
-
-The rest is the tests (72 s of wall time), the extraction, ``ocvolt check grids`` (25 s), Yosys, and ``signoff`` with its four faults (104 s of wall time). The grid refinement runs only in ``make grids``, since the grids are committed.

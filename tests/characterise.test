@@ -492,21 +492,23 @@ proc side_tables {parsed} {
     }]
 }
 
-set slowest_tables [list {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} {{1e-15 1e-15} {1e-15 1e-15}} \
-    {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} {{1e-15 1e-15} {1e-15 1e-15}} {}]
+# the energy is the mean of the two states' 1 fJ and 2 fJ
+set mean [expr {(1e-15 + 2e-15) / 2.0}]
+set slowest_tables [list {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} [list [list $mean $mean] [list $mean $mean]] \
+    {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} [list [list $mean $mean] [list $mean $mean]] {}]
 
-test characterise-slowest-state-0 {state 0 slower: its delay, transition and energy at every point} -body {
+test characterise-slowest-state-0 {state 0 slower: its delay and transition at every point, and the mean energy} -body {
     side_tables [side_parsed 0]
 } -result $slowest_tables
 
-test characterise-slowest-state-1 {state 1 slower: its delay, transition and energy at every point} -body {
+test characterise-slowest-state-1 {state 1 slower: its delay and transition at every point, and the mean energy} -body {
     side_tables [side_parsed 1]
 } -result $slowest_tables
 
 test characterise-slowest-failed {a state that failed at one point leaves that point of its edge missing} -body {
     side_tables [side_parsed 0 {1 1 0}]
-} -result [list {{107e-12 117e-12} {{} 157e-12}} {{20e-12 20e-12} {{} 20e-12}} {{1e-15 1e-15} {{} 1e-15}} \
-    {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} {{1e-15 1e-15} {1e-15 1e-15}} \
+} -result [list {{107e-12 117e-12} {{} 157e-12}} {{20e-12 20e-12} {{} 20e-12}} [list [list $mean $mean] [list {} $mean]] \
+    {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} [list [list $mean $mean] [list $mean $mean]] \
     {{cell_rise 1 0} {rise_transition 1 0} {rise_energy 1 0}}]
 
 test characterise-slowest-absent {a side state with no result fails} -body {

@@ -854,11 +854,19 @@ proc ocvolt::characterise::arc_tables {cell arcindex arc corner grid parsed {sta
             }
             dict set delays $place [dict map {state figures} $values {dict get $figures $delay}]
         }
+        # the energy is the mean over the states run, since a power table without when stands for
+        # every state, and the slowest rising and falling states can differ
         dict for {place state} [written_states $delays] {
             lassign $place row column
             foreach table $group {
+                if {$table eq "${edge}_energy"} {
+                    set energies [lmap figures [dict values [dict get $found $place]] {dict get $figures $table}]
+                    set value [expr {[tcl::mathop::+ {*}$energies] / double([llength $energies])}]
+                } else {
+                    set value [dict get $found $place $state $table]
+                }
                 dict set entry $table [lreplace [dict get $entry $table] $row $row \
-                    [lreplace [lindex [dict get $entry $table] $row] $column $column [dict get $found $place $state $table]]]
+                    [lreplace [lindex [dict get $entry $table] $row] $column $column $value]]
             }
         }
     }
