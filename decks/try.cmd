@@ -1,7 +1,10 @@
 let t0 = @RAMP@
 let t0r = t0 + @RAMP@
-let tstop = t0r + $factor*10*$de_@EDGE@_v
+let tstop = t0r + $factor*(3*$de_@EDGE@_v + 10*$se_@EDGE@_v)
 let tmax = $se_@EDGE@_v/15
+if tmax < @STEPFLOOR@
+  let tmax = @STEPFLOOR@
+end
 let tend = tstop - tmax
 if tmax < 1e-4*tstop
   let tend = 0.9999*tstop

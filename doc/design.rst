@@ -10,12 +10,12 @@ One ngspice control script is written for each cell, flavour and process from th
 
 The deck includes the FET part of the process's section of ``libs.tech/combined/sky130.lib.spice``: its ``.param`` lines, the three parameter files, ``models_global.spice`` and ``models_fet.spice``. These define every device of the cells built so far, and the four FET models are defined nowhere else in the combined set. A deck loads in 0.2 s this way, against about 9 s for the whole section, with equal results (nor3_1 at ff_100C_1v95, every source current of two leakage states equal to six digits). A cell with a device from another file of the section (the special_nfet_01v8 of dfrtp_1) will need that file added.
 
-Every run has its own folder under ``build/run/``, its own ``.spiceinit`` (a copy of ``decks/spiceinit``, with ``set num_threads=1``), and one worker. The number of workers is set with ``-jobs`` (default: the number of cores). A session whose key is in ``build/cache/`` is not run again. The key is the SHA-256 of everything that ngspice reads and that can change a result: the deck, the netlist, the ``.spiceinit``, the version lines that ``ngspice -v`` prints, and the path and text of each model file. A session that stops early, exits with an error, or prints an ngspice error other than a failed measure is kept under ``build/failed/`` and never cached.
+Sessions are started longest first, by their count of points, so that a long session does not start last and run alone. Every run has its own folder under ``build/run/``, its own ``.spiceinit`` (a copy of ``decks/spiceinit``, with ``set num_threads=1``), and one worker. The number of workers is set with ``-jobs`` (default: the number of cores). A session whose key is in ``build/cache/`` is not run again. The key is the SHA-256 of everything that ngspice reads and that can change a result: the deck, the netlist, the ``.spiceinit``, the version lines that ``ngspice -v`` prints, and the path and text of each model file. A session that stops early, exits with an error, or prints an ngspice error other than a failed measure is kept under ``build/failed/`` and never cached.
 
 Delay, slew and energy
 ----------------------
 
-Each table point is two transients, one for each input edge. Each starts from the DC operating point of the state before its edge, with the input ramping over ``slew * derate / (upper - lower)`` (slew/0.6 on this kit), and runs for ten times the expected delay after the ramp. The time step is bounded by a fifteenth of the expected output slew of that edge, and within that bound ngspice's truncation-error control sets it. On lvt a222oi_1 at tt_025C_1v80 over 931 points of its 7 by 7 kit index, a fifteenth moved no delay by more than 0.10% (0.06 ps), no slew by more than 0.30%, no energy by more than 1.7% and no pin capacitance by more than 1.9% against the thirtieth used before, and took 145 CPU s against 210 CPU s. A tenth took 100 CPU s, but the crowbar energy of test characterise-crowbar-fast-ramp then read 3% off its hand calculation, outside the test's 2%. The expected delay is that of the previous point of the row scaled by the load ratio, and the expected slew is that point's slew unscaled. The first point of a row takes both from the first point of the previous row, and the first row from a first estimate. A first estimate is a coarse transient of 200 ns in 2,000 steps, run at the first point of each arc at each operating point, and wherever the slew grows more than threefold from the previous row's first point or the load more than threefold from the previous point of the row.
+Each table point is two transients, one for each input edge. Each starts from the DC operating point of the state before its edge, with the input ramping over ``slew * derate / (upper - lower)`` (slew/0.6 on this kit), and runs on after the ramp for three times the expected delay and ten times the expected slew. The time step is bounded by a fifteenth of the expected output slew of that edge, but never below a fiftieth of the input ramp, and within that bound ngspice's truncation-error control sets it. On lvt a222oi_1 at tt_025C_1v80 over 931 points of its 7 by 7 kit index, a fifteenth moved no delay by more than 0.10% (0.06 ps), no slew by more than 0.30%, no energy by more than 1.7% and no pin capacitance by more than 1.9% against the thirtieth used before, and took 145 CPU s against 210 CPU s. A tenth took 100 CPU s, but the crowbar energy of test characterise-crowbar-fast-ramp then read 3% off its hand calculation, outside the test's 2%. The floor of a fiftieth of the ramp acts at slow inputs into small loads, where a fast output edge would otherwise hold the step small over the whole ramp. On the kit nor3_1 at tt_025C_1v80 over the 49 points of its kit index, it moved no delay by more than 0.16%, no slew by more than 0.40%, no energy by more than 0.23% and no pin capacitance by more than 0.07%, and the session took 3.4 CPU s against 6.5 CPU s (a deck written by the flow and run by hand, not kept as a test). At fast inputs the fifteenth of the output slew is the larger bound, so test characterise-crowbar-fast-ramp is unchanged. At 1.5 ns the floor sets the step of characterise-crowbar-slow-ramp, whose rise energy moved from 57.24 to 56.30 fJ (1.6%, within the test's 2%) and fall energy from 53.99 to 53.56 fJ, in a run of the test with and without the floor. On lvt mux2i_2 and fa_1 at ff_100C_1v95, over every slew and the three smallest loads of the kit's index, the floor moved no delay by more than 0.17%, no slew by more than 0.26%, no energy by more than 0.29% and no pin capacitance by more than 0.14% against a 0.5 ps step (runs made for the design review, not kept as tests). The expected delay is that of the previous point of the row scaled by the load ratio, and the expected slew is that point's slew unscaled. The first point of a row takes both from the first point of the previous row, and the first row from a first estimate. A first estimate is a coarse transient of 200 ns with its step bounded by 1 ns, run at the first point of each arc at each operating point, and wherever the slew grows more than threefold from the previous row's first point or the load more than threefold from the previous point of the row. The window ran for ten times the expected delay after the ramp before. A transient's points before its end do not depend on where it ends, so the shorter window changes a figure only where a measure or the charge integral reached past it. On the kit fa_1 from A to SUM at tt_025C_1v80 over the 49 points of its kit index, every delay, slew, energy and pin capacitance came out the same to the six digits written, and the session took 22.0 CPU s against 38.3 CPU s, because the SUM output's delay is long against its slew. A first estimate only sets the window and the step bound of the transient that follows. With a bound of 0.1 ns the estimates took half of a screening session of fa_1 at ss_n40C_1v10 (15 points, 22.8 CPU s against 12.5 CPU s with 1 ns), and the delays measured after them moved by no more than 0.005%.
 
 An edge is accepted when its delay and slew were measured and its output sat within 2% of the swing of the starting rail at the ramp's start and of the final rail at the window's end. Otherwise it is run once more with a window four times as long. An edge that still fails has no value, its tables are not written, and the cell is left out of that library. The integration method is trapezoidal with ``reltol=1e-4`` and ``trtol=1``.
 
@@ -51,7 +51,21 @@ An arc whose screen has a point without a value is run in every state and its ce
 
 Within a session the states of an arc are run point by point, each state in turn, so that every state after the first starts from the delay and slew that the state before it gave at the same point. Run state by state, nearly every screening point needed a first-estimate transient, and a screening session of a222oi_1 took 205 CPU s against 59 CPU s this way (tt_025C_1v80, kit flavour). For a cell with one state an arc the order and the decks are the same as before.
 
-The screen of each flavour and operating point is recorded in the results (``side_states``: the states run, the slowest and the fastest, by their ``when``), and a grid file records the screen that its refinement used, with the keys of the screening sessions, which ``ocvolt check grids`` computes again. The refinement judges the table without ``when`` and each fastest state's group, each as its own series. Non-unate arcs, split by ``when``, come with mux2i_2 and fa_1.
+The screen of each flavour and operating point is recorded in the results (``side_states``: the states run, the slowest and the fastest, by their ``when``), and a grid file records the screen that its refinement used, with the keys of the screening sessions, which ``ocvolt check grids`` computes again. A screen also records a digest of the code and the 0.5% tolerance that pick the states from its delays, because the keys cover the decks and not that rule. ``ocvolt characterise`` takes a flavour's screen from the grid file, without running it, where the keys of the screening sessions it would write are the recorded ones, its corners are the grid's and the digest is that of the code it runs. ``ocvolt check grids`` fails on a screen recorded under another digest. The refinement judges the table without ``when`` and each fastest state's group, each as its own series.
+
+Non-unate arcs
+--------------
+
+An arc whose output follows its input in some side states and inverts it in others (S to Y of mux2i_2, every input to SUM of fa_1) is written as two timing groups, ``positive_unate`` and ``negative_unate``. Each is written under the ``when`` of the side states that give its sense: a single product where one state does (``A0&!A1`` for S of mux2i_2, positive), and otherwise a sum of full products (``(!B&!CIN)|(B&CIN)`` for A to SUM of fa_1, positive). Its ``sdf_cond`` is the same condition in SDF form. Within one sense the states are screened and written as for a unate arc: the sense's group holds the slowest of its states, and where the sense has more than one state the fastest of each edge is written again under its own full ``when``. A state of the other sense never enters a sense's tables, so each group holds only edges that its sense can give. The deck takes each state's direction from the function, so the input edge that makes the output rise differs from one sense to the other.
+
+``ocvolt liberty`` fails on a timing group whose ``when`` allows a state in which the related pin does not switch the output, allows states of both senses, or gives a sense other than the one written, and on a non-unate arc written without ``when``. The Verilog ``specify`` of a non-unate pin pair is one path with the slower of the two senses on each edge. The variant's acceptance takes the slower of the two senses on each edge as well, so the worst delay of the arc is judged as for a unate arc.
+
+Two outputs
+-----------
+
+A cell with two outputs (fa_1, COUT and SUM) has arcs to each. An arc is measured with the table's load on its own output and no load on the other, which then carries only the cell's extracted capacitance. The other output's load is set to zero at the start of every row. Both functions are written, and the Verilog model assigns both outputs.
+
+The tables are those of an unloaded other output. A load on COUT shortens B to SUM of lvt fa_1 at ff_100C_1v95 by up to 5.6% (7.3 ps) at 10 fF and 8.1% (10.7 ps) at 157 fF, so a loaded COUT makes the SUM tables slightly pessimistic for setup and optimistic for hold. An edge that switches both outputs draws the charge of both from the supplies, and that charge is in the energy of the arcs to each output. For B of lvt fa_1 at ff_100C_1v95 (10 ps, 0.5 fF, A low and CIN high) the same two edges gave 73.6 fJ to COUT and 86.7 fJ to SUM, and OpenSTA's ``report_power`` adds the internal power of both pins, so it counts such an edge twice. The split of that energy between the outputs is not built yet (design review DR-54), and fa_1 is not in the sample.
 
 Variants
 --------

@@ -358,7 +358,7 @@ A reader who had no part in the changes above (refinement in every flavour and a
      - The variant acceptance and the Verilog ``specify`` lines left out every timing group with a ``when``, which would drop the two senses of a non-unate arc, each under its ``when``, once mux2i_2 and fa_1 are built.
      - Low
      - A timing entry of the results names its group (slowest or fastest), and only the fastest groups are left out.
-     - The non-unate arcs, which are not built yet (``plan:cell:mux2i_2``, ``plan:cell:fa_1``).
+     - Tests variants-full-delays-senses and variants-full-delays-senses-reversed in ``tests/variants.test`` (DR-49), and the Verilog ``specify`` tests of ``tests/nonunate.test``.
    * - DR-42
      - OpenSTA averages the internal power groups of a pin pair, so an internal power group under a fastest state's ``when`` lowered the power of every switching (a library with one such group went from 1.0e-4 W to 7.0e-5 W in ``report_power``).
      - Low
@@ -375,7 +375,7 @@ A reader who had no part in the changes above (refinement in every flavour and a
      - The states of an arc run point by point, each state in turn, so that each state after the first starts from the estimate of the state before it at the same point. The same session took 59 CPU s.
      - The sample's side-state sessions, whose CPU seconds doc/results.rst gives.
    * - DR-45
-     - After three passes of refinement the fall_transition tables of B1, B2, C1 and C2 to Y of lvt and mvt a222oi_1 at ff_100C_1v95 still miss bilinear interpolation between grid points, by up to 6.87% (20.4 ps), near 1.4 ns input slew and 3.7 fF, on a 13 x 24 grid. The first refinement, with the slowest state at each point, missed there by up to 8.3%.
+     - After three passes of refinement the fall_transition tables of B1, B2, C1 and C2 to Y of lvt and mvt a222oi_1 at ff_100C_1v95 still miss bilinear interpolation between grid points, by up to 6.87% (20.4 ps), near 1.4 ns input slew and 3.7 fF, on a 13 x 24 grid. Refined again with the decks of DR-47, DR-48 and DR-52, they miss by up to 6.88% (20.41 ps) at the same place, on a 13 x 23 grid. The first refinement, with the slowest state at each point, missed there by up to 8.3%.
      - Medium
      - None yet. Both flavours are left out at ff_100C_1v95 and listed in ``signoff/pending`` with the figure. The bend lies where a slow input ramp meets a small load, and halving the intervals did not reach it.
      - ``make grids`` (cells/grids/a222oi_1.tcl records each miss).
@@ -384,3 +384,68 @@ A reader who had no part in the changes above (refinement in every flavour and a
      - Medium
      - The energy of a table without ``when`` is the mean over the states run, at each point and edge, so the sum of rise and fall is the mean of the states' sums.
      - Tests characterise-slowest-state-0 and characterise-slowest-state-1 in ``tests/characterise.test``, and ``signoff``'s arcs check.
+   * - DR-47
+     - The step bound of a fifteenth of the output slew held for the whole window, so a slow input ramp into a small load, whose output edge is fast, was stepped at a picosecond or two over the whole 2.5 ns ramp. Such points made most of the cost of the sample, which stood at 191.7 CPU minutes with five cells, too high to add mux2i_2 and fa_1.
+     - Medium
+     - The step bound is never below a fiftieth of the input ramp. On the kit nor3_1 at tt_025C_1v80 over its 49 kit-index points it moved no delay by more than 0.16% and no slew by more than 0.40%, and halved the session's CPU seconds.
+     - Tests characterise-crowbar-fast-ramp and characterise-crowbar-slow-ramp (energy and pin capacitance against a hand calculation) and step-rule in ``tests/characterise.test``, and the grids refined again with the new decks (``make grids``).
+   * - DR-48
+     - The first-estimate transient ran 200 ns at a 0.1 ns step bound. At the screening points, where nearly every point needs one, it took half the CPU seconds of a screening session of fa_1 at ss_n40C_1v10 (22.8 against 12.5 CPU s for 15 points with a 1 ns bound).
+     - Low
+     - The first estimate's step bound is 1 ns. It only sets the window and step bound of the transient that follows, whose delays moved by no more than 0.005%.
+     - The same tests as DR-47.
+   * - DR-49
+     - The variant's acceptance read the kit's and the candidate's delays by timing entry, and a non-unate arc has two entries, so the candidate step of mux2i_2 stopped with an unknown key (``ff_100C_1v95 3 6 0``).
+     - Medium
+     - Delays are keyed by the arc, and the two senses of a non-unate arc give the slower of each edge.
+     - Tests variants-full-delays-senses and variants-full-delays-senses-reversed in ``tests/variants.test``.
+   * - DR-50
+     - ``ocvolt characterise`` screened the side states of a222oi_1 again in every run, although the grid file records the same screen under the keys of the same decks, which cost 524 CPU s in CI.
+     - Low
+     - A flavour's screen is taken from the grid file where the keys of the screening decks written now equal the recorded ones, the corners are the grid's and the selection rule is the same (DR-56), and run otherwise.
+     - Tests sidestates-recorded, sidestates-recorded-keys, sidestates-recorded-corners and sidestates-recorded-rule in ``tests/sidestates.test``.
+   * - DR-51
+     - The runner started sessions in the order given, so the nine sessions of a222oi_1, each about five times longer than any other, started last and ran alone at the end of the sample.
+     - Low
+     - Sessions start longest first, by their count of points.
+     - Test runner-longest-first in ``tests/runner.test``.
+   * - DR-52
+     - The window of an edge ran ten times the expected delay past the ramp, at the step bound of the output slew. For a cell whose delay is long against its slew (the SUM output of fa_1) most of the time points came after the output had settled, and fa_1 took 0.78 CPU s a table point at tt_025C_1v80.
+     - Medium
+     - The window runs three times the expected delay and ten times the expected slew past the ramp. The points before a transient's end do not depend on where it ends, so every figure of fa_1 A to SUM over its 49 kit-index points at tt_025C_1v80 came out the same to six digits, in 22.0 CPU s against 38.3 CPU s. An edge whose output has not settled by the window's end is run again with a window four times as long, as before.
+     - The same tests as DR-47, and the grids refined again with the new decks.
+   * - DR-53
+     - The change listed fa_1 among the sample's cells (``lib/ocvolt/sample.tcl``, ``lib/ocvolt/report.tcl`` and ``signoff/sample.toml``), although it has no grid, no claim and no kit-flavour rows in ``signoff/pending``. CI would have refined fa_1 inside the sample without its variant, and ``signoff`` would have failed on its kit flavour at ss_n40C_1v28 and ff_100C_1v95.
+     - High
+     - fa_1 is taken out of the three lists. Its row in ``signoff/pending`` gives the CPU figures that keep it out.
+     - The sample build and ``signoff`` of the final CI run.
+   * - DR-54
+     - An edge that switches both outputs of fa_1 is in the energy of the arcs to each output. For B of lvt fa_1 at ff_100C_1v95 (10 ps, 0.5 fF, A low and CIN high) the same two edges gave 73.6 fJ to COUT and 86.7 fJ to SUM, and OpenSTA's ``report_power``, which adds the internal power of the pins, counted the edge twice on a library written this way.
+     - Medium
+     - None yet. The tables keep the supply charge of each arc, which ``signoff`` compares each pin's energy with. The split between the outputs is to be built with fa_1's characterisation, which is not in the sample.
+     - None yet (``plan:cell:fa_1``).
+   * - DR-55
+     - doc/design.rst said that the step floor of DR-47 left both crowbar tests unchanged. At 1.5 ns the floor sets the step of characterise-crowbar-slow-ramp, and its rise energy moved from 57.24 to 56.30 fJ (1.6%, within the test's 2%).
+     - Low
+     - The sentence gives the measured figures.
+     - Test characterise-crowbar-slow-ramp in ``tests/characterise.test``.
+   * - DR-56
+     - A screen taken from the grid file (DR-50) was trusted whenever the keys of the screening decks matched, but the keys cover the decks and not the code that picks the states from their results. A change of ``pick`` or of the 0.5% tolerance would have left the old selection in force, and ``ocvolt check grids`` would not have seen it.
+     - Low
+     - A screen records a digest of the selection code and the tolerance (``selection_rule``). A screen with another digest is run again by ``ocvolt characterise``, and ``ocvolt check grids`` fails on it.
+     - Test sidestates-recorded-rule in ``tests/sidestates.test``, and ``ocvolt check grids``.
+   * - DR-57
+     - The variant report merges the two senses of a non-unate arc by the slower of each edge before comparing the variant with the kit cell, so the faster-edge figures cannot show one sense slowing down while the other does not.
+     - Low
+     - None yet. The acceptance is on the worst delay of the arc, which the merge keeps. mux2i_2 has one state a sense, and the report's figures for S to Y are those of the slower sense.
+     - Tests variants-full-delays-senses and variants-full-delays-senses-reversed in ``tests/variants.test`` cover the merge.
+   * - DR-58
+     - The one-bit adder added to designs/sample.v does not place fa_1. On the kit's Liberty, ABC reported fa_1 among the multi-output cells it does not use and mapped the adder to maj3_1 and xor3_1.
+     - Low
+     - None needed for the mapping check, which maps logic and reports the cells chosen. The path correlation must instance fa_1 by name in designs/paths.v to keep it in a simulated path (review case R2-3).
+     - ``ocvolt check mapping`` (build/reports/mapping.csv lists the cells of each mapping).
+   * - DR-59
+     - The grid of mux2i_2 was first the kit's bare index, with no pass and no screen, which ``ocvolt check grids`` fails (as in DR-39).
+     - Medium
+     - The grid of mux2i_2 was refined with its claim by ``ocvolt characterise -regrid`` with the other cells.
+     - ``ocvolt check grids``.

@@ -410,10 +410,10 @@ test leakage-balance-message {a state that fails names its imbalance and bound} 
 
 # time step
 
-test step-rule {nor3_1 A to Y at the kit grid's centre: the step rule against a 0.5 ps step, within 0.1%} -body {
+proc step_figures {point} {
     set cell [ocvolt::cell::load nor3_1]
     set jobs [ocvolt::characterise::jobs $cell [nor3_netlist] step {tt_025C_1v80 ss_n40C_1v10} \
-        [ocvolt::corners::kit_index nor3_1] {{0 0} {{3 3}}} 0]
+        [ocvolt::corners::kit_index nor3_1] [list {0 0} [list $point]] 0]
     set all {}
     foreach job $jobs {
         # every step bound of the deck replaced by 0.5 ps
@@ -429,7 +429,7 @@ test step-rule {nor3_1 A to Y at the kit grid's centre: the step rule against a 
     set figures [dict create]
     foreach pair $all {
         set corner [expr {[dict get $pair rule process] eq "tt" ? "tt_025C_1v80" : "ss_n40C_1v10"}]
-        set key [list $corner A Y 0 3 3]
+        set key [list $corner A Y 0 {*}$point]
         lassign [lmap kind {rule forced} {
             dict get [ocvolt::characterise::parse [dict get $results [dict get $pair $kind key]]] point $key
         }] rule forced
@@ -440,6 +440,20 @@ test step-rule {nor3_1 A to Y at the kit grid's centre: the step rule against a 
         }
     }
     return $figures
+}
+
+test step-rule {nor3_1 A to Y at the kit grid's centre: the step rule against a 0.5 ps step, within 0.1%} -body {
+    step_figures {3 3}
+} -match figures -result {
+    tt_025C_1v80/cell_rise number tt_025C_1v80/cell_rise_forced number tt_025C_1v80/cell_rise_change {0 0 0.001}
+    tt_025C_1v80/cell_fall number tt_025C_1v80/cell_fall_forced number tt_025C_1v80/cell_fall_change {0 0 0.001}
+    ss_n40C_1v10/cell_rise number ss_n40C_1v10/cell_rise_forced number ss_n40C_1v10/cell_rise_change {0 0 0.001}
+    ss_n40C_1v10/cell_fall number ss_n40C_1v10/cell_fall_forced number ss_n40C_1v10/cell_fall_change {0 0 0.001}
+}
+
+# at the slowest input into the smallest load the floor of a fiftieth of the ramp sets the step
+test step-rule-slow-ramp {nor3_1 A to Y at 1.5 ns and the smallest load: the step rule against a 0.5 ps step, within 0.1%} -body {
+    step_figures {6 0}
 } -match figures -result {
     tt_025C_1v80/cell_rise number tt_025C_1v80/cell_rise_forced number tt_025C_1v80/cell_rise_change {0 0 0.001}
     tt_025C_1v80/cell_fall number tt_025C_1v80/cell_fall_forced number tt_025C_1v80/cell_fall_change {0 0 0.001}

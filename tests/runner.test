@@ -44,6 +44,30 @@ test runner-op-singular {a node held only by capacitors fails the session, altho
         [regexp {singular matrix} $message] [file exists [ocvolt::cache::folder [dict get $job key]]]
 } -result {1 1 0}
 
+# one worker finishes the sessions in the order it starts them
+test runner-longest-first {sessions start by their count of points, the largest first, equal counts in the order given} -body {
+    set jobs {}
+    foreach {name points} {a 1 b 5 c 3 d 5} {
+        set deck "* ocvolt runner order $name\nv1 top 0 1.8\nr1 top 0 1k\n.control\nset noaskquit\nop\necho \"point $name\" >> results.txt\necho \"end\" >> results.txt\nquit\n.endc\n.end\n"
+        lappend jobs [dict create key [ocvolt::cache::key $deck "* no cell\n" {}] deck $deck netlist "* no cell\n" \
+            label $name points $points]
+    }
+    set order {}
+    rename ::ocvolt::say ::ocvolt::say_kept
+    proc ::ocvolt::say {message} {
+        if {[regexp {^order: (\S+),} $message -> label]} {
+            lappend ::order $label
+        }
+    }
+    try {
+        ocvolt::runner::run order $jobs 1
+    } finally {
+        rename ::ocvolt::say {}
+        rename ::ocvolt::say_kept ::ocvolt::say
+    }
+    set order
+} -result {b d c a}
+
 set ocvolt::root $kept_root
 removeDirectory runner-[pid]
 cleanupTests

@@ -424,6 +424,51 @@ test sidestates-hand-ratio {the slowest over the fastest state of Y rising from 
     list [expr {abs($ratio - 1.5) <= 0.15 * 1.5}] [format %.3f $ratio]
 } -match glob -result {1 *}
 
+# the screen a grid records
+
+proc recorded_case {change corners {rule {}}} {
+    global scratch
+    set build [file join $scratch recorded]
+    quietly {ocvolt::extract::cell a222oi_1 $build}
+    set path [file join $build netlists sky130_fd_sc_hd__a222oi_1.spice]
+    set cell [ocvolt::cell::load a222oi_1]
+    set keys [lmap job [ocvolt::characterise::screen_jobs $cell $path kit [ocvolt::characterise::refine_corners]] {dict get $job key}]
+    if {$change} {
+        lset keys 0 [string reverse [lindex $keys 0]]
+    }
+    set grid [file join $scratch cells grids a222oi_1.tcl]
+    set kept [expr {[file exists $grid] ? [ocvolt::read_text $grid] : ""}]
+    ocvolt::write_dict $grid "test grid" [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 6.6e-14} \
+        screens [dict create kit [dict create keys $keys selection {tt_025C_1v80 recorded} \
+            rule [expr {$rule eq "" ? [ocvolt::characterise::selection_rule] : $rule}]]]]
+    try {
+        set entry [ocvolt::characterise::recorded_screen a222oi_1 kit $path $corners]
+    } finally {
+        if {$kept eq ""} {
+            file delete $grid
+        } else {
+            write_file $grid $kept
+        }
+    }
+    return [expr {[dict size $entry] ? [dict get $entry selection] : "none"}]
+}
+
+test sidestates-recorded {a screen recorded with the keys of the decks written now is taken from the grid} -body {
+    recorded_case 0 [ocvolt::characterise::refine_corners]
+} -result {tt_025C_1v80 recorded}
+
+test sidestates-recorded-keys {a recorded screen whose keys differ is run again} -body {
+    recorded_case 1 [ocvolt::characterise::refine_corners]
+} -result none
+
+test sidestates-recorded-corners {a run at other corners than the grid's screens again} -body {
+    recorded_case 0 {tt_025C_1v80}
+} -result none
+
+test sidestates-recorded-rule {a screen whose states another selection rule chose is run again} -body {
+    recorded_case 0 [ocvolt::characterise::refine_corners] [string repeat 0 64]
+} -result none
+
 set ocvolt::root $kept_root
 removeDirectory sidestates-[pid]
 cleanupTests

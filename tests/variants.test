@@ -219,6 +219,45 @@ test variants-report-garbled {a results file without leakage fails and names it}
     removeDirectory variants-report
 } -returnCodes error -match glob -result {*/variants-report/build/results/lvt/tt_025C_1v80/inv_1.tcl has no leakage}
 
+# the two senses of S to Y of mux2i_2 at two points, in ps as rise/fall: positive 100/50 and 200/80,
+# negative 90/60 and 210/70, so the arc's delays are 100/60 and 210/80 in either order of the groups,
+# and the fastest group's 999 is not read
+proc sense_results {order} {
+    set groups [dict create \
+        positive {related_pin S pin Y timing_sense positive_unate when A0&!A1 group slowest missing {} cell_rise {{100e-12 200e-12}} cell_fall {{50e-12 80e-12}}} \
+        negative {related_pin S pin Y timing_sense negative_unate when !A0&A1 group slowest missing {} cell_rise {{90e-12 210e-12}} cell_fall {{60e-12 70e-12}}}]
+    set timing [list \
+        {related_pin A0 pin Y timing_sense negative_unate when {} group slowest missing {} cell_rise {{10e-12 20e-12}} cell_fall {{11e-12 21e-12}}} \
+        {related_pin A0 pin Y timing_sense negative_unate when !A1&!S group fastest missing {} cell_rise {{999e-12 999e-12}} cell_fall {{999e-12 999e-12}}} \
+        {related_pin A1 pin Y timing_sense negative_unate when {} group slowest missing {} cell_rise {{12e-12 22e-12}} cell_fall {{13e-12 23e-12}}}]
+    foreach name $order {
+        lappend timing [dict get $groups $name]
+    }
+    set folder [makeDirectory variants-senses]
+    file link -symbolic [file join $folder cells] [file join $::root cells]
+    ocvolt::write_dict [file join $folder build results kit tt_025C_1v80 mux2i_2.tcl] "test results" \
+        [dict create timing $timing leakage {}]
+    set kept $ocvolt::root
+    set ocvolt::root $folder
+    try {
+        set delays [ocvolt::variants::full_delays mux2i_2 kit tt_025C_1v80]
+    } finally {
+        set ocvolt::root $kept
+        removeDirectory variants-senses
+    }
+    return [lmap key {{tt_025C_1v80 0 0 1} {tt_025C_1v80 2 0 0} {tt_025C_1v80 2 0 1}} {
+        lmap value [dict get $delays $key] {format %.0f [expr {$value * 1e12}]}
+    }]
+}
+
+test variants-full-delays-senses {a non-unate arc takes the slower of its senses on each edge, and a fastest group is not read} -body {
+    sense_results {positive negative}
+} -result {{20 21} {100 60} {210 80}}
+
+test variants-full-delays-senses-reversed {the same with the groups in the other order} -body {
+    sense_results {negative positive}
+} -result {{20 21} {100 60} {210 80}}
+
 # leakage of the claim
 
 test variants-leakage-fraction {1 nW claimed: 4.99% either way passes, 5.01% fails} -body {

@@ -121,6 +121,7 @@ proc ocvolt::cell::arcs {inputs functions} {
         foreach pin $inputs {
             set others [lsearch -all -inline -exact -not $inputs $pin]
             set side_states {}
+            set senses {}
             set follows 0
             set inverts 0
             foreach side [vectors $others] {
@@ -128,7 +129,13 @@ proc ocvolt::cell::arcs {inputs functions} {
                 set high [value $tree [dict merge $side [dict create $pin 1]]]
                 if {$low == $high} continue
                 lappend side_states $side
-                if {$high} {incr follows} else {incr inverts}
+                if {$high} {
+                    incr follows
+                    lappend senses positive_unate
+                } else {
+                    incr inverts
+                    lappend senses negative_unate
+                }
             }
             if {[llength $side_states] == 0} continue
             if {$inverts == 0} {
@@ -138,7 +145,8 @@ proc ocvolt::cell::arcs {inputs functions} {
             } else {
                 set sense non_unate
             }
-            lappend arcs [dict create related_pin $pin pin $output sense $sense side_states $side_states]
+            lappend arcs [dict create related_pin $pin pin $output sense $sense side_states $side_states \
+                state_senses $senses]
         }
     }
     return $arcs
@@ -314,4 +322,35 @@ proc ocvolt::cell::parse_when {text inputs} {
         dict set vector $pin [dict get $found $pin]
     }
     return $vector
+}
+
+# the side states of one sense of a non-unate arc as one when: a sum of full products
+proc ocvolt::cell::when_any {vectors inputs} {
+    if {![llength $vectors]} {
+        ocvolt::fail "no side state to write a when for"
+    }
+    if {[llength $vectors] == 1} {
+        return [when [lindex $vectors 0] $inputs]
+    }
+    return [join [lmap vector $vectors {string cat ( [when $vector $inputs] )}] |]
+}
+
+# a when that is one full product or a sum of them, as when_any writes it, as its vectors
+proc ocvolt::cell::parse_when_any {text inputs} {
+    set terms [split $text |]
+    if {[llength $terms] == 1} {
+        return [list [parse_when $text $inputs]]
+    }
+    set vectors {}
+    foreach term $terms {
+        if {![regexp {^\s*\(([^()]*)\)\s*$} $term -> product]} {
+            ocvolt::fail "cannot read when \"$text\" at \"[string trim $term]\": each term of a sum must be a product in parentheses"
+        }
+        set vector [parse_when $product $inputs]
+        if {$vector in $vectors} {
+            ocvolt::fail "when \"$text\" names the state [when $vector $inputs] twice"
+        }
+        lappend vectors $vector
+    }
+    return $vectors
 }

@@ -237,15 +237,53 @@ proc ocvolt::characterise::selection {cell corner parsed} {
             }
             lappend selection [dict create slowest $every fastest {} failed [dict get $found failed]]
         } else {
-            lappend selection [pick [dict get $found delays]]
+            set slowest {}
+            set fastest {}
+            foreach group [sense_groups $arc] {
+                set members [dict get $group states]
+                if {[llength $members] == 1} {
+                    lappend slowest {*}$members
+                    continue
+                }
+                set picked [pick [dict filter [dict get $found delays] script {state points} {expr {$state in $members}}]]
+                lappend slowest {*}[dict get $picked slowest]
+                lappend fastest {*}[dict get $picked fastest]
+            }
+            lappend selection [dict create slowest [lsort -integer -unique $slowest] fastest [lsort -integer -unique $fastest]]
         }
     }
     return $selection
 }
 
+# the timing groups of an arc by sense: a unate arc has one, without when, and a non-unate arc one for
+# each sense, under the when of the side states that give that sense
+proc ocvolt::characterise::sense_groups {arc} {
+    set sidestates [dict get $arc side_states]
+    if {![dict exists $arc state_senses]} {
+        return [list [dict create sense [dict get $arc sense] states [lsearch -all [lrepeat [llength $sidestates] 0] 0] when ""]]
+    }
+    set pins [dict keys [lindex $sidestates 0]]
+    set groups {}
+    foreach sense {positive_unate negative_unate} {
+        set members [lsearch -all -exact [dict get $arc state_senses] $sense]
+        if {![llength $members]} continue
+        set when ""
+        if {[dict get $arc sense] eq "non_unate"} {
+            set when [ocvolt::cell::when_any [lmap state $members {lindex $sidestates $state}] $pins]
+        }
+        lappend groups [dict create sense $sense states $members when $when]
+    }
+    return $groups
+}
+
+# the name of a sense group's table without a further when, as refinement and its misses give it
+proc ocvolt::characterise::group_name {group} {
+    return [expr {[dict get $group when] eq "" ? "slowest" : [dict get $group when]}]
+}
+
 # the fastest states of each arc from the screens of every corner together, from screen delays by
 # corner, so that the libraries of a cell hold the same timing groups at every operating point
-proc ocvolt::characterise::joint_fastest {bycorner} {
+proc ocvolt::characterise::joint_fastest {bycorner {cell {}}} {
     set fastest {}
     set count [llength [lindex [dict values $bycorner] 0]]
     for {set index 0} {$index < $count} {incr index} {
@@ -259,7 +297,20 @@ proc ocvolt::characterise::joint_fastest {bycorner} {
                 }
             }
         }
-        lappend fastest [expr {[dict size $joint] ? [dict get [pick $joint] fastest] : {}}]
+        if {![dict size $joint]} {
+            lappend fastest {}
+            continue
+        }
+        set groups [list [lsort -integer [dict keys $joint]]]
+        if {[dict size $cell]} {
+            set groups [lmap group [sense_groups [lindex [dict get $cell arcs] $index]] {dict get $group states}]
+        }
+        set chosen {}
+        foreach members $groups {
+            if {[llength $members] < 2} continue
+            lappend chosen {*}[dict get [pick [dict filter $joint script {state points} {expr {$state in $members}}]] fastest]
+        }
+        lappend fastest [lsort -integer -unique $chosen]
     }
     return $fastest
 }
@@ -287,7 +338,7 @@ proc ocvolt::characterise::screen {requests workers} {
     foreach request $requests {
         lassign $request base flavour path corners
         set cell [ocvolt::cell::load $base]
-        set entry [dict create keys {} selection {}]
+        set entry [dict create keys {} selection {} rule [selection_rule]]
         if {![screened $cell]} {
             foreach corner $corners {
                 dict set entry selection $corner [trivial_selection $cell]
@@ -314,7 +365,7 @@ proc ocvolt::characterise::screen {requests workers} {
             dict set bycorner $corner [screen_delays $cell $corner $parsed]
             dict set screens $base $flavour selection $corner [selection $cell $corner $parsed]
         }
-        set joint [joint_fastest $bycorner]
+        set joint [joint_fastest $bycorner $cell]
         foreach corner $corners {
             set selection [lmap choice [dict get $screens $base $flavour selection $corner] states $joint {
                 expr {[dict exists $choice failed] ? $choice : [dict replace $choice fastest $states]}
@@ -469,8 +520,45 @@ proc ocvolt::characterise::recorded_screens {base grid} {
         if {$keys ne [dict get $screens $flavour keys]} {
             ocvolt::fail "the side states of the $flavour flavour were screened with other decks, netlists or models"
         }
+        if {![dict exists $screens $flavour rule] || [dict get $screens $flavour rule] ne [selection_rule]} {
+            ocvolt::fail "the side states of the $flavour flavour were chosen by another rule than the flow's"
+        }
     }
     return $screens
+}
+
+# the screen that a grid's refinement recorded for a flavour, where the decks, netlist and models of
+# the screen written now and its corners are the same, so that it is not run a second time; empty
+# where it differs or is absent
+proc ocvolt::characterise::recorded_screen {base flavour path corners} {
+    set cell [ocvolt::cell::load $base]
+    set file [grid_file $base]
+    if {![screened $cell] || $corners ne [refine_corners] || ![file exists $file]} {
+        return {}
+    }
+    set grid [ocvolt::read_dict $file {index_1 index_2}]
+    if {![dict exists $grid screens $flavour keys] || ![dict exists $grid screens $flavour selection]} {
+        return {}
+    }
+    if {![dict exists $grid screens $flavour rule] || [dict get $grid screens $flavour rule] ne [selection_rule]} {
+        return {}
+    }
+    set keys [lmap job [screen_jobs $cell $path $flavour $corners] {dict get $job key}]
+    if {$keys ne [dict get $grid screens $flavour keys]} {
+        return {}
+    }
+    return [dict get $grid screens $flavour]
+}
+
+# a digest of the code that turns screening delays into side states, recorded with a screen, because
+# the keys of the screening sessions cover the decks and not the rule that reads their results
+proc ocvolt::characterise::selection_rule {} {
+    variable tie_fraction
+    set text $tie_fraction
+    foreach name {pick screen_delays selection sense_groups joint_fastest} {
+        append text \n [info args ocvolt::characterise::$name] \n [info body ocvolt::characterise::$name]
+    }
+    return [ocvolt::cache::sha256 $text]
 }
 
 proc ocvolt::characterise::write_grid {base item} {
@@ -622,13 +710,22 @@ proc ocvolt::characterise::refine_values {plan results} {
         set arcindex [arc_index $cell $related $pin]
         set choice [lindex [dict get $plan selections $flavour $corner] $arcindex]
         set whens [whens [lindex [dict get $cell arcs] $arcindex] [dict get $choice fastest]]
-        foreach edge {rise fall} {
-            set delays [dict map {place found} $points {
-                dict map {state point} $found {dict get $point cell_$edge}
-            }]
-            dict for {place state} [written_states $delays] {
-                foreach table [list cell_$edge ${edge}_transition] {
-                    dict set values [list {*}$arc slowest $table] $place [dict get $points $place $state $table]
+        set groups [sense_groups [lindex [dict get $cell arcs] $arcindex]]
+        foreach group $groups {
+            set members [dict get $group states]
+            foreach edge {rise fall} {
+                # a unate arc's one group takes every state run
+                set delays [dict map {place found} $points {
+                    dict map {state point} [dict filter $found script {state point} {
+                        expr {[llength $groups] == 1 || $state in $members}
+                    }] {
+                        dict get $point cell_$edge
+                    }
+                }]
+                dict for {place state} [written_states $delays] {
+                    foreach table [list cell_$edge ${edge}_transition] {
+                        dict set values [list {*}$arc [group_name $group] $table] $place [dict get $points $place $state $table]
+                    }
                 }
             }
         }
@@ -722,11 +819,6 @@ proc ocvolt::characterise::full_points {cell grid selections} {
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             lappend all [list $row $column]
-        }
-    }
-    foreach arc [dict get $cell arcs] {
-        if {[dict get $arc sense] eq "non_unate"} {
-            ocvolt::fail "[dict get $cell name]: non-unate arc [dict get $arc related_pin] to [dict get $arc pin] needs tables split by when, which are not built yet"
         }
     }
     return [chosen_points $selections $all]
@@ -974,10 +1066,19 @@ proc ocvolt::characterise::assemble {cell flavour corner grid parsed deck {selec
     set arcindex 0
     set simulated [simulated $cell $corner $parsed]
     foreach arc [dict get $cell arcs] states $simulated choice $selection {
-        lappend timing [dict replace [arc_tables $cell $arcindex $arc $corner $grid $parsed $states] group slowest]
         set fastest [dict get $choice fastest]
-        foreach state $fastest when [whens $arc $fastest] {
-            lappend timing [dict replace [arc_tables $cell $arcindex $arc $corner $grid $parsed [list $state] $when] group fastest]
+        foreach group [sense_groups $arc] {
+            set members [dict get $group states]
+            set sensearc [dict replace $arc sense [dict get $group sense]]
+            set written [lmap state $states {expr {$state in $members ? $state : [continue]}}]
+            if {![llength $written]} {
+                ocvolt::fail "no result for [dict get $arc related_pin] to [dict get $arc pin] ([dict get $group sense]) at $corner"
+            }
+            lappend timing [dict replace [arc_tables $cell $arcindex $sensearc $corner $grid $parsed $written [dict get $group when]] group slowest]
+            set own [lmap state $fastest {expr {$state in $members ? $state : [continue]}}]
+            foreach state $own when [whens $arc $own] {
+                lappend timing [dict replace [arc_tables $cell $arcindex $sensearc $corner $grid $parsed [list $state] $when] group fastest]
+            }
         }
         if {[dict exists $choice failed]} {
             lappend screenfailed "[dict get $arc related_pin] to [dict get $arc pin]: [dict get $choice failed]"
@@ -1060,12 +1161,24 @@ proc ocvolt::characterise::run {bases flavours corners {workers 0}} {
     set owners {}
     grids $bases $workers
     set requests {}
+    set recorded [dict create]
     foreach base $bases {
         foreach flavour $flavours {
-            lappend requests [list $base $flavour [netlist_file $base $flavour] $corners]
+            set entry [recorded_screen $base $flavour [netlist_file $base $flavour] $corners]
+            if {[dict size $entry]} {
+                dict set recorded $base $flavour $entry
+                ocvolt::say "side states: [ocvolt::cell::name $base $flavour] from the screen that its grid records"
+            } else {
+                lappend requests [list $base $flavour [netlist_file $base $flavour] $corners]
+            }
         }
     }
     set screens [screen $requests $workers]
+    dict for {base entries} $recorded {
+        dict for {flavour entry} $entries {
+            dict set screens $base $flavour $entry
+        }
+    }
     foreach base $bases {
         set cell [ocvolt::cell::load $base]
         set grid [grid $base $workers]

@@ -8,8 +8,9 @@ namespace eval ocvolt::deck {
     variable first_slew 30e-12
     variable settle 0.02
     variable probe_window 200e-9
-    variable probe_steps 2000
+    variable probe_steps 200
     variable probe_ratio 3.0
+    variable ramp_steps 50
 }
 
 proc ocvolt::deck::template {name} {
@@ -104,10 +105,16 @@ proc ocvolt::deck::point {key cell arc state corner slew load firstrow firstcolu
     set span [expr {[dict get $corner slew_upper_rise] - [dict get $corner slew_lower_rise]}]
     set ramp [expr {$slew * $derate / $span}]
 
+    # the other outputs carry only the cell's own capacitance
     set sides {}
     if {$firstcolumn || $setsides} {
         dict for {side level} $state {
             lappend sides [constant $side [number [expr {$level * $vdd}]]]
+        }
+        foreach other [dict get $cell outputs] {
+            if {$other ne $output} {
+                lappend sides "alter @cload_[node $other]\[capacitance\] = 0"
+            }
         }
     }
     set estimate {}
@@ -152,6 +159,7 @@ proc ocvolt::deck::point {key cell arc state corner slew load firstrow firstcolu
                 PROBESTOP [number [expr {2 * $ramp + $ocvolt::deck::probe_window}]]]]]
         }
         set try [fill [template try.cmd] [dict merge $levels [dict create RAMP [number $ramp] \
+            STEPFLOOR [number [expr {$ramp / $ocvolt::deck::ramp_steps}]] \
             START [number [expr {(1 - $outrising) * $vdd}]] END [number [expr {$outrising * $vdd}]] \
             SETTLE [number [expr {$ocvolt::deck::settle * $vdd}]]]]]
         lappend edges [fill [template edge.cmd] [dict merge $levels [dict create TRY $try N $number \

@@ -298,11 +298,8 @@ proc ocvolt::liberty::read_result {file flavour corner where} {
         if {[dict get $timing timing_type] eq ""} {
             ocvolt::fail "$where: key timing, $arc: empty timing_type"
         }
-        if {[dict get $timing when] ne ""} {
-            set sides [lsearch -all -inline -exact -not [dict get $info inputs] [dict get $timing related_pin]]
-            if {[catch {ocvolt::cell::parse_when [dict get $timing when] $sides} message]} {
-                ocvolt::fail "$where: key timing, $arc: $message"
-            }
+        if {[catch {sense_check $info $timing} message]} {
+            ocvolt::fail "$where: key timing, $arc: $message"
         }
         if {[catch {llength [dict get $timing missing]}]} {
             ocvolt::fail "$where: key timing, $arc: missing is not a list"
@@ -373,6 +370,48 @@ proc ocvolt::liberty::read_result {file flavour corner where} {
         lappend seen $when
     }
     return $result
+}
+
+# the sense written must be the one that the function gives in every state that the when allows, and
+# a group without when stands for every sensitising state, so only a unate arc may have one
+proc ocvolt::liberty::sense_check {info timing} {
+    set related [dict get $timing related_pin]
+    set pin [dict get $timing pin]
+    set sense [dict get $timing timing_sense]
+    set arc {}
+    foreach candidate [dict get $info arcs] {
+        if {[dict get $candidate related_pin] eq $related && [dict get $candidate pin] eq $pin} {
+            set arc $candidate
+        }
+    }
+    if {![dict size $arc]} {
+        ocvolt::fail "$related does not sensitise $pin in any state"
+    }
+    set when [dict get $timing when]
+    if {$when eq ""} {
+        if {[dict get $arc sense] eq "non_unate"} {
+            ocvolt::fail "$related to $pin is non-unate, so each of its timing groups needs a when that allows one sense"
+        }
+        if {[dict get $arc sense] ne $sense} {
+            ocvolt::fail "timing_sense $sense does not fit the function, which gives [dict get $arc sense]"
+        }
+        return
+    }
+    set sides [lsearch -all -inline -exact -not [dict get $info inputs] $related]
+    set found {}
+    foreach vector [ocvolt::cell::parse_when_any $when $sides] {
+        set index [lsearch -exact [dict get $arc side_states] $vector]
+        if {$index < 0} {
+            ocvolt::fail "when \"$when\" allows [ocvolt::cell::when $vector $sides], a state in which $related does not switch $pin"
+        }
+        dict set found [lindex [dict get $arc state_senses] $index] [ocvolt::cell::when $vector $sides]
+    }
+    if {[dict size $found] > 1} {
+        ocvolt::fail "when \"$when\" allows both senses of $related to $pin ([dict get $found positive_unate] is positive, [dict get $found negative_unate] negative)"
+    }
+    if {[lindex [dict keys $found] 0] ne $sense} {
+        ocvolt::fail "when \"$when\" gives $related to $pin the sense [lindex [dict keys $found] 0], not the $sense written"
+    }
 }
 
 proc ocvolt::liberty::comment {read left} {
@@ -563,18 +602,27 @@ proc ocvolt::liberty::fastest_group {timing} {
     return [expr {[dict exists $timing group] && [dict get $timing group] eq "fastest"}]
 }
 
-# a when string as an SDF condition: A2&!B1 gives A2 == 1'b1 && B1 == 1'b0
+# a when string as an SDF condition: A2&!B1 gives A2 == 1'b1 && B1 == 1'b0, and a sum of products
+# (A&B)|(!A&!B) gives (A == 1'b1 && B == 1'b1) || (A == 1'b0 && B == 1'b0)
 proc ocvolt::liberty::sdf_condition {when} {
-    set terms {}
-    foreach term [split $when &] {
-        set term [string trim $term]
-        if {[string index $term 0] eq "!"} {
-            lappend terms "[string trim [string range $term 1 end]] == 1'b0"
-        } else {
-            lappend terms "$term == 1'b1"
+    set products [split $when |]
+    set sums {}
+    foreach product $products {
+        set terms {}
+        foreach term [split [string trim $product " ()"] &] {
+            set term [string trim $term]
+            if {[string index $term 0] eq "!"} {
+                lappend terms "[string trim [string range $term 1 end]] == 1'b0"
+            } else {
+                lappend terms "$term == 1'b1"
+            }
         }
+        lappend sums [join $terms " && "]
     }
-    return [join $terms " && "]
+    if {[llength $sums] == 1} {
+        return [lindex $sums 0]
+    }
+    return [join [lmap sum $sums {string cat ( $sum )}] " || "]
 }
 
 proc ocvolt::liberty::table {type template result rows factor} {
@@ -772,11 +820,23 @@ proc ocvolt::liberty::verilog {name base {result {}}} {
         set row [expr {[llength [dict get $result index_1]] / 2}]
         set column [expr {[llength [dict get $result index_2]] / 2}]
         lappend lines "" "    // delays at [dict get $result corner], the grid's centre point" "    specify"
+        # one path a pin pair: a non-unate arc takes the slower of its two senses on each edge
+        set paths [dict create]
         foreach timing [dict get $result timing] {
             if {[fastest_group $timing]} continue
-            set rise [number [expr {[lindex [dict get $timing cell_rise] $row $column] * 1e9}]]
-            set fall [number [expr {[lindex [dict get $timing cell_fall] $row $column] * 1e9}]]
-            lappend lines "        ([dict get $timing related_pin] => [dict get $timing pin]) = ($rise, $fall);"
+            set path [list [dict get $timing related_pin] [dict get $timing pin]]
+            set rise [lindex [dict get $timing cell_rise] $row $column]
+            set fall [lindex [dict get $timing cell_fall] $row $column]
+            if {[dict exists $paths $path]} {
+                lassign [dict get $paths $path] before after
+                set rise [expr {max($rise, $before)}]
+                set fall [expr {max($fall, $after)}]
+            }
+            dict set paths $path [list $rise $fall]
+        }
+        dict for {path delays} $paths {
+            lassign $delays rise fall
+            lappend lines "        ([lindex $path 0] => [lindex $path 1]) = ([number [expr {$rise * 1e9}]], [number [expr {$fall * 1e9}]]);"
         }
         lappend lines "    endspecify"
     }

@@ -24,7 +24,7 @@ proc ocvolt::report::mean {values} {
 proc ocvolt::report::leakage {args} {
     variable parts
     lassign [ocvolt::characterise::options $args [dict create corners [ocvolt::corners::sample] \
-        cells {nor3_1 inv_1 buf_1 nand2_1 a222oi_1}]] options rest
+        cells {nor3_1 inv_1 buf_1 nand2_1 a222oi_1 mux2i_2}]] options rest
     if {[llength $rest]} {
         ocvolt::fail "unknown words: $rest"
     }

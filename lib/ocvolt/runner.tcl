@@ -144,6 +144,10 @@ proc ocvolt::runner::dispatch {worker} {
     }
 }
 
+proc ocvolt::runner::by_points {first second} {
+    return [expr {[dict get $first points] - [dict get $second points]}]
+}
+
 # jobs: dicts of key deck netlist label points; returns key -> results file
 proc ocvolt::runner::run {title jobs {workers 0}} {
     variable state
@@ -165,6 +169,8 @@ proc ocvolt::runner::run {title jobs {workers 0}} {
             dict lappend state queue $job
         }
     }
+    # the longest sessions first, so that a long one does not start last and run alone
+    dict set state queue [lsort -decreasing -command ocvolt::runner::by_points [dict get $state queue]]
     dict set state total [llength [dict get $state queue]]
     if {[dict get $state total]} {
         set ::ocvolt::runner::finished 0

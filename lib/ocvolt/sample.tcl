@@ -6,7 +6,7 @@ package require ocvolt::liberty
 package require ocvolt::report
 
 namespace eval ocvolt::sample {
-    variable cells {nor3_1 inv_1 buf_1 nand2_1 a222oi_1}
+    variable cells {nor3_1 inv_1 buf_1 nand2_1 a222oi_1 mux2i_2}
 }
 
 proc ocvolt::sample::stage {name script} {

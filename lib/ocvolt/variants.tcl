@@ -175,21 +175,28 @@ proc ocvolt::variants::full_delays {base flavour corners} {
     set delays [dict create]
     foreach corner $corners {
         set results [read_results $flavour $corner $base]
-        set arcindex 0
         foreach entry [dict get $results timing] {
             if {[dict exists $entry group] && [dict get $entry group] eq "fastest"} continue
             if {[llength [dict get $entry missing]]} {
                 ocvolt::fail "$base $flavour at $corner has points with no value"
             }
+            set arcindex [ocvolt::characterise::arc_index $cell [dict get $entry related_pin] [dict get $entry pin]]
             set rows [dict get $entry cell_rise]
             set falls [dict get $entry cell_fall]
             for {set row 0} {$row < [llength $rows]} {incr row} {
                 for {set column 0} {$column < [llength [lindex $rows $row]]} {incr column} {
-                    dict set delays [list $corner $arcindex $row $column] \
-                        [list [lindex $rows $row $column] [lindex $falls $row $column]]
+                    # the two senses of a non-unate arc give the slower of each edge
+                    set key [list $corner $arcindex $row $column]
+                    set rise [lindex $rows $row $column]
+                    set fall [lindex $falls $row $column]
+                    if {[dict exists $delays $key]} {
+                        lassign [dict get $delays $key] before after
+                        set rise [expr {max($rise, $before)}]
+                        set fall [expr {max($fall, $after)}]
+                    }
+                    dict set delays $key [list $rise $fall]
                 }
             }
-            incr arcindex
         }
     }
     return $delays

@@ -11,7 +11,7 @@ make          # builds the sample library
 make check    # runs the tests, the sample build, the project's checks and signoff
 ```
 
-The sample is sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__a222oi_1 with the support cells inv_1, buf_1 and nand2_1, in the kit, lvt and mvt flavours, at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95. `make check` runs its stages in the order below and stops at the first one that fails. Each stage is also a target of its own, so it can be run alone.
+The sample is sky130_fd_sc_hd__nor3_1, sky130_fd_sc_hd__a222oi_1 and sky130_fd_sc_hd__mux2i_2 with the support cells inv_1, buf_1 and nand2_1, in the kit, lvt and mvt flavours, at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95. `make check` runs its stages in the order below and stops at the first one that fails. Each stage is also a target of its own, so it can be run alone.
 
 | target | runs |
 |---|---|
@@ -62,4 +62,4 @@ The command `signoff` judges what the project has built. It is a tool that the p
 
 The parts of the specification that are not built yet are listed in signoff/pending, a row each with its reason, and `.ci/run` prints that list. A missed figure is listed by name with its measured error. `ocvolt check pending` fails when a row names an accuracy figure, because a missed delay, slew or kit median can't be pending.
 
-Of the packages that the specification names, Python with numpy and matplotlib is not used yet, because the error histograms (plots/histograms.py) are not drawn yet, and nothing stands in for them. The temperature inversion study, the path correlation with OpenSTA's SPEF and SDF views and the release build are not built either. The kit flavour is left out of the libraries at ss_n40C_1v28 and ff_100C_1v95, where the kit's own tables lie more than 10% from the kit's models (the pending list gives the figures). The lvt and mvt libraries of those corners are written and judged by `signoff` against ngspice. The lvt and mvt a222oi_1 are left out at ff_100C_1v95, where four of its fall_transition tables still miss interpolation between grid points after the refinement (the pending list gives the figure).
+Of the packages that the specification names, Python with numpy and matplotlib is not used yet, because the error histograms (plots/histograms.py) are not drawn yet, and nothing stands in for them. The temperature inversion study, the path correlation with OpenSTA's SPEF and SDF views and the release build are not built either. sky130_fd_sc_hd__fa_1 is described under cells/ and its two outputs and non-unate arcs are built and tested, but it is not in the sample yet (the pending list gives the reason). The kit flavour is left out of the libraries at ss_n40C_1v28 and ff_100C_1v95, where the kit's own tables lie more than 10% from the kit's models (the pending list gives the figures). The lvt and mvt libraries of those corners are written and judged by `signoff` against ngspice. The lvt and mvt a222oi_1 are left out at ff_100C_1v95, where four of its fall_transition tables still miss interpolation between grid points after the refinement (the pending list gives the figure).
