@@ -1,12 +1,12 @@
 Results
 =======
 
-The figures below come from ``.ci/run`` on a fresh clone of commit 3ebd471, which runs every stage of ``make check`` on the sample (nor3_1, a222oi_1, inv_1, buf_1 and nand2_1 in the kit, lvt and mvt flavours at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95), run on 2026-12-20 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c, unless a paragraph names another run. The variant figures are those of ``build/reports/variant_report.csv`` from that run.
+The figures below come from ``.ci/run`` on a fresh clone of commit eada283, which runs every stage of ``make check`` on the sample (nor3_1, a222oi_1, mux2i_2, inv_1, buf_1 and nand2_1 in the kit, lvt and mvt flavours at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95), run on 2026-12-20 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c, unless a paragraph names another run. The variant figures are those of ``build/reports/variant_report.csv`` from that run.
 
 Sign-off
 --------
 
-``signoff run signoff/sample.toml`` ended in SIGNOFF FAIL on that run, on one item of the arcs check: the rise and fall energy of lvt a222oi_1 from A1 at tt_025C_1v80, 10 ps and 0.5 fF, written as 41.25 fJ against 24.21 to 30.43 fJ in ngspice (design review DR-46). The energy of a table without ``when`` is now the mean over the states run. The other 1,319 items of the arcs check passed, every delay and slew of every a222oi_1 group among them, and so did logic (61 of 61), reference and faults (4 of 4). The liberty check is open on the twelve rows of ``signoff/pending`` that leave a cell out: the kit flavour at ss_n40C_1v28 and ff_100C_1v95, and lvt and mvt a222oi_1 at ff_100C_1v95.
+``signoff run signoff/sample.toml`` ended in SIGNOFF OPEN on that run, with lock (3 of 3), logic (74 of 74), reference, arcs (1,821 of 1,821) and faults (4 of 4) passed. The arcs check passed all 501 items of mux2i_2 (224 delays and 224 slews on and between grid points, 25 leakage, 21 capacitance and 7 energy items), every S to Y group of both senses among them. The liberty check passed 144 of 158 items and is open on the fourteen rows of ``signoff/pending`` that leave a cell out: the kit flavour of the six cells at ss_n40C_1v28 and ff_100C_1v95, and lvt and mvt a222oi_1 at ff_100C_1v95.
 
 Median error of the kit cells' delays and slews against the kit's own tables, from ``signoff``'s reference check:
 
@@ -17,7 +17,7 @@ Median error of the kit cells' delays and slews against the kit's own tables, fr
      - Median
      - Kit flavour
    * - tt_025C_1v80
-     - 6.57%
+     - 7.10%
      - written
    * - ss_n40C_1v28
      - 19.3%
@@ -26,12 +26,12 @@ Median error of the kit cells' delays and slews against the kit's own tables, fr
      - 22.3%
      - left out
 
-The tt_025C_1v80 figure is the median of |own - kit| / kit over the 26,948 entries of ``build/signoff/sample/models/reference.tt_025C_1v80.csv`` from the run of 3ebd471, which ``signoff`` passed. By cell it is 6.19% for a222oi_1 (19,968 entries, 5.02% over the 7,488 of its tables without ``when`` and 8.36% over the 12,480 of its fastest groups, which ``signoff`` compares with the kit's single table of each arc), 9.86% for buf_1, 9.52% for inv_1, 8.34% for nand2_1 and 9.56% for nor3_1. The other two figures come from ``signoff run --only reference`` on a configuration that lists the kit library at every corner (not committed), on a sample build of commit 3ad8c2f with the four earlier cells. At ss_n40C_1v28 inv_1 lies furthest from the kit's tables (32.1%), and at ff_100C_1v95 nor3_1 (23.0%). They were not measured again with a222oi_1 or with the present step bound.
+The tt_025C_1v80 figure is the median of |own - kit| / kit over the 33,440 entries of ``build/signoff/sample/models/reference.tt_025C_1v80.csv`` from the run of eada283, which ``signoff`` passed. By cell it is 6.27% for a222oi_1, 9.72% for mux2i_2 (7,072 entries), 9.93% for buf_1, 9.68% for inv_1, 8.45% for nand2_1 and 9.62% for nor3_1. Each group of mux2i_2 is compared with the kit's table of its pin pair. Its tables without ``when`` lie 9.12% (A0) and 7.24% (A1) from the kit's, its fastest groups 7.95% to 12.94%, and the S to Y groups 8.69% under ``!A0&A1`` (negative) and 12.58% under ``A0&!A1`` (positive). The S to Y rise delays lie a median 11.1% below the kit's and the fall delays 0.2% above. The other two figures come from ``signoff run --only reference`` on a configuration that lists the kit library at every corner (not committed), on a sample build of commit 3ad8c2f with the four earlier cells. At ss_n40C_1v28 inv_1 lies furthest from the kit's tables (32.1%), and at ff_100C_1v95 nor3_1 (23.0%). They were not measured again with a222oi_1 or mux2i_2, or with the present decks, and the kit flavours of both cells stay left out there with the others.
 
 Side states
 -----------
 
-The screen of a222oi_1 gave, at every sample corner and in every flavour, one or two slowest states an arc and, over the three corners together, the fastest states below. Test sidestates-r2-1 timed A1 to Y on a library written from a 3 x 3 grid at 122 ps and 5.74 fF: OpenSTA's max path was 409.9 ps and its min path 275.8 ps, against 409.9 ps and 275.7 ps for the slowest and the fastest of the nine states in the test's own deck. The same arrivals held after an SDF round trip (test sidestates-sdf). The ratio of the table without ``when`` to the fastest group for Y rising from A1 at 10 ps and 65.9 fF was 1.488, against 1.5 from the PMOS resistances (test sidestates-hand-ratio).
+The screen of a222oi_1 gave, at every sample corner and in every flavour, one or two slowest states an arc and, over the three corners together, the fastest states below. Test sidestates-r2-1 timed A1 to Y on a library written from a 3 x 3 grid at 122 ps and 5.74 fF: OpenSTA's max path was 409.9 ps and its min path 275.8 ps, against 409.9 ps and 275.7 ps for the slowest and the fastest of the nine states in the test's own deck. The same arrivals held after an SDF round trip (test sidestates-sdf). These tests printed the same figures when run on their own with the decks of eada283. The ratio of the table without ``when`` to the fastest group for Y rising from A1 at 10 ps and 65.9 fF was 1.488, against 1.5 from the PMOS resistances (test sidestates-hand-ratio).
 
 .. list-table::
    :header-rows: 1
@@ -47,10 +47,41 @@ The screen of a222oi_1 gave, at every sample corner and in every flavour, one or
 
 A2, B2 and C2 mirror A1, B1 and C1.
 
+Non-unate arcs
+--------------
+
+The screen of mux2i_2 gave the same states at every corner and in every flavour. A0 to Y and A1 to Y have two side states each, and both are slowest somewhere and fastest on one edge, so each arc has its table without ``when`` and a group under each full ``when``. S to Y has one state a sense and is written as two groups, ``positive_unate`` under ``A0&!A1`` and ``negative_unate`` under ``!A0&A1``, with no fastest group. In ``signoff``'s arcs check at tt_025C_1v80 the lvt S to Y groups read, for example, 198.1 ps against 198.1 ps in ngspice (Y falling under ``A0&!A1`` at 282 ps and 10.0 fF) and 402.1 ps against 402.1 ps (Y rising under ``!A0&A1`` at 863 ps and 18.0 fF).
+
+fa_1 is not in the sample. Test nonunate-fa-second-delay builds it in the kit flavour at tt_025C_1v80 on a 3 x 3 grid of its kit index and times A to SUM with a deck of its own, at 122 ps and 8.85 fF with nothing on COUT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (sense, ``when``)
+     - Table cell_rise
+     - ngspice
+   * - positive, ``(!B&!CIN)|(B&CIN)``
+     - 243.7 ps
+     - 243.7 ps (the slower state, B&CIN)
+   * - positive, ``!B&!CIN``
+     - 212.0 ps
+     - 212.0 ps
+   * - positive, ``B&CIN``
+     - 243.7 ps
+     - 243.7 ps
+   * - negative, ``(!B&CIN)|(B&!CIN)``
+     - 670.9 ps
+     - 670.9 ps (A falling)
+   * - negative, ``B&!CIN``
+     - 663.7 ps
+     - 663.6 ps (A falling)
+
+A table written under the other sense would read 670.9 ps where ngspice gives 243.7 ps for A rising, so the test catches it.
+
 Grids
 -----
 
-The grids were refined again, because the step bound of the transients changed (a fifteenth of the output slew against a thirtieth). ``ocvolt characterise -regrid`` refined the four support and nor3_1 grids from the kit's 7 x 7 index in every flavour at the three sample corners, over three passes that the runner printed as 547, 1,376 and 2,149 CPU s (the first pass partly from the cache of a run that was stopped, and the machine shared with other runs). a222oi_1 was refined alone, with the claim of its variant, in 9 sessions a pass. Its last run printed 879 CPU s for the first pass (three sessions, six from the cache), 6,092 for the second (from the cache) and 12,853 for the third, about 1,400 CPU s a session of 10,000 points.
+The grids were refined again, because the decks changed (the step floor, the window and the first estimate of design review DR-47, DR-48 and DR-52). ``ocvolt characterise -regrid`` refined the grids of the five earlier cells and mux2i_2 from the kit's 7 x 7 index together, with the committed claims, in every flavour at the three sample corners. The runner printed 3,912 CPU s for the first pass (54 sessions), 8,636 for the second (54) and 14,497 for the third (45), of which a222oi_1 took about 1,000 to 1,140 CPU s a session of 9,400 to 10,400 points in the third.
 
 .. list-table::
    :header-rows: 1
@@ -60,13 +91,13 @@ The grids were refined again, because the step bound of the transients changed (
      - Passes
      - Worst judged point of the last pass
    * - nor3_1
-     - 15 x 21
+     - 16 x 21
      - 3
      - kit A to Y fall_transition at ff_100C_1v95, 1.91% (0.76 ps)
    * - inv_1
      - 15 x 19
      - 3
-     - lvt A to Y cell_fall at ff_100C_1v95, 3.43% (0.74 ps)
+     - lvt A to Y cell_fall at ff_100C_1v95, 3.48% (0.74 ps)
    * - buf_1
      - 9 x 11
      - 2
@@ -74,13 +105,17 @@ The grids were refined again, because the step bound of the transients changed (
    * - nand2_1
      - 13 x 16
      - 3
-     - kit A to Y rise_transition at tt_025C_1v80, 3.32% (0.81 ps)
+     - kit A to Y rise_transition at tt_025C_1v80, 3.08% (0.81 ps)
    * - a222oi_1
-     - 13 x 24
+     - 13 x 23
      - 3
-     - lvt C1 to Y fall_transition at ff_100C_1v95, 6.87% (20.4 ps), a miss
+     - lvt C1 to Y fall_transition at ff_100C_1v95, 6.88% (20.41 ps), a miss
+   * - mux2i_2
+     - 13 x 17
+     - 3
+     - kit A1 to Y fall_transition at ff_100C_1v95, 3.07% (0.83 ps)
 
-The worst points of the support cells and nor3_1 lie past 2.5% but within 1 ps, so they pass the rule. a222oi_1 is left with 44 judged points that miss, all in the fall_transition tables of B1, B2, C1 and C2 to Y of the lvt and mvt flavours at ff_100C_1v95 (the two netlists have the same devices), near 1.4 ns input slew and 3.7 fF. Both flavours are left out of their ff_100C_1v95 libraries and listed in ``signoff/pending`` (design review DR-45). Test refine-lvt-nor3-ff simulates lvt nor3_1 C to Y at ff_100C_1v95 at the quarter points of the grid over its last two slew intervals and every load from 24 fF up, where a draw outside the project had found misses of 5.02% and 5.06%, and passes on the new grid.
+The worst points of the support cells, nor3_1 and mux2i_2 lie past 2.5% but within 1 ps, so they pass the rule. a222oi_1 is left with 46 judged points that miss, all in the fall_transition tables of B1, B2, C1 and C2 to Y of the lvt and mvt flavours at ff_100C_1v95 (the two netlists have the same devices), near 1.4 ns input slew and 3.7 fF. Both flavours are left out of their ff_100C_1v95 libraries and listed in ``signoff/pending`` (design review DR-45). Test refine-lvt-nor3-ff simulates lvt nor3_1 C to Y at ff_100C_1v95 at the quarter points of the grid over its last two slew intervals and every load from 24 fF up, where a draw outside the project had found misses of 5.02% and 5.06%, and passes on the new grid.
 
 Variants
 --------
@@ -101,7 +136,7 @@ Every variant was accepted. The screening classified every device of nor3_1 as s
    * - inv_1
      - X1 (PMOS)
      - -20.0% (tt_025C_1v80)
-     - 65.0 ps (ff_100C_1v95)
+     - 65.1 ps (ff_100C_1v95)
    * - buf_1
      - all four
      - -3.0% (ff_100C_1v95)
@@ -109,13 +144,19 @@ Every variant was accepted. The screening classified every device of nor3_1 as s
    * - nand2_1
      - X0 X3 (PMOS)
      - -20.1% (ff_100C_1v95)
-     - 77.0 ps (ff_100C_1v95)
+     - 77.1 ps (ff_100C_1v95)
    * - a222oi_1
      - all twelve
-     - -0.56% (ff_100C_1v95)
+     - -0.58% (ff_100C_1v95)
+     - none slowed
+   * - mux2i_2
+     - 14 of 18 (nine PMOS, X0 X9 X12 X14 X17)
+     - -8.01% (ff_100C_1v95)
      - none slowed
 
-The screening classified all twelve devices of a222oi_1 as setting the worst edge. Moved alone, each PMOS shortens an arc's worst edge by 28% to 32% at its best screening point, and each NMOS by 0.8% to 2.4%, in both cases by more than it shortens the other edge there. The variant with every device fast passed step 4 at the first candidate, so it equals the twin in every device and leaks as much. At every table point its worst edge lies at least 21.1% below the kit cell's at tt_025C_1v80, 40.6% at ss_n40C_1v28 and 0.56% at ff_100C_1v95.
+The screening classified all twelve devices of a222oi_1 as setting the worst edge. Moved alone, each PMOS shortens an arc's worst edge by 28% to 32% at its best screening point, and each NMOS by 0.8% to 2.4%, in both cases by more than it shortens the other edge there. The variant with every device fast passed step 4 at the first candidate, so it equals the twin in every device and leaks as much. At every table point its worst edge lies at least 21.1% below the kit cell's at tt_025C_1v80, 40.6% at ss_n40C_1v28 and 0.58% at ff_100C_1v95.
+
+Of the 18 devices of mux2i_2, the screening classified all nine PMOS (32% to 36% gains at their best screening point) and seven NMOS (1.0% to 4.5%) as setting a worst edge, and left X8 and X13 (0.43%) on nfet_01v8. The variant with those sixteen fast failed step 4 at four table points, and the restore loop gave back X15 and then X5, the NMOS of least gain, after which no point failed. The accepted variant leaks within 0.7% of the twin, because its fast PMOS carry most of the leakage.
 
 The worst-edge column gives the largest change of an arc's worst delay over every table point and corner, so every variant is faster than its kit cell everywhere. The faster edge slows most at the slowest input slew into the smallest loads, where the kit cell's faster edge is a few picoseconds or negative (the output crosses 50% before the input does), so a percentage means little there.
 
@@ -178,6 +219,24 @@ Mean leakage over every input vector:
      - 85.8 nW
      - 85.8 nW
      - 287 times
+   * - mux2i_2
+     - tt_025C_1v80
+     - 5.89 pW
+     - 872.4 pW
+     - 870.4 pW
+     - 148 times
+   * - mux2i_2
+     - ss_n40C_1v28
+     - 36.5 fW
+     - 43.2 fW
+     - 42.9 fW
+     - 1.18 times
+   * - mux2i_2
+     - ff_100C_1v95
+     - 838 pW
+     - 288.6 nW
+     - 288.1 nW
+     - 344 times
 
 The variants of nor3_1, inv_1 and nand2_1 leak within 3% of their twins, because the devices that set the worst edge of these cells are their PMOS, and pfet_01v8 at 0.15 um leaks far more than the kit's pfet_01v8_hvt. The NMOS that stay on nfet_01v8 save little, since the off PMOS carry most of the leakage.
 
@@ -237,13 +296,50 @@ Leakage
      - 44.0 nA
      - 44.0 nA
      - 4.86 pA
+   * - mux2i_2
+     - ff_100C_1v95
+     - kit
+     - 429.6 pA
+     - 422.3 pA
+     - 7.28 pA
+   * - mux2i_2
+     - ff_100C_1v95
+     - mvt
+     - 147.7 nA
+     - 147.7 nA
+     - 7.04 pA
 
-``ocvolt check leakage`` ran every state of every cell written at the three sample corners (112 states of 28 cells and corners) from its own deck and found each within 5% or 10 pA of the written value. The two are the same device models solved at the same operating point, so they agree to the digits printed. The check is there to catch a state written under the wrong ``when``, at the wrong supply or temperature, or from a state that was not the one set.
+``ocvolt check leakage`` ran every state of every cell written at the three sample corners (488 states of 40 cells and corners) from its own deck and found each within 5% or 10 pA of the written value. The two are the same device models solved at the same operating point, so they agree to the digits printed. The check is there to catch a state written under the wrong ``when``, at the wrong supply or temperature, or from a state that was not the one set.
 
 Budget
 ------
 
-``.ci/run`` on a fresh clone of commit 3ebd471 (8 cores, empty HOME) took 49 minutes 57 seconds and printed "sample budget: 179.0 CPU minutes", against 31.6 for the four cells without a222oi_1 (commit c6bfd42). a222oi_1 alone took 7,711 CPU s (128.5 CPU minutes) in the sample build, as the runner printed it: 678 s in 26 sessions of variant screening, 521 s in 10 side-state screening sessions, and 6,512 s in 9 characterisation sessions of about 5,600 to 6,200 points (the kit and lvt flavours and the mvt candidate at the three corners). The four other cells took 1,412 CPU s of characterisation and 151 CPU s of variant screening. The stages took 250 s (tests), 2,336 s (sample), 239 s (check grids, of which about 180 s is a222oi_1's three passes keyed again) and 164 s (``signoff``) of wall time.
+``.ci/run`` on a fresh clone of commit eada283 (8 cores, empty HOME) took 51 minutes 47 seconds and printed "sample budget: 215.0 CPU minutes", against 191.7 for the five cells without mux2i_2 with the decks before design review DR-47 (commit 835c5e0). The stages took 305 s (tests), 2,288 s (sample), 307 s (check grids), 198 s (``signoff``) and 9 s for the other checks, of wall time. As the runner printed them in the sample build:
 
-At 0.11 to 0.12 CPU s a table point of a222oi_1, its 18 series of side states on a 13 x 24 grid make the sample's largest cost, and the three cells still to come would take the sample past 240 CPU minutes at this rate.
+.. list-table::
+   :header-rows: 1
 
+   * - Cell
+     - Variant screening
+     - Side-state screening
+     - Characterisation
+     - Candidates
+   * - mux2i_2
+     - 298 CPU s (38 sessions)
+     - 36 CPU s (5 sessions)
+     - 2,899 CPU s (12 sessions of 1,326 points)
+     - 37 CPU s (6 sessions)
+   * - a222oi_1
+     - 285 CPU s (26 sessions)
+     - 57 CPU s (2 sessions)
+     - 6,397 CPU s (9 sessions of 4,784 to 5,980 points)
+     - none
+   * - nor3_1, inv_1, buf_1 and nand2_1
+     - 46 CPU s
+     - none
+     - 1,122 CPU s
+     - 30 CPU s
+
+mux2i_2 took 3,270 CPU s (54.5 CPU minutes), at about 0.18 CPU s a table point, and a222oi_1 6,739 CPU s against 7,711 before. The side states of a222oi_1 and of the kit and lvt mux2i_2 came from the screens their grids record (design review DR-50), and only the screens of the variant steps and of the mvt netlists that differ from the claim while the restore loop runs were simulated. The 12 characterisation sessions of mux2i_2 are the kit and lvt flavours, the first mvt candidate and the accepted variant, each at the three corners.
+
+fa_1 is not in the sample. Its table points took 0.45 CPU s each (A to SUM at tt_025C_1v80, 22.0 CPU s for the 49 points of its kit index, with the present decks), so its 18 series of side states in 9 flavours and corners need about 60 CPU minutes on the kit's index alone, before refinement and its variant screening of 28 devices. With the sample at 215.0 CPU minutes that would pass 240.

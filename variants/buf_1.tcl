@@ -4,7 +4,7 @@ screening_corners {tt_025C_1v80 ss_n40C_1v10}
 accepted 1
 candidates 1
 restores {}
-devices {X0 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.7772} X1 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8_lvt sets_worst 1 worst_gain 0.1061} X2 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.8173} X3 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8_lvt sets_worst 1 worst_gain 0.1009}}
-acceptance {corners {tt_025C_1v80 ss_n40C_1v28 ff_100C_1v95} worst_change_pct -2.97 faster_most_slowed_ps -10.3 faster_most_sped_ps -692.7 failed_points 0}
+devices {X0 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.7772} X1 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8_lvt sets_worst 1 worst_gain 0.1061} X2 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.8173} X3 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8_lvt sets_worst 1 worst_gain 0.1007}}
+acceptance {corners {tt_025C_1v80 ss_n40C_1v28 ff_100C_1v95} worst_change_pct -2.97 faster_most_slowed_ps -10.3 faster_most_sped_ps -692.5 failed_points 0}
 leakage_mean_w {tt_025C_1v80 3.39073e-10 ss_n40C_1v28 2.27132e-14 ff_100C_1v95 1.01858e-07}
 leakage_ff_100C_1v95_w {!A 1.01858e-07 A 1.01858e-07}

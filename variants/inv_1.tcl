@@ -4,7 +4,7 @@ screening_corners {tt_025C_1v80 ss_n40C_1v10}
 accepted 1
 candidates 1
 restores {}
-devices {X0 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 0 worst_gain 0.0388} X1 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.8375}}
-acceptance {corners {tt_025C_1v80 ss_n40C_1v28 ff_100C_1v95} worst_change_pct -20.00 faster_most_slowed_ps 65.0 faster_most_sped_ps -4.2 failed_points 0}
+devices {X0 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 0 worst_gain 0.0390} X1 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.8375}}
+acceptance {corners {tt_025C_1v80 ss_n40C_1v28 ff_100C_1v95} worst_change_pct -20.00 faster_most_slowed_ps 65.1 faster_most_sped_ps -4.1 failed_points 0}
 leakage_mean_w {tt_025C_1v80 2.5231e-10 ss_n40C_1v28 9.93206e-15 ff_100C_1v95 8.27125e-08}
 leakage_ff_100C_1v95_w {!A 7.76272e-11 A 1.65347e-07}

@@ -4,7 +4,7 @@ screening_corners {tt_025C_1v80 ss_n40C_1v10}
 accepted 1
 candidates 1
 restores {}
-devices {X0 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.8375} X1 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 0 worst_gain 0.0315} X2 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 0 worst_gain 0.0176} X3 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.8397}}
-acceptance {corners {tt_025C_1v80 ss_n40C_1v28 ff_100C_1v95} worst_change_pct -20.06 faster_most_slowed_ps 76.9 faster_most_sped_ps -6.4 failed_points 0}
+devices {X0 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.8375} X1 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 0 worst_gain 0.0318} X2 {kit sky130_fd_pr__nfet_01v8 twin sky130_fd_pr__nfet_01v8_lvt variant sky130_fd_pr__nfet_01v8 sets_worst 0 worst_gain 0.0176} X3 {kit sky130_fd_pr__pfet_01v8_hvt twin sky130_fd_pr__pfet_01v8 variant sky130_fd_pr__pfet_01v8 sets_worst 1 worst_gain 0.8397}}
+acceptance {corners {tt_025C_1v80 ss_n40C_1v28 ff_100C_1v95} worst_change_pct -20.06 faster_most_slowed_ps 77.1 faster_most_sped_ps -6.5 failed_points 0}
 leakage_mean_w {tt_025C_1v80 2.52304e-10 ss_n40C_1v28 1.09898e-14 ff_100C_1v95 8.2655e-08}
 leakage_ff_100C_1v95_w {!A&!B 9.76673e-12 !A&B 7.7627e-11 A&!B 6.32212e-11 A&B 3.30469e-07}
