@@ -10,7 +10,14 @@ One ngspice control script is written for each cell, flavour and process from th
 
 The deck includes the FET part of the process's section of ``libs.tech/combined/sky130.lib.spice``: its ``.param`` lines, the three parameter files, ``models_global.spice`` and ``models_fet.spice``. These define every device of the cells built so far, and the four FET models are defined nowhere else in the combined set. A deck loads in 0.2 s this way, against about 9 s for the whole section, with equal results (nor3_1 at ff_100C_1v95, every source current of two leakage states equal to six digits). A cell with a device from another file of the section (the special_nfet_01v8 of dfrtp_1) will need that file added.
 
-Sessions are started longest first, by their count of points, so that a long session does not start last and run alone. Every run has its own folder under ``build/run/``, its own ``.spiceinit`` (a copy of ``decks/spiceinit``, with ``set num_threads=1``), and one worker. The number of workers is set with ``-jobs`` (default: the number of cores). A session whose key is in ``build/cache/`` is not run again. The key is the SHA-256 of everything that ngspice reads and that can change a result: the deck, the netlist, the ``.spiceinit``, the version lines that ``ngspice -v`` prints, and the path and text of each model file. A session that stops early, exits with an error, or prints an ngspice error other than a failed measure is kept under ``build/failed/`` and never cached.
+Sessions are started longest first, by their count of points, so that a long session does not start last and run alone. Every run has its own folder under ``run/`` in the folder of its build, its own ``.spiceinit`` (a copy of ``decks/spiceinit``, with ``set num_threads=1``), and one worker. The number of workers is set with ``-jobs`` (default: the number of cores). A session whose key is in ``build/cache/`` is not run again. The key is the SHA-256 of everything that ngspice reads and that can change a result: the deck, the netlist, the ``.spiceinit``, the version lines that ``ngspice -v`` prints, and the path and text of each model file. A session that stops early, exits with an error, or prints an ngspice error other than a failed measure is kept under ``failed/`` in the folder of its build and never cached. The cache is shared by every build, so a session that one build ran is not run again by another.
+
+Builds
+------
+
+Three builds run the same steps, each in its own folder under ``build/`` and each judged by its own ``signoff`` configuration, whose locked limits file sets its corners. The sample (nor3_1 and the support cells at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95 in three flavours, with the four faults) keeps the corner machinery and the variant derivation in CI. The sample-tt build (a222oi_1 and mux2i_2 at tt_025C_1v80 in the kit and mvt flavours) keeps every cell kind and Liberty construct of the larger cells read and simulated again on each landing, within the CPU budget of two cores. Its mvt netlists are written with the device flavours of the committed claims, because the derivation of a larger cell costs more than the budget allows, and the lvt twin is left to the corners build. The corners build (every built cell at the three sample corners in three flavours, with the variants derived afresh) is run by ``make corners`` before a change to the decks or to the characterisation code lands. Every library of every build holds inv_1, buf_1 and nand2_1, so that ABC can map onto it. A cell listed in one configuration is judged at every corner of it, which is why the larger cells can't share the sample's configuration at tt_025C_1v80 only (design review R4-3).
+
+A part left out of a build's libraries is named by a row of ``signoff/pending`` under the build's name (``corners:liberty:ocvolt_hd_lvt__a222oi_1/ff_100C_1v95/present``), and the Liberty writer of that build reads only those rows. The kit flavour is left out only at the corners of ``signoff/kit_left_out``, each with the kit median that ``signoff`` measured there, and never at tt_025C_1v80, so that the reference check always has the kit cells of the typical corner to compare (design review R4-5).
 
 Delay, slew and energy
 ----------------------
@@ -51,7 +58,7 @@ An arc whose screen has a point without a value is run in every state and its ce
 
 Within a session the states of an arc are run point by point, each state in turn, so that every state after the first starts from the delay and slew that the state before it gave at the same point. Run state by state, nearly every screening point needed a first-estimate transient, and a screening session of a222oi_1 took 205 CPU s against 59 CPU s this way (tt_025C_1v80, kit flavour). For a cell with one state an arc the order and the decks are the same as before.
 
-The screen of each flavour and operating point is recorded in the results (``side_states``: the states run, the slowest and the fastest, by their ``when``), and a grid file records the screen that its refinement used, with the keys of the screening sessions, which ``ocvolt check grids`` computes again. A screen also records a digest of the code and the 0.5% tolerance that pick the states from its delays, because the keys cover the decks and not that rule. ``ocvolt characterise`` takes a flavour's screen from the grid file, without running it, where the keys of the screening sessions it would write are the recorded ones, its corners are the grid's and the digest is that of the code it runs. ``ocvolt check grids`` fails on a screen recorded under another digest. The refinement judges the table without ``when`` and each fastest state's group, each as its own series.
+The screen of each flavour and operating point is recorded in the results (``side_states``: the states run, the slowest and the fastest, by their ``when``), and a grid file records the screen that its refinement used, with the keys of the screening sessions, which ``ocvolt check grids`` computes again. A screen also records a digest of the code and the 0.5% tolerance that pick the states from its delays, because the keys cover the decks and not that rule. ``ocvolt characterise`` takes a flavour's screen from the grid file, without running it, where the keys of the screening sessions it would write at the grid's corners are the recorded ones, every corner of its run is one of the grid's and the digest is that of the code it runs. A run at fewer corners than the grid's (the sample-tt build at tt_025C_1v80) therefore takes the fastest states that the three corners chose together, and its libraries hold the same timing groups as those of the corners build. ``ocvolt check grids`` fails on a screen recorded under another digest. The refinement judges the table without ``when`` and each fastest state's group, each as its own series.
 
 Non-unate arcs
 --------------
@@ -93,4 +100,6 @@ Checks of the project
 
 ``ocvolt check leakage`` runs every input vector of every cell written at each corner from a deck of its own (``decks/leakage_direct.sp``), with DC sources, ``gmin=1e-15`` and the output confirmed within 10% of the supply of the level that the cell's function gives. Its power is again the sum over every source of voltage times current. Each state's written value must lie within 5% of the direct value or 10 pA times the supply, whichever is larger. The states are matched as input vectors, so a ``when`` written with its pins in another order still matches, and one that names no input vector fails.
 
-``ocvolt check variants`` first compares the accepted flag of the build's recipe (``build/variants/CELL.tcl``) with the committed claim, and fails on a difference either way. Where both reject the variant, nothing else is compared. Otherwise it reads the device models of the netlist the mvt library was characterised from and compares them with the claim, judges step 4 again from the kit and mvt results of each corner of the run, and compares each state's leakage at ff_100C_1v95 with the claim within 5% or 10 pA times the supply. A missing or unreadable claim, recipe, netlist or results file fails the check.
+``ocvolt check variants`` first compares the accepted flag of the build's recipe (``variants/CELL.tcl`` in the folder of the build) with the committed claim, and fails on a difference either way. Where both reject the variant, nothing else is compared. A build that takes its mvt netlists from the claims has no recipe of its own, so there the flag is the claim's. Otherwise it reads the device models of the netlist the mvt library was characterised from and compares them with the claim, judges step 4 again from the kit and mvt results of each corner of the build, and compares each state's leakage at ff_100C_1v95 with the claim within 5% or 10 pA times the supply. A build without ff_100C_1v95 (sample-tt) runs each claimed state there from a deck of its own on the mvt netlist (the deck of ``ocvolt check leakage``), because a wrong device moves a state's leakage far more than any delay (design review DR-5 and R4-4). A claimed state with no result, or whose output the direct run can't confirm, fails, and so does a missing or unreadable claim, recipe, netlist or results file.
+
+``ocvolt check pending`` reads ``signoff/pending``, the committed list ``signoff/kit_left_out`` and the three configurations. A row fails when it names an accuracy figure, holds a wildcard (``*``, ``?`` or ``[``), has no reason, or leaves a kit cell or a whole corner out at a corner that the list does not name. A line of the list fails when it names tt_025C_1v80 or a median within the limit of a configuration that has the corner, or can't be read. A configuration fails when it lacks the kit library at a corner that the list does not name, because ``signoff``'s reference check would then compare nothing there and count as not applicable, or gives it at a corner that the list names (design review R4-3 and R4-5).

@@ -284,6 +284,16 @@ The third review read the plan after its grid refinement, Liberty paragraph, inv
      - Medium
      - Windows stop widening at the ends of the range, a "none" is confirmed by the knots and a 1 C window at its end, and the release is budgeted at the measured 0.07 CPU s an edge with refinement.
      - Not built yet. It belongs to the release build and the inversion check (``plan:step:release`` and ``plan:check:inversion``).
+   * - R3-6
+     - A pull resistor sets the disable delay of ebufn_4. Its output stage is weak (0.24 mA pull-up at tt, 20 uA at ss), so 1 to 20 kohm drag Z off its rail before TE_B rises, and where Z does move 10% the delay follows the resistor and the load (35 to 169 ps over 1 to 50 kohm at one point), while the kit's disable rows are flat across load.
+     - High
+     - Z is held by a source at the opposite rail, and the delay runs to that source's current falling to 10% of its enabled value, one value a slew. The resistor of DR-4 is superseded.
+     - Not built yet. It comes with ebufn_4 (``plan:cell:ebufn_4``), with its disable tests and a second simulation from the output devices' drain currents.
+   * - R3-7
+     - The flip-flop's constraints at their limits: every hold and recovery of dfrtp_1 is negative, so 70% of the value is a looser point where the cell still works; removal and slow low clock pulses pass and fail within 1 ps; a bracket of 0 to 2 ns misses values up to 3.1 ns at ss; and the FET-only model include lacks special_nfet_01v8.
+     - Medium
+     - Brackets scaled by corner, "30% short" of a negative value taken as the value less 30% of its size, a stated margin where the failure is abrupt, one pulse convention shared with ``signoff``, and the special_nfet_01v8 files in the deck and the key.
+     - Not built yet. It comes with dfrtp_1 (``plan:cell:dfrtp_1``), with its bisection, pulse and setup tests.
 
 Review of the refinement, key and check changes
 -----------------------------------------------
@@ -449,3 +459,43 @@ A reader who had no part in the changes above (refinement in every flavour and a
      - Medium
      - The grid of mux2i_2 was refined with its claim by ``ocvolt characterise -regrid`` with the other cells.
      - ``ocvolt check grids``.
+
+Cases of the fourth review
+--------------------------
+
+The fourth review read the plan after its grid, side-state table, cache, budget and build paragraphs changed (grids per arc, the worst case in tables without ``when``, one simulation per netlist, two cores and three builds), and checked each case against the text and the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - Grids refined apart for each flavour leave the variant's acceptance without common points. nor3_1 C to Y fall at ff_100C_1v95 gains slew and load values in the last interval of the lvt and mvt grids and none in the kit's, so step 4 has no kit value at those points, and interpolating the kit table carries the refinement's own 2.5% or 1 ps.
+     - High
+     - One grid for each arc at each corner, shared by the three flavours as the union of their refinements.
+     - Not built yet. The grids are still one a cell, shared by every flavour and corner, so the variant step and ``ocvolt check variants`` compare the kit cell and the variant at the same points; the grids per arc come with their own test of this case.
+   * - R4-2
+     - The larger cells at tt do not fit 100 CPU minutes as planned. From the c516817 figures, fa_1 at 0.45 CPU s a point over 18 series in three flavours takes about 75 CPU minutes, and a sample of every cell about 140 to 160 CPU minutes, 70 to 80 minutes on two cores.
+     - High
+     - The larger cells enter CI in the sample-tt build, at tt_025C_1v80 in the kit and mvt flavours only, with the mvt netlists from the committed claims; the lvt twin and the other corners go to ``make corners``. A cell enters sample-tt only when its measured line keeps ``.ci/run`` under 100 CPU minutes.
+     - The budget line of ``.ci/run`` and its CPU seconds by stage, which doc/results.rst gives for the run of this change.
+   * - R4-3
+     - One configuration can't judge cells at two sets of corners, and wildcard rows hide a cell that drops out. A cell listed in sample.toml but built at tt only fails its presence at ss_n40C_1v28 and ff_100C_1v95 (30 items), the wildcard ``sample:liberty:*`` in the project's pending list would cover them, and a real drop-out, such as mvt nor3_1 missing at ff_100C_1v95 for want of one point, would pass unseen.
+     - High
+     - signoff/sample-tt.toml with its own locked limits (tt_025C_1v80 only) and signoff/corners.toml, each with its own build folder and its own rows (``sample-tt:liberty:`` and ``corners:liberty:``). The project's pending list holds named rows only, and ``ocvolt check pending`` fails on a row with ``*``, ``?`` or ``[``.
+     - Tests check-pending-wildcard-locked, -miss, -tail, -one and -set in ``tests/check.test``, and ``signoff run`` on each configuration.
+   * - R4-4
+     - The variant check had nothing to compare at ff_100C_1v95 for a cell built at tt only. It skipped a corner that the run lacked, so for the larger cells in CI it judged step 4 at tt and nothing of the leakage claim, while a wrong device moves a state's leakage from 0.116 to 0.454 nA and barely moves a delay (DR-5).
+     - Medium
+     - For a build without ff_100C_1v95, ``ocvolt check variants`` runs each claimed state there from a deck of its own on the mvt netlist and compares it with the claim within 5% or 10 pA. A claimed state with no result is a failing row, never a skip.
+     - Tests checkvariants-direct-leakage-inside (4.4% above the direct run, passes), -past (5.25%, fails), -six (6%, fails), -unconfirmed, -no-netlist and -garbled in ``tests/checkvariants.test``, on an inv_1 built at tt_025C_1v80 only.
+   * - R4-5
+     - A kit median that misses could remove its own gate. Had the larger cells pushed the tt_025C_1v80 median past 10%, leaving the kit flavour out where its median misses would remove the kit library at tt as well, ``signoff``'s reference check would compare nothing and count as not applicable, and CI would stay green with no kit median judged.
+     - Medium
+     - The kit flavour is left out only at the corners of the committed list ``signoff/kit_left_out``, each with the median that ``signoff`` measured there, and never at tt_025C_1v80. ``ocvolt check pending`` fails on a row that leaves a kit cell or a whole corner out elsewhere, on a list that names tt_025C_1v80 or a median within the limit, and on a configuration that lacks the kit library at a corner the list does not name, where the reference check would compare nothing.
+     - Tests check-pending-kit-tt, -kit-unlisted, -corner-tt, -kit-list-tt, -kit-list-at-limit (10.00%, fails), -kit-list-past-limit (10.01%, passes), -kit-list-garbled and -configuration-no-kit in ``tests/check.test``.

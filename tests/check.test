@@ -24,17 +24,24 @@ proc read_report {name} {
 
 # pending
 
-test check-pending-allowed {allowed rows pass, comments and blank lines are skipped} -body {
+# the check on a list of its own, beside a made-up list of kit corners and one made-up configuration
+proc pending_check {file args} {
+    set defaults [list -kit [file join $::cases pending kit_left_out] \
+        -configurations [list [file join $::cases pending good.toml]]]
+    ocvolt::check::main pending -reports $::reports {*}[dict merge $defaults $args] $file
+}
+
+test check-pending-allowed {named rows pass, comments and blank lines are skipped} -body {
     set file [scratch_file allowed {# rows that name no accuracy figure
 
 plan:step:extract           Magic extraction of the cells is not built yet
-plan:miss:*                 a failing test case kept as a listed miss
 plan:miss:leakage_nor3_1    leakage 7% over the direct run
 sample:liberty:ocvolt_hd_mvt__nor3_1/ff_100C_1v95/present   left out, 12 ps over
+sample:liberty:sky130_fd_sc_hd__nor3_1/ss_n40C_1v28/present   kit flavour left out, 15.71% kit median
 sample:arcs:nor3_1/capacitance/A   capacitance of pin A off by 1.4
 }]
-    ocvolt::check::main pending -reports $reports $file
-} -result 0 -match glob -output "*check pending: PASS 5 rows*"
+    pending_check $file
+} -result 0 -match glob -output "*check pending: PASS 5 rows, none names an accuracy figure or a wildcard; the kit flavour is left out at ss_n40C_1v28, ff_100C_1v95 only*"
 
 foreach {name key} {
     reference   sample:reference:tt_025C_1v80
@@ -46,32 +53,117 @@ foreach {name key} {
 } {
     test check-pending-forbidden-$name "a row keyed $key fails" -body {
         set file [scratch_file forbidden_$name "plan:step:extract   not built yet\n$key   21% over\n"]
-        ocvolt::check::main pending -reports $reports $file
-    } -result 1 -match glob -output "*check pending: FAIL 1 of 2 rows: $key: accuracy figure*"
+        pending_check $file
+    } -result 1 -match glob -output "*check pending: FAIL 1 failures in 2 rows and the kit corners: $key: accuracy figure*"
+}
+
+# a wildcard row would cover a cell that drops out of a library without a row of its own
+foreach {name key} {
+    locked      sample:liberty:*
+    miss        plan:miss:*
+    tail        sample:liberty:ocvolt_hd_mvt__nor3_1/ff_100C_1v95/presen*
+    one         sample:liberty:ocvolt_hd_mvt__nor3_?/ff_100C_1v95/present
+    set         corners:liberty:ocvolt_hd_\[lm\]vt__nor3_1/ff_100C_1v95/present
+} {
+    test check-pending-wildcard-$name "a row keyed $key fails" -body {
+        set file [scratch_file wildcard_$name "plan:step:extract   not built yet\n$key   left out\n"]
+        pending_check $file
+    } -result 1 -match glob -output "*check pending: FAIL 1 failures in 2 rows and the kit corners: [string map {[ \\[ ] \\] * \\* ? \\?} $key]: wildcard; the project's list names each part*"
 }
 
 test check-pending-missing {a missing pending list fails} -body {
-    ocvolt::check::main pending -reports $reports [file join $scratch no_such_pending]
+    pending_check [file join $scratch no_such_pending]
 } -result 1 -match glob -output "*check pending: FAIL *no_such_pending not found*"
 
 test check-pending-no-reason {a row with no reason fails} -body {
     set file [scratch_file no_reason "plan:step:extract   not built yet\nplan:step:liberty\n"]
-    ocvolt::check::main pending -reports $reports $file
-} -result 1 -match glob -output "*check pending: FAIL 1 of 2 rows: plan:step:liberty: no reason*"
+    pending_check $file
+} -result 1 -match glob -output "*check pending: FAIL 1 failures in 2 rows and the kit corners: plan:step:liberty: no reason*"
 
 test check-pending-garbled {a key without a check part fails} -body {
     set file [scratch_file garbled "extract   not built yet\n"]
-    ocvolt::check::main pending -reports $reports $file
-} -result 1 -match glob -output "*check pending: FAIL 1 of 1 rows: extract: garbled key*"
+    pending_check $file
+} -result 1 -match glob -output "*check pending: FAIL 1 failures in 1 rows and the kit corners: extract: garbled key*"
 
 test check-pending-report {the report lists every row with its result} -body {
     set file [scratch_file report "plan:step:extract   not built yet\nsample:reference:ss_n40C_1v28   17.3%\n"]
-    ocvolt::check::main pending -reports $reports $file
+    pending_check $file
     read_report pending
 } -result {key,reason,result
 plan:step:extract,not built yet,allowed
 sample:reference:ss_n40C_1v28,17.3%,accuracy figure (*:reference*)
 } -match glob -output *
+
+# the kit flavour left out: only at the corners of the committed list, never at tt_025C_1v80
+
+set kit_rows "plan:step:extract   not built yet\n"
+
+test check-pending-kit-listed {a kit cell left out at a listed corner passes} -body {
+    pending_check [scratch_file kit_listed "sample:liberty:sky130_fd_sc_hd__inv_1/ff_100C_1v95/present   15.45% kit median\n"]
+} -result 0 -match glob -output "*check pending: PASS 1 rows*"
+
+test check-pending-kit-tt {a kit cell left out at tt_025C_1v80 fails} -body {
+    pending_check [scratch_file kit_tt "sample:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present   12% kit median\n"]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures in 1 rows and the kit corners: sample:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present: leaves the kit flavour out at tt_025C_1v80, which *kit_left_out does not list*"
+
+test check-pending-kit-unlisted {a kit cell left out at a corner that the list lacks fails} -body {
+    pending_check [scratch_file kit_unlisted "corners:liberty:sky130_fd_sc_hd__nor3_1/ss_n40C_1v44/present   11% kit median\n"]
+} -result 1 -match glob -output "*FAIL 1 failures in 1 rows and the kit corners: corners:liberty:sky130_fd_sc_hd__nor3_1/ss_n40C_1v44/present: leaves the kit flavour out at ss_n40C_1v44*"
+
+test check-pending-corner-tt {a whole corner left out at tt_025C_1v80, the kit library with it, fails} -body {
+    pending_check [scratch_file corner_tt "sample-tt:liberty:tt_025C_1v80/present   no library written\n"]
+} -result 1 -match glob -output "*FAIL 1 failures in 1 rows and the kit corners: sample-tt:liberty:tt_025C_1v80/present: leaves the kit flavour out at tt_025C_1v80*"
+
+test check-pending-mvt-tt {an mvt cell left out at tt_025C_1v80 passes} -body {
+    pending_check [scratch_file mvt_tt "sample-tt:liberty:ocvolt_hd_mvt__a222oi_1/tt_025C_1v80/present   3.1% between points\n"]
+} -result 0 -match glob -output "*check pending: PASS 1 rows*"
+
+test check-pending-kit-list-tt {a committed list with tt_025C_1v80 fails} -body {
+    pending_check [scratch_file kit_rows $kit_rows] -kit [file join $cases pending kit_at_tt]
+} -result 1 -match glob -output "*check pending: FAIL * the kit corners: *kit_at_tt line 2: the kit flavour is never left out at tt_025C_1v80*"
+
+test check-pending-kit-list-at-limit {a listed median equal to the 10% limit fails} -body {
+    pending_check [scratch_file kit_rows $kit_rows] -kit [file join $cases pending kit_at_limit]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures in 1 rows and the kit corners: *good.toml: ss_n40C_1v28 is left out with a kit median of 10.00%, within the 10% limit*"
+
+test check-pending-kit-list-past-limit {a listed median of 10.01% passes} -body {
+    pending_check [scratch_file kit_rows $kit_rows] -kit [file join $cases pending kit_past_limit]
+} -result 0 -match glob -output "*check pending: PASS 1 rows*"
+
+foreach {name message} {
+    garbled     {kit_garbled line 2 is not "CORNER MEDIAN% COUNT entries RUN"*}
+    twice       {kit_twice lists ss_n40C_1v28 twice}
+    no_entries  {kit_no_entries line 2: a median of no entries}
+} {
+    test check-pending-kit-list-$name "a committed list [string map {_ " "} $name] fails" -body {
+        pending_check [scratch_file kit_rows $kit_rows] -kit [file join $cases pending kit_$name]
+    } -result 1 -match glob -output "*check pending: FAIL * the kit corners: *$message*"
+}
+
+test check-pending-kit-list-missing {a missing committed list fails} -body {
+    pending_check [scratch_file kit_rows $kit_rows] -kit [file join $scratch no_such_list]
+} -result 1 -match glob -output "*check pending: FAIL *no_such_list not found*"
+
+test check-pending-configuration-no-kit {a configuration without the kit library at tt_025C_1v80 fails} -body {
+    pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $cases pending no_kit_tt.toml]]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *no_kit_tt.toml: tt_025C_1v80 lacks the kit library, so the reference check would compare nothing there*"
+
+test check-pending-configuration-kit-listed {a configuration with the kit library at a listed corner fails} -body {
+    pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $cases pending kit_at_listed.toml]]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *kit_at_listed.toml: ss_n40C_1v28 lists the kit library, which the committed list leaves out*"
+
+foreach {name message} {
+    garbled     {garbled.toml ends inside an array}
+    no_include  {no_include.toml includes no limits file}
+} {
+    test check-pending-configuration-$name "a configuration [string map {_ " "} $name] fails" -body {
+        pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $cases pending $name.toml]]
+    } -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *$message*"
+}
+
+test check-pending-configuration-missing {a missing configuration fails} -body {
+    pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $scratch absent.toml]]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *absent.toml not found*"
 
 test check-unknown {an unknown check name fails clearly} -body {
     ocvolt::check::main leakiness

@@ -16,13 +16,18 @@ proc copy_tree {source target} {
     }
 }
 
-# the check on a root of its own: the base case, the named case over it, then the files removed
-proc checked {name {removed {}} args} {
+# the check on a root of its own: the base case, the named cases over it in turn, then the files
+# removed; the cell descriptions and decks are the repository's
+proc checked {names {removed {}} args} {
     global cases root kept_root corner report
-    set folder [makeDirectory checkvariants-$name-[pid]]
-    file link -symbolic [file join $folder cells] [file join $root cells]
+    set label [join $names -]-[pid]
+    set folder [makeDirectory checkvariants-$label]
+    foreach link {cells decks} {
+        file link -symbolic [file join $folder $link] [file join $root $link]
+    }
     copy_tree [file join $cases checkvariants base] $folder
-    if {$name ne "base"} {
+    foreach name $names {
+        if {$name eq "base"} continue
         if {![file isdirectory [file join $cases checkvariants $name]]} {
             error "no case $name"
         }
@@ -39,7 +44,7 @@ proc checked {name {removed {}} args} {
         close $channel
     } finally {
         set ocvolt::root $kept_root
-        removeDirectory checkvariants-$name-[pid]
+        removeDirectory checkvariants-$label
     }
     return $code
 }
@@ -199,5 +204,48 @@ test checkvariants-missing-state {a claimed state missing from the results fails
 } -result 1 -output [join {
     "inv_1 at ff_100C_1v95: state A is not in the results"
     "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+# a cell built at tt_025C_1v80 only, as the larger cells of the sample are: its claimed states at
+# ff_100C_1v95 come from a deck of their own on the mvt netlist, where state A (input high, the
+# fast PMOS off) draws 165.3 nW and state !A 75.2 pW
+set built_at_tt {build/results/kit/ff_100C_1v95/inv_1.tcl build/results/mvt/ff_100C_1v95/inv_1.tcl}
+
+test checkvariants-direct-leakage-inside {a claimed state 4.4% above its direct run passes} -body {
+    list [checked tt_only $built_at_tt -corners tt_025C_1v80 -from claim] $report
+} -result [list 0 [join {
+    cell,corner,item,claim,built,result
+    "inv_1,-,accepted,1,-,taken from the claim"
+    inv_1,-,flavour/X0,sky130_fd_pr__nfet_01v8,sky130_fd_pr__nfet_01v8,pass
+    inv_1,-,flavour/X1,sky130_fd_pr__pfet_01v8,sky130_fd_pr__pfet_01v8,pass
+    {inv_1,tt_025C_1v80,acceptance,at most 1%,0.00%,pass}
+    inv_1,ff_100C_1v95,direct_leakage/!A,7.515e-11,7.51548e-11,pass
+    inv_1,ff_100C_1v95,direct_leakage/A,1.730e-07,1.65344e-07,pass} \n]] -match glob -output "*check variants: PASS 1 cells, 0 failures\n"
+
+test checkvariants-direct-leakage-past {a claimed state 5.25% above its direct run fails} -body {
+    checked {tt_only tt_only_past} $built_at_tt -corners tt_025C_1v80 -from claim
+} -result 1 -match glob -output "*inv_1 at ff_100C_1v95: state A leaks 1.653e-07 W, the claim 1.745e-07 W\ncheck variants: FAIL 1 cells, 1 failures\n"
+
+test checkvariants-direct-leakage-six {a claimed state 6% above its direct run fails} -body {
+    checked {tt_only tt_only_six} $built_at_tt -corners tt_025C_1v80 -from claim
+} -result 1 -match glob -output "*inv_1 at ff_100C_1v95: state A leaks 1.653e-07 W, the claim 1.759e-07 W\ncheck variants: FAIL 1 cells, 1 failures\n"
+
+# with its PMOS source on VGND, state A no longer draws the PMOS's leakage from VPWR either
+test checkvariants-direct-leakage-unconfirmed {a state whose output the direct run can't confirm is a failing row} -body {
+    list [checked {tt_only tt_only_unconfirmed} $built_at_tt -corners tt_025C_1v80 -from claim] \
+        [lsearch -all -inline [split $report \n] *direct_leakage/!A*]
+} -result {1 inv_1,ff_100C_1v95,direct_leakage/!A,7.515e-11,-,fail} -match glob \
+    -output "*inv_1 at ff_100C_1v95: state !A could not be run: output Y at * V, not 1.95 V\n*check variants: FAIL 1 cells, 2 failures\n"
+
+test checkvariants-direct-leakage-no-netlist {a claimed corner whose deck has no mvt netlist fails} -body {
+    checked tt_only [concat $built_at_tt [list $mvt_netlist]] -corners tt_025C_1v80 -from claim
+} -result 1 -match glob -output "inv_1: build/netlists/ocvolt_hd_mvt__inv_1.spice is missing\ncheck variants: FAIL 1 cells, 1 failures\n"
+
+test checkvariants-direct-leakage-garbled {a claimed state with no number fails} -body {
+    checked {tt_only tt_only_garbled} $built_at_tt -corners tt_025C_1v80 -from claim
+} -result 1 -output "inv_1: the claim can't be read: variants/inv_1.tcl: state A has power \"much\"\ncheck variants: FAIL 1 cells, 1 failures\n"
+
+test checkvariants-from-unknown {a variant source other than derive or claim fails} -body {
+    checked tt_only $built_at_tt -corners tt_025C_1v80 -from guess
+} -returnCodes error -result {-from is derive or claim, not "guess"}
 
 cleanupTests

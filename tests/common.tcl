@@ -5,3 +5,5 @@ lappend auto_path [file join $root lib]
 package require ocvolt
 set ocvolt::root $root
 set cases [file join $root tests cases]
+# the test roots keep their build files in build/ itself, not in a build of the project
+set ocvolt::build_folder build

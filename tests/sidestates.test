@@ -461,8 +461,12 @@ test sidestates-recorded-keys {a recorded screen whose keys differ is run again}
     recorded_case 1 [ocvolt::characterise::refine_corners]
 } -result none
 
-test sidestates-recorded-corners {a run at other corners than the grid's screens again} -body {
+test sidestates-recorded-subset {a run at one of the grid's corners takes the recorded screen} -body {
     recorded_case 0 {tt_025C_1v80}
+} -result {tt_025C_1v80 recorded}
+
+test sidestates-recorded-corners {a run at a corner that the grid lacks screens again} -body {
+    recorded_case 0 {tt_025C_1v80 ss_n40C_1v10}
 } -result none
 
 test sidestates-recorded-rule {a screen whose states another selection rule chose is run again} -body {

@@ -4,6 +4,7 @@ package require ocvolt
 namespace eval ocvolt::cache {
     variable marker end
     variable simulator ""
+    variable digests [dict create]
 }
 
 # the .spiceinit of every run folder, which ngspice reads before the deck
@@ -34,13 +35,20 @@ proc ocvolt::cache::sha256 {text} {
     return [lindex $digest 0]
 }
 
+# a model file's digest, kept for the process under its path, size and modification time
 proc ocvolt::cache::digest {path} {
+    variable digests
     if {![file isfile $path]} {
         ocvolt::fail "model file $path is missing"
+    }
+    set stamp [list $path [file size $path] [file mtime $path]]
+    if {[dict exists $digests $stamp]} {
+        return [dict get $digests $stamp]
     }
     if {[catch {exec sha256sum $path} digest]} {
         ocvolt::fail "sha256sum of $path failed: $digest"
     }
+    dict set digests $stamp [lindex $digest 0]
     return [lindex $digest 0]
 }
 

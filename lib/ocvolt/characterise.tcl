@@ -14,6 +14,7 @@ namespace eval ocvolt::characterise {
     variable refine_floor 1e-12
     variable refine_passes 3
     variable tie_fraction 0.005
+    variable extracted [dict create]
 }
 
 proc ocvolt::characterise::options {arguments defaults} {
@@ -50,7 +51,9 @@ proc ocvolt::characterise::main {args} {
     if {[lindex $args 0] eq "-regrid"} {
         return [regrid {*}[lrange $args 1 end]]
     }
-    lassign [options $args [dict create flavours {kit lvt mvt} corners [ocvolt::corners::sample] jobs 0]] options cells
+    package require ocvolt::build
+    lassign [options $args [dict create flavours [ocvolt::build::setting flavours {kit lvt mvt}] \
+        corners [ocvolt::build::setting corners [ocvolt::corners::sample]] jobs 0]] options cells
     if {![llength $cells]} {
         ocvolt::fail "name at least one cell"
     }
@@ -59,7 +62,7 @@ proc ocvolt::characterise::main {args} {
 }
 
 proc ocvolt::characterise::netlist_file {base flavour} {
-    return [ocvolt::path build netlists [ocvolt::cell::name $base $flavour].spice]
+    return [ocvolt::build_path netlists [ocvolt::cell::name $base $flavour].spice]
 }
 
 # the same points for every arc and side state
@@ -422,7 +425,7 @@ proc ocvolt::characterise::grid_file {base} {
 
 # the corners of the written libraries, where every flavour is refined
 proc ocvolt::characterise::refine_corners {} {
-    return [ocvolt::corners::sample]
+    return [ocvolt::corners::of corners]
 }
 
 # the kit's index, refined where bilinear interpolation misses a simulated midpoint or centre
@@ -528,13 +531,19 @@ proc ocvolt::characterise::recorded_screens {base grid} {
 }
 
 # the screen that a grid's refinement recorded for a flavour, where the decks, netlist and models of
-# the screen written now and its corners are the same, so that it is not run a second time; empty
-# where it differs or is absent
+# the screen written now are the same and the corners of the run are among the grid's, so that it is
+# not run a second time; empty where it differs or is absent. A run at fewer corners takes the fastest
+# states that the grid's corners chose together, as the build at every corner does.
 proc ocvolt::characterise::recorded_screen {base flavour path corners} {
     set cell [ocvolt::cell::load $base]
     set file [grid_file $base]
-    if {![screened $cell] || $corners ne [refine_corners] || ![file exists $file]} {
+    if {![screened $cell] || ![file exists $file]} {
         return {}
+    }
+    foreach corner $corners {
+        if {$corner ni [refine_corners]} {
+            return {}
+        }
     }
     set grid [ocvolt::read_dict $file {index_1 index_2}]
     if {![dict exists $grid screens $flavour keys] || ![dict exists $grid screens $flavour selection]} {
@@ -543,7 +552,7 @@ proc ocvolt::characterise::recorded_screen {base flavour path corners} {
     if {![dict exists $grid screens $flavour rule] || [dict get $grid screens $flavour rule] ne [selection_rule]} {
         return {}
     }
-    set keys [lmap job [screen_jobs $cell $path $flavour $corners] {dict get $job key}]
+    set keys [lmap job [screen_jobs $cell $path $flavour [refine_corners]] {dict get $job key}]
     if {$keys ne [dict get $grid screens $flavour keys]} {
         return {}
     }
@@ -630,11 +639,15 @@ proc ocvolt::characterise::refine_layout {slews loads} {
     return [dict create wide [dict create index_1 [interleave $slews] index_2 [interleave $loads]] chosen $chosen]
 }
 
-# the kit cell, its twin and the claimed variant, each a library the grid serves
+# the kit cell, its twin and the claimed variant, each a library the grid serves; the grids serve
+# every build, so the kit netlist is extracted into a folder of their own once a process
 proc ocvolt::characterise::refine_netlists {base} {
-    set kit [netlist_file $base kit]
-    if {![file exists $kit]} {
-        ocvolt::fail "$kit is missing; run ocvolt extract $base first"
+    variable extracted
+    package require ocvolt::extract
+    set folder [ocvolt::path build grids]
+    set kit [file join $folder netlists [ocvolt::cell::name $base kit].spice]
+    if {![dict exists $extracted $kit] || ![file exists $kit]} {
+        dict set extracted $kit [ocvolt::extract::cell $base $folder]
     }
     set flavours [dict create lvt [ocvolt::netlist::twin_models [ocvolt::netlist::read $kit]]]
     set claim [ocvolt::path variants $base.tcl]
@@ -1147,7 +1160,7 @@ proc ocvolt::characterise::assemble {cell flavour corner grid parsed deck {selec
 }
 
 proc ocvolt::characterise::results_file {flavour corner base} {
-    return [ocvolt::path build results $flavour $corner $base.tcl]
+    return [ocvolt::build_path results $flavour $corner $base.tcl]
 }
 
 proc ocvolt::characterise::write_results {results} {

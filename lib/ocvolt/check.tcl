@@ -1,5 +1,6 @@
 package provide ocvolt::check 1.0
 package require ocvolt
+package require ocvolt::corners
 package require csv
 package require json
 
@@ -12,6 +13,9 @@ namespace eval ocvolt::check {
         plan:miss:unseen*
         plan:miss:path*
     }
+    variable kit_library ocvolt_hd_kit__
+    variable kit_cell sky130_fd_sc_hd__
+    variable kit_never tt_025C_1v80
     variable yosys_seconds 120
     variable leakage_fraction 0.05
     variable leakage_floor 10e-12
@@ -110,8 +114,159 @@ proc ocvolt::check::forbidden_pattern {key} {
     return ""
 }
 
+# the sections of a signoff configuration or limits file, in order, each {section name keys}, where a
+# value is a string, a number, true or false, or an array of strings, which may span lines
+proc ocvolt::check::read_toml {file} {
+    if {![file isfile $file]} {
+        error "[shown $file] not found"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set sections [list [list top "" [dict create]]]
+    set number 0
+    set pending ""
+    foreach line $lines {
+        incr number
+        if {$pending ne ""} {
+            append pending " " [string trim $line]
+        } else {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]\s*(#.*)?$} $line -> name]} {
+                lappend sections [list table $name [dict create]]
+                continue
+            }
+            if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]\s*(#.*)?$} $line -> name]} {
+                lappend sections [list section $name [dict create]]
+                continue
+            }
+            set pending $line
+        }
+        # an array is read once its brackets close outside its strings
+        set bare [regsub -all {"[^"]*"} $pending {""}]
+        regsub {#.*$} $bare "" bare
+        if {[regexp -all {\[} $bare] > [regexp -all {\]} $bare]} continue
+        set statement $pending
+        set pending ""
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $statement -> key value]} {
+            error "[shown $file] line $number: cannot read \"$statement\""
+        }
+        set value [string trim $value]
+        if {[regexp {^"([^"]*)"\s*(#.*)?$} $value -> text]} {
+            set value $text
+        } elseif {[regexp {^([-+0-9.eE]+|true|false)\s*(#.*)?$} $value -> text]} {
+            set value $text
+        } elseif {[regexp {^\[(.*)\]\s*(#.*)?$} $value -> items]} {
+            set value {}
+            foreach item [split $items ,] {
+                set item [string trim $item]
+                if {$item eq ""} continue
+                if {![regexp {^"([^"]*)"$} $item -> text]} {
+                    error "[shown $file] line $number: cannot read the array item $item"
+                }
+                lappend value $text
+            }
+        } else {
+            error "[shown $file] line $number: cannot read the value of $key"
+        }
+        set last [lindex $sections end]
+        lset sections end 2 [dict replace [lindex $last 2] $key $value]
+    }
+    if {$pending ne ""} {
+        error "[shown $file] ends inside an array"
+    }
+    return $sections
+}
+
+# the committed list of corners where the kit flavour is left out: corner -> {median entries run}
+proc ocvolt::check::kit_left_out {file} {
+    variable kit_never
+    if {![file isfile $file]} {
+        error "[shown $file] not found"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set corners [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+([0-9]+(?:\.[0-9]+)?)%\s+([0-9]+) entries\s+(\S.*)$} $line -> corner median entries run]} {
+            error "[shown $file] line $number is not \"CORNER MEDIAN% COUNT entries RUN\": \"$line\""
+        }
+        if {[catch {ocvolt::corners::get $corner} message]} {
+            error "[shown $file] line $number: $message"
+        }
+        if {$corner eq $kit_never} {
+            error "[shown $file] line $number: the kit flavour is never left out at $kit_never"
+        }
+        if {[dict exists $corners $corner]} {
+            error "[shown $file] lists $corner twice"
+        }
+        if {$entries == 0} {
+            error "[shown $file] line $number: a median of no entries"
+        }
+        dict set corners $corner [dict create median $median entries $entries run $run]
+    }
+    return $corners
+}
+
+# where a signoff configuration lists the kit library against the committed list: a corner that the
+# list lacks must give signoff the kit library, so that its reference check compares something there,
+# and a listed corner, whose median lies past the configuration's limit, must not
+proc ocvolt::check::kit_configuration {file listed} {
+    variable kit_library
+    set sections [read_toml $file]
+    set top [lindex $sections 0 2]
+    if {![dict exists $top include]} {
+        error "[shown $file] includes no limits file"
+    }
+    set limit ""
+    foreach section [read_toml [ocvolt::path [dict get $top include]]] {
+        lassign $section type name values
+        if {$type eq "section" && $name eq "limits" && [dict exists $values reference_extracted_pct]} {
+            set limit [dict get $values reference_extracted_pct]
+        }
+    }
+    if {![string is double -strict $limit]} {
+        error "[dict get $top include] sets no reference_extracted_pct"
+    }
+    set problems {}
+    set count 0
+    foreach section $sections {
+        lassign $section type name values
+        if {$type ne "table" || $name ne "corner"} continue
+        if {![dict exists $values name] || ![dict exists $values lib]} {
+            error "[shown $file]: a corner has no name or no lib"
+        }
+        incr count
+        set corner [dict get $values name]
+        set kit [lsearch -all -inline -glob [dict get $values lib] *$kit_library*]
+        if {[dict exists $listed $corner]} {
+            if {[llength $kit]} {
+                lappend problems "$corner lists the kit library, which the committed list leaves out"
+            }
+            if {[dict get $listed $corner median] <= $limit} {
+                lappend problems "$corner is left out with a kit median of [dict get $listed $corner median]%, within the $limit% limit"
+            }
+        } elseif {![llength $kit]} {
+            lappend problems "$corner lacks the kit library, so the reference check would compare nothing there"
+        }
+    }
+    if {!$count} {
+        error "[shown $file] has no corner"
+    }
+    return $problems
+}
+
 proc ocvolt::check::pending {args} {
-    lassign [options $args [list -reports [ocvolt::path build reports]]] settings files
+    variable kit_cell
+    lassign [options $args [list -reports [ocvolt::path build reports] \
+        -kit [ocvolt::path signoff kit_left_out] \
+        -configurations [lmap name {sample sample-tt corners} {ocvolt::path signoff $name.toml}]]] settings files
     set reports [dict get $settings -reports]
     if {[llength $files] > 1} {
         ocvolt::fail "check pending takes one file, got [llength $files]"
@@ -127,8 +282,24 @@ proc ocvolt::check::pending {args} {
     set lines [split [read $channel] \n]
     close $channel
 
+    # the corners where the kit flavour may be left out, and the configurations that follow them
     set rows {}
     set failures {}
+    if {[catch {kit_left_out [dict get $settings -kit]} listed]} {
+        lappend failures $listed
+        lappend rows [list [shown [dict get $settings -kit]] {} $listed]
+        set listed [dict create]
+    }
+    foreach configuration [dict get $settings -configurations] {
+        if {[catch {kit_configuration $configuration $listed} problems]} {
+            set problems [list $problems]
+        }
+        foreach problem $problems {
+            lappend failures "[shown $configuration]: $problem"
+            lappend rows [list [shown $configuration] {} $problem]
+        }
+    }
+
     set count 0
     foreach line $lines {
         set line [string trim $line]
@@ -140,10 +311,17 @@ proc ocvolt::check::pending {args} {
         set pattern [forbidden_pattern $key]
         if {$pattern ne ""} {
             set result "accuracy figure ($pattern)"
+        } elseif {[regexp {[][*?]} $key]} {
+            set result "wildcard; the project's list names each part"
         } elseif {[string first : $key] < 0} {
             set result "garbled key"
         } elseif {$reason eq ""} {
             set result "no reason"
+        } elseif {([regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell corner]
+                    && [string match $kit_cell* $cell])
+                || [regexp {^[^:]+:liberty:([^/]+)/present$} $key -> corner]} {
+            set result [expr {[dict exists $listed $corner] ? "allowed"
+                : "leaves the kit flavour out at $corner, which [shown [dict get $settings -kit]] does not list"}]
         } else {
             set result allowed
         }
@@ -155,9 +333,10 @@ proc ocvolt::check::pending {args} {
 
     report $reports pending $header $rows
     if {[llength $failures] > 0} {
-        return [verdict pending 0 "[llength $failures] of $count rows: [join $failures {; }]"]
+        return [verdict pending 0 "[llength $failures] failures in $count rows and the kit corners: [join $failures {; }]"]
     }
-    return [verdict pending 1 "$count rows, none names an accuracy figure"]
+    set corners [expr {[dict size $listed] ? "at [join [dict keys $listed] {, }] only" : "nowhere"}]
+    return [verdict pending 1 "$count rows, none names an accuracy figure or a wildcard; the kit flavour is left out $corners"]
 }
 
 # mapping
@@ -321,8 +500,8 @@ proc ocvolt::check::map_library {library design top flops folder} {
 
 proc ocvolt::check::mapping {args} {
     set defaults [list \
-        -reports [ocvolt::path build reports] \
-        -libdir [ocvolt::path build lib] \
+        -reports [ocvolt::build_path reports] \
+        -libdir [ocvolt::build_path lib] \
         -design [ocvolt::path designs sample.v] \
         -top sample]
     lassign [options $args $defaults] settings libraries

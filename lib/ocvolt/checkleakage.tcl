@@ -7,6 +7,7 @@ package require ocvolt::deck
 package require ocvolt::runner
 package require ocvolt::cache
 package require ocvolt::liberty
+package require ocvolt::build
 
 namespace eval ocvolt::check {
     variable confirm_fraction 0.1
@@ -78,7 +79,7 @@ proc ocvolt::check::canonical {base name states} {
 # one direct deck for a cell at a corner: every input vector set, solved and its output confirmed
 proc ocvolt::check::direct_job {base name corner} {
     set cell [ocvolt::cell::load $base]
-    set netlistfile [ocvolt::path build netlists $name.spice]
+    set netlistfile [ocvolt::build_path netlists $name.spice]
     if {![file exists $netlistfile]} {
         ocvolt::fail "the netlist $netlistfile of $name is missing"
     }
@@ -182,8 +183,8 @@ proc ocvolt::check::direct_states {base results vdd} {
 }
 
 proc ocvolt::check::leakage {args} {
-    lassign [options $args [dict create -reports [ocvolt::path build reports] -libdir [ocvolt::path build lib] \
-        -corners [ocvolt::corners::sample] -jobs 0]] settings libraries
+    lassign [options $args [dict create -reports [ocvolt::build_path reports] -libdir [ocvolt::build_path lib] \
+        -corners [ocvolt::build::setting corners [ocvolt::corners::sample]] -jobs 0]] settings libraries
     if {![llength $libraries]} {
         foreach corner [dict get $settings -corners] {
             lappend libraries {*}[lsort [glob -nocomplain -directory [file join [dict get $settings -libdir] $corner] *.lib]]

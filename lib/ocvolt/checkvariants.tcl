@@ -2,6 +2,8 @@ package provide ocvolt::checkvariants 1.0
 package require ocvolt::check
 package require ocvolt::variants
 package require ocvolt::netlist
+package require ocvolt::checkleakage
+package require ocvolt::build
 
 # a message with the paths under the root made relative to it
 proc ocvolt::check::unrooted {message} {
@@ -61,15 +63,49 @@ proc ocvolt::check::result_states {flavour corner base} {
     return [list [dict get $results vdd] $states]
 }
 
+# each claimed state's leakage against the states found at a corner, as rows and failures of the caller
+proc ocvolt::check::compare_leakage {base corner item claimed vdd states} {
+    upvar 1 rows rows failures failures
+    dict for {when value} $claimed {
+        if {![dict exists $states $when]} {
+            lappend failures "$base at $corner: state $when is not in the results"
+            lappend rows [list $base $corner $item/$when $value absent fail]
+            continue
+        }
+        set found [dict get $states $when]
+        if {![string is double -strict $found]} {
+            lappend failures "$base at $corner: state $when could not be run: $found"
+            lappend rows [list $base $corner $item/$when $value - fail]
+            continue
+        }
+        set ok [leakage_within $value $found $vdd]
+        lappend rows [list $base $corner $item/$when $value [format %.6g $found] [expr {$ok ? "pass" : "fail"}]]
+        if {!$ok} {
+            lappend failures "$base at $corner: state $when leaks [format %.4g $found] W, the claim [format %.4g $value] W"
+        }
+    }
+    dict for {when found} $states {
+        if {![dict exists $claimed $when]} {
+            lappend failures "$base at $corner: state $when is not in the claim"
+            lappend rows [list $base $corner $item/$when absent [format %.6g $found] fail]
+        }
+    }
+}
+
 proc ocvolt::check::variants {args} {
-    lassign [options $args [dict create -reports [ocvolt::path build reports] -claims [ocvolt::path variants] \
-        -corners {}]] settings bases
+    lassign [options $args [dict create -reports [ocvolt::build_path reports] -claims [ocvolt::path variants] \
+        -corners {} -from [ocvolt::build::setting variants derive] -jobs 0]] settings bases
     if {![llength [dict get $settings -corners]]} {
-        dict set settings -corners [ocvolt::corners::sample]
+        dict set settings -corners [ocvolt::build::setting corners [ocvolt::corners::sample]]
+    }
+    set from [dict get $settings -from]
+    if {$from ni {derive claim}} {
+        ocvolt::fail "-from is derive or claim, not \"$from\""
     }
     set claims [dict get $settings -claims]
     if {![llength $bases]} {
-        set bases [lmap path [lsort [glob -nocomplain -directory $claims *.tcl]] {file rootname [file tail $path]}]
+        set bases [ocvolt::build::setting cells \
+            [lmap path [lsort [glob -nocomplain -directory $claims *.tcl]] {file rootname [file tail $path]}]]
     }
     if {![llength $bases]} {
         report [dict get $settings -reports] variants {cell corner item claim built result} \
@@ -78,6 +114,7 @@ proc ocvolt::check::variants {args} {
     }
     set rows {}
     set failures {}
+    set direct {}
     foreach base $bases {
         if {[catch {recipe [file join $claims $base.tcl]} claim]} {
             lappend failures "$base: the claim can't be read: $claim"
@@ -85,36 +122,43 @@ proc ocvolt::check::variants {args} {
             continue
         }
 
-        # the accepted flag of the build's own recipe, written by ocvolt variants
-        if {[catch {recipe [ocvolt::path build variants $base.tcl]} built]} {
+        # a build that takes its mvt netlists from the claims derives no recipe of its own
+        set accepted [dict get $claim accepted]
+        if {$from eq "claim"} {
+            lappend rows [list $base - accepted $accepted - "taken from the claim"]
+            if {!$accepted} {
+                lappend rows [list $base - claim - - "the claim rejects the variant, so no mvt cell is built"]
+                continue
+            }
+        } elseif {[catch {recipe [ocvolt::build_path variants $base.tcl]} built]} {
             lappend failures "$base: the build recipe can't be read: $built"
             lappend rows [list $base - accepted [dict get $claim accepted] - "unreadable: $built"]
             continue
-        }
-        set accepted [dict get $claim accepted]
-        set ok [expr {[dict get $built accepted] == $accepted}]
+        } else {
+            set ok [expr {[dict get $built accepted] == $accepted}]
 
-        # a claim rejected at a corner that this run does not judge can't be seen to differ
-        set unseen {}
-        if {[dict exists $claim acceptance corners]} {
-            set unseen [lmap corner [dict get $claim acceptance corners] {
-                expr {$corner in [dict get $settings -corners] ? [continue] : $corner}
-            }]
-        }
-        if {!$ok && !$accepted && [llength $unseen]} {
-            lappend rows [list $base - accepted $accepted [dict get $built accepted] \
-                "not compared: the claim was also judged at [join $unseen {, }], which this run does not judge"]
-            continue
-        }
-        lappend rows [list $base - accepted $accepted [dict get $built accepted] [expr {$ok ? "pass" : "fail"}]]
-        if {!$ok} {
-            set verbs [expr {$accepted ? {rejects accepts} : {accepts rejects}}]
-            lappend failures "$base: the build [lindex $verbs 0] the variant, the claim [lindex $verbs 1] it"
-            continue
-        }
-        if {!$accepted} {
-            lappend rows [list $base - claim - - "the claim rejects the variant, so no mvt cell is built"]
-            continue
+            # a claim rejected at a corner that this run does not judge can't be seen to differ
+            set unseen {}
+            if {[dict exists $claim acceptance corners]} {
+                set unseen [lmap corner [dict get $claim acceptance corners] {
+                    expr {$corner in [dict get $settings -corners] ? [continue] : $corner}
+                }]
+            }
+            if {!$ok && !$accepted && [llength $unseen]} {
+                lappend rows [list $base - accepted $accepted [dict get $built accepted] \
+                    "not compared: the claim was also judged at [join $unseen {, }], which this run does not judge"]
+                continue
+            }
+            lappend rows [list $base - accepted $accepted [dict get $built accepted] [expr {$ok ? "pass" : "fail"}]]
+            if {!$ok} {
+                set verbs [expr {$accepted ? {rejects accepts} : {accepts rejects}}]
+                lappend failures "$base: the build [lindex $verbs 0] the variant, the claim [lindex $verbs 1] it"
+                continue
+            }
+            if {!$accepted} {
+                lappend rows [list $base - claim - - "the claim rejects the variant, so no mvt cell is built"]
+                continue
+            }
         }
 
         # device flavours of the netlist the mvt library was characterised from
@@ -170,13 +214,23 @@ proc ocvolt::check::variants {args} {
             }
         }
 
-        # each state at the leakage corner against the claim
+        # each state at the leakage corner against the claim: from the results where the run built
+        # that corner, and otherwise from a deck of its own on the mvt netlist
         set corner $ocvolt::variants::leakage_corner
-        if {$corner ni [dict get $settings -corners]} continue
         set key leakage_${corner}_w
         if {![dict exists $claim $key]} {
             lappend failures "$base: the claim has no leakage at $corner"
             lappend rows [list $base $corner leakage - - "not claimed"]
+            continue
+        }
+        if {$corner ni [dict get $settings -corners]} {
+            if {[catch {direct_job $base [ocvolt::cell::name $base mvt] $corner} job]} {
+                set message [unrooted $job]
+                lappend failures "$base at $corner: $message"
+                lappend rows [list $base $corner direct_leakage - - "cannot run: $message"]
+                continue
+            }
+            lappend direct [list $base $corner [dict get $claim $key] $job]
             continue
         }
         if {[catch {result_states mvt $corner $base} supplied]} {
@@ -186,24 +240,35 @@ proc ocvolt::check::variants {args} {
             continue
         }
         lassign $supplied vdd states
-        dict for {when claimed} [dict get $claim $key] {
-            if {![dict exists $states $when]} {
-                lappend failures "$base at $corner: state $when is not in the results"
-                lappend rows [list $base $corner leakage/$when $claimed absent fail]
+        compare_leakage $base $corner leakage [dict get $claim $key] $vdd $states
+    }
+
+    # the claimed states of the cells not built at the leakage corner, each from its own deck
+    if {[llength $direct]} {
+        set jobs [lmap item $direct {lindex $item 3}]
+        if {[catch {ocvolt::runner::run "check variants leakage" $jobs [dict get $settings -jobs]} results]} {
+            lappend failures "the direct leakage runs failed: [unrooted $results]"
+            set results [dict create]
+        }
+        foreach item $direct {
+            lassign $item base corner claimed job
+            set key [dict get $job key]
+            set vdd [dict get [ocvolt::corners::get $corner] vdd]
+            if {![dict exists $results $key]} {
+                lappend failures "$base at $corner: the direct leakage run did not finish"
+                lappend rows [list $base $corner direct_leakage - - "no results"]
                 continue
             }
-            set found [dict get $states $when]
-            set ok [leakage_within $claimed $found $vdd]
-            lappend rows [list $base $corner leakage/$when $claimed [format %.6g $found] [expr {$ok ? "pass" : "fail"}]]
-            if {!$ok} {
-                lappend failures "$base at $corner: state $when leaks [format %.4g $found] W, the claim [format %.4g $claimed] W"
+            if {[catch {direct_states $base [dict get $results $key] $vdd} found]} {
+                set message [unrooted $found]
+                lappend failures "$base at $corner: $message"
+                lappend rows [list $base $corner direct_leakage - - "unreadable: $message"]
+                continue
             }
-        }
-        dict for {when found} $states {
-            if {![dict exists $claim $key $when]} {
-                lappend failures "$base at $corner: state $when is not in the claim"
-                lappend rows [list $base $corner leakage/$when absent [format %.6g $found] fail]
-            }
+            set states [dict map {when state} $found {
+                expr {[dict exists $state failed] ? [dict get $state failed] : [dict get $state power]}
+            }]
+            compare_leakage $base $corner direct_leakage $claimed $vdd $states
         }
     }
     report [dict get $settings -reports] variants {cell corner item claim built result} $rows

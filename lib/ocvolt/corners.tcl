@@ -174,8 +174,9 @@ proc ocvolt::corners::names {} {
     return $release
 }
 
-proc ocvolt::corners::sample {} {
-    set file [ocvolt::path signoff sample.limits.toml]
+# the corners of a build, from the locked limits file that its configuration includes
+proc ocvolt::corners::of {build} {
+    set file [ocvolt::path signoff $build.limits.toml]
     set names {}
     foreach corner [dict get [read_limits $file] corners] {
         if {![dict exists $corner name]} {
@@ -188,6 +189,10 @@ proc ocvolt::corners::sample {} {
         ocvolt::fail "$file lists no corner"
     }
     return $names
+}
+
+proc ocvolt::corners::sample {} {
+    return [of sample]
 }
 
 proc ocvolt::corners::attributes {file} {

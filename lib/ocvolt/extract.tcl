@@ -23,7 +23,7 @@ proc ocvolt::extract::main {args} {
         set file [cell $base]
         set count [llength [dict get [ocvolt::netlist::read $file] devices]]
         set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-        ocvolt::say "extract $base: $count devices, [file join build netlists [file tail $file]], [format %.1f $seconds] s"
+        ocvolt::say "extract $base: $count devices, [ocvolt::relative $file], [format %.1f $seconds] s"
     }
     return 0
 }
@@ -33,7 +33,7 @@ proc ocvolt::extract::cell {base {build ""}} {
     variable magic
     variable limit
     if {$build eq ""} {
-        set build [ocvolt::path build]
+        set build [ocvolt::build_path]
     }
     set layout [mag $base]
     if {![file isfile $layout]} {

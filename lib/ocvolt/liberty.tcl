@@ -93,7 +93,8 @@ proc ocvolt::liberty::main {args} {
 proc ocvolt::liberty::options {arguments} {
     variable usage
     variable flavours
-    set options [dict create -flavours $flavours -build [ocvolt::path build] \
+    package require ocvolt::build
+    set options [dict create -flavours [ocvolt::build::setting flavours $flavours] -build [ocvolt::build_path] \
         -pending [ocvolt::path signoff pending]]
     if {[llength $arguments] % 2} {
         ocvolt::fail $usage
@@ -105,7 +106,7 @@ proc ocvolt::liberty::options {arguments} {
         dict set options $option $value
     }
     if {![dict exists $options -corners]} {
-        dict set options -corners [ocvolt::corners::sample]
+        dict set options -corners [ocvolt::build::setting corners [ocvolt::corners::sample]]
     }
     if {[llength [dict get $options -corners]] == 0} {
         ocvolt::fail "no corner given"
@@ -123,6 +124,9 @@ proc ocvolt::liberty::options {arguments} {
 
 proc ocvolt::liberty::show {build file} {
     set prefix $build/
+    if {$build eq [file normalize [ocvolt::build_path]]} {
+        return [ocvolt::relative $file]
+    }
     if {[string first $prefix $file] == 0} {
         return [file join [file tail $build] [string range $file [string length $prefix] end]]
     }
@@ -142,9 +146,10 @@ proc ocvolt::liberty::save {file text} {
     file rename -force $file.new $file
 }
 
-# cell/corner parts named by pending rows, where the locked wildcard rows
-# name no part and leave nothing out
+# cell/corner parts that the pending rows of the build name; a wildcard row names no part and
+# leaves nothing out
 proc ocvolt::liberty::pending_parts {file} {
+    set prefix $ocvolt::build:liberty:
     if {![file isfile $file]} {
         ocvolt::fail "no pending list $file"
     }
@@ -157,7 +162,8 @@ proc ocvolt::liberty::pending_parts {file} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         regexp {^(\S+)\s*(.*)$} $line -> key description
-        if {![regexp {^(?:sample|release):liberty:([^/]+)/([^/]+)/present$} $key -> name corner]} {
+        if {[string first $prefix $key] != 0
+                || ![regexp {^([^/]+)/([^/]+)/present$} [string range $key [string length $prefix] end] -> name corner]} {
             continue
         }
         if {[regexp {[][*?\\]} $name$corner]} continue

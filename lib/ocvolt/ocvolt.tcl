@@ -2,6 +2,8 @@ package provide ocvolt 1.0
 
 namespace eval ocvolt {
     variable root ""
+    variable build sample
+    variable build_folder ""
     variable commands {
         extract      {extract     "ocvolt extract CELL...  extract netlists from the kit's layout"}
         variants     {variants    "ocvolt variants CELL... derive the twin and the variant, judge the variant"}
@@ -9,13 +11,33 @@ namespace eval ocvolt {
         liberty      {liberty     "ocvolt liberty          write Liberty and Verilog from the results"}
         check        {check       "ocvolt check NAME       variants, leakage, mapping or pending"}
         report       {report      "ocvolt report leakage   the mean leakage and its parts of every cell"}
-        sample       {sample      "ocvolt sample           every step of the CI sample"}
+        build        {build       "ocvolt build NAME       every step of the build sample, sample-tt or corners"}
     }
 }
 
 proc ocvolt::path {args} {
     variable root
     return [file join $root {*}$args]
+}
+
+# a path in the folder of the build that the command works on
+proc ocvolt::build_path {args} {
+    variable build
+    variable build_folder
+    if {$build_folder ne ""} {
+        return [ocvolt::path $build_folder {*}$args]
+    }
+    return [ocvolt::path build $build {*}$args]
+}
+
+# a path under the root, as relative to it
+proc ocvolt::relative {path} {
+    set full [file normalize $path]
+    set top [file normalize [ocvolt::path]]
+    if {[string first $top/ $full] == 0} {
+        return [string range $full [string length $top/] end]
+    }
+    return $path
 }
 
 proc ocvolt::fail {message} {
@@ -72,12 +94,27 @@ proc ocvolt::usage {} {
     dict for {name spec} $commands {
         lappend lines "  [lindex $spec 1]"
     }
+    lappend lines "  -build NAME before the command sets the build that it works on (default sample)"
     return "usage:\n[join $lines \n]"
 }
 
 proc ocvolt::main {top argv} {
     variable root $top
     variable commands
+    variable build
+    if {[lindex $argv 0] eq "-build"} {
+        if {[llength $argv] < 3} {
+            puts stderr [usage]
+            return 2
+        }
+        set build [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+        package require ocvolt::build
+        if {[catch {ocvolt::build::get $build} message]} {
+            puts stderr "ocvolt: $message"
+            return 2
+        }
+    }
     set command [lindex $argv 0]
     if {![dict exists $commands $command]} {
         puts stderr [usage]

@@ -23,16 +23,19 @@ proc ocvolt::report::mean {values} {
 # mean over every input vector of the total current and its parts, and the variant against the kit and the twin
 proc ocvolt::report::leakage {args} {
     variable parts
-    lassign [ocvolt::characterise::options $args [dict create corners [ocvolt::corners::sample] \
-        cells {nor3_1 inv_1 buf_1 nand2_1 a222oi_1 mux2i_2}]] options rest
+    package require ocvolt::build
+    lassign [ocvolt::characterise::options $args [dict create \
+        corners [ocvolt::build::setting corners [ocvolt::corners::sample]] \
+        cells [ocvolt::build::setting cells {}] flavours [ocvolt::build::setting flavours {kit lvt mvt}]]] options rest
     if {[llength $rest]} {
         ocvolt::fail "unknown words: $rest"
     }
+    set flavours [dict get $options flavours]
     set rows [list [list cell flavour corner states {*}[lmap part $parts {string cat ${part}_a}] mvt_over_kit mvt_over_lvt]]
     foreach base [dict get $options cells] {
         foreach corner [dict get $options corners] {
             set means [dict create]
-            foreach flavour {kit lvt mvt} {
+            foreach flavour $flavours {
                 set path [ocvolt::characterise::results_file $flavour $corner $base]
                 set results [ocvolt::read_dict $path {leakage}]
                 set states [dict get $results leakage]
@@ -41,25 +44,26 @@ proc ocvolt::report::leakage {args} {
                 }
                 dict set means $flavour count [llength $states]
             }
-            foreach flavour {kit lvt mvt} {
+            foreach flavour $flavours {
                 set ratios {- -}
                 if {$flavour eq "mvt"} {
                     set mvt [dict get $means mvt current]
-                    set ratios [list [format %.4g [expr {$mvt / [dict get $means kit current]}]] \
-                        [format %.4g [expr {$mvt / [dict get $means lvt current]}]]]
+                    set ratios [lmap other {kit lvt} {
+                        expr {[dict exists $means $other] ? [format %.4g [expr {$mvt / [dict get $means $other current]}]] : "-"}
+                    }]
                 }
                 lappend rows [list $base $flavour $corner [dict get $means $flavour count] \
                     {*}[lmap part $parts {format %.4g [dict get $means $flavour $part]}] {*}$ratios]
             }
         }
     }
-    set path [ocvolt::path build reports leakage.csv]
+    set path [ocvolt::build_path reports leakage.csv]
     file mkdir [file dirname $path]
     set channel [open $path w]
     foreach row $rows {
         puts $channel [join $row ,]
     }
     close $channel
-    ocvolt::say "report leakage: [expr {[llength $rows] - 1}] rows in build/reports/leakage.csv"
+    ocvolt::say "report leakage: [expr {[llength $rows] - 1}] rows in [ocvolt::relative $path]"
     return 0
 }

@@ -35,7 +35,7 @@ proc ocvolt::runner::write {path text} {
 
 proc ocvolt::runner::start {worker job} {
     variable state
-    set folder [ocvolt::path build run worker$worker]
+    set folder [ocvolt::build_path run worker$worker]
     file delete -force $folder
     file mkdir $folder
     spiceinit $folder
@@ -120,7 +120,7 @@ proc ocvolt::runner::finish {worker job channel folder} {
     if {$status eq "ok"} {
         dict set state results [dict get $job key] [ocvolt::cache::store [dict get $job key] $folder]
     } else {
-        set kept [ocvolt::path build failed [dict get $job key]]
+        set kept [ocvolt::build_path failed [dict get $job key]]
         file delete -force $kept
         file mkdir [file dirname $kept]
         file copy $folder $kept
