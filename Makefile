@@ -56,7 +56,8 @@ corners:
 # the kit medians of the corners build at every corner, the left-out ones too, with the kit library
 # written and listed everywhere; signoff/kit_left_out takes its figures from this run. The run's
 # verdict fails where a median misses, which is what it measures, so the libraries of the corners
-# build are written again whatever it says.
+# build are written again whatever it says, and the target fails only where a listed corner has no
+# median.
 kit-medians:
 	printf '' > build/corners/no_pending
 	$(OCVOLT) -build corners liberty -flavours kit -pending build/corners/no_pending
@@ -64,12 +65,15 @@ kit-medians:
 		signoff/corners.toml > build/kit-medians.toml
 	-signoff run build/kit-medians.toml --only reference -v
 	$(OCVOLT) -build corners liberty
+	@status=0; for corner in $$(sed -e 's/#.*//' signoff/kit_left_out | awk 'NF {print $$1}'); do \
+		grep -q "kit_median_error_$${corner}_extracted_pct" build/signoff/kit-medians/report.json \
+			|| { echo "kit-medians: no kit median at $$corner"; status=1; }; \
+	done; exit $$status
 
 # the grid of every cell described under cells/, refined again from the kit's index
 GRID_CELLS = $(basename $(notdir $(wildcard cells/*.tcl)))
 
 grids:
-	$(OCVOLT) extract $(GRID_CELLS)
 	$(OCVOLT) characterise -regrid $(GRID_CELLS)
 
 # the committed claims of the variants, renewed from the corners build

@@ -100,6 +100,6 @@ Checks of the project
 
 ``ocvolt check leakage`` runs every input vector of every cell written at each corner from a deck of its own (``decks/leakage_direct.sp``), with DC sources, ``gmin=1e-15`` and the output confirmed within 10% of the supply of the level that the cell's function gives. Its power is again the sum over every source of voltage times current. Each state's written value must lie within 5% of the direct value or 10 pA times the supply, whichever is larger. The states are matched as input vectors, so a ``when`` written with its pins in another order still matches, and one that names no input vector fails.
 
-``ocvolt check variants`` first compares the accepted flag of the build's recipe (``variants/CELL.tcl`` in the folder of the build) with the committed claim, and fails on a difference either way. Where both reject the variant, nothing else is compared. A build that takes its mvt netlists from the claims has no recipe of its own, so there the flag is the claim's. Otherwise it reads the device models of the netlist the mvt library was characterised from and compares them with the claim, judges step 4 again from the kit and mvt results of each corner of the build, and compares each state's leakage at ff_100C_1v95 with the claim within 5% or 10 pA times the supply. A build without ff_100C_1v95 (sample-tt) runs each claimed state there from a deck of its own on the mvt netlist (the deck of ``ocvolt check leakage``), because a wrong device moves a state's leakage far more than any delay (design review DR-5 and R4-4). A claimed state with no result, or whose output the direct run can't confirm, fails, and so does a missing or unreadable claim, recipe, netlist or results file.
+``ocvolt check variants`` first compares the accepted flag of the build's recipe (``variants/CELL.tcl`` in the folder of the build) with the committed claim, and fails on a difference either way. Where both reject the variant, nothing else is compared. A build that takes its mvt netlists from the claims copies each claim as its recipe, so there the flag is the claim's and is not compared, and a claim that rejects the variant must leave no mvt netlist or results in the build. Otherwise it reads the device models of the netlist the mvt library was characterised from and compares them with the claim, judges step 4 again from the kit and mvt results of each corner of the build, and compares each state's leakage at ff_100C_1v95 with the claim within 5% or 10 pA times the supply. A build without ff_100C_1v95 (sample-tt) runs each claimed state there from a deck of its own on the mvt netlist (the deck of ``ocvolt check leakage``), because a wrong device moves a state's leakage far more than any delay (design review DR-5 and R4-4). A claimed state with no result, or whose output the direct run can't confirm, fails, and so does a missing or unreadable claim, recipe, netlist or results file.
 
-``ocvolt check pending`` reads ``signoff/pending``, the committed list ``signoff/kit_left_out`` and the three configurations. A row fails when it names an accuracy figure, holds a wildcard (``*``, ``?`` or ``[``), has no reason, or leaves a kit cell or a whole corner out at a corner that the list does not name. A line of the list fails when it names tt_025C_1v80 or a median within the limit of a configuration that has the corner, or can't be read. A configuration fails when it lacks the kit library at a corner that the list does not name, because ``signoff``'s reference check would then compare nothing there and count as not applicable, or gives it at a corner that the list names (design review R4-3 and R4-5).
+``ocvolt check pending`` reads ``signoff/pending``, the committed list ``signoff/kit_left_out`` and the three configurations. A row fails when it names an accuracy figure, holds a wildcard (``*``, ``?`` or ``[``), names a whole check of a configuration or a whole corner, has no reason, or leaves a kit cell out at a corner that the list does not name. A line of the list fails when it names tt_025C_1v80 or a median within the limit of a configuration that has the corner, or can't be read. A build's configuration must give, at every corner of its limits file, the library of each flavour that the build writes and nothing else, the kit library excepted at the corners of the list. Without the kit library at a corner that the list does not name, ``signoff``'s reference check would compare nothing there and count as not applicable (design review R4-3, R4-5 and DR-60).

@@ -483,19 +483,95 @@ The fourth review read the plan after its grid, side-state table, cache, budget 
      - The larger cells at tt do not fit 100 CPU minutes as planned. From the c516817 figures, fa_1 at 0.45 CPU s a point over 18 series in three flavours takes about 75 CPU minutes, and a sample of every cell about 140 to 160 CPU minutes, 70 to 80 minutes on two cores.
      - High
      - The larger cells enter CI in the sample-tt build, at tt_025C_1v80 in the kit and mvt flavours only, with the mvt netlists from the committed claims; the lvt twin and the other corners go to ``make corners``. A cell enters sample-tt only when its measured line keeps ``.ci/run`` under 100 CPU minutes.
-     - The budget line of ``.ci/run`` and its CPU seconds by stage, which doc/results.rst gives for the run of this change.
+     - The budget line of ``.ci/run`` and its CPU seconds by stage, which doc/results.rst (Budget) gives for the run of this change on two cores.
    * - R4-3
      - One configuration can't judge cells at two sets of corners, and wildcard rows hide a cell that drops out. A cell listed in sample.toml but built at tt only fails its presence at ss_n40C_1v28 and ff_100C_1v95 (30 items), the wildcard ``sample:liberty:*`` in the project's pending list would cover them, and a real drop-out, such as mvt nor3_1 missing at ff_100C_1v95 for want of one point, would pass unseen.
      - High
      - signoff/sample-tt.toml with its own locked limits (tt_025C_1v80 only) and signoff/corners.toml, each with its own build folder and its own rows (``sample-tt:liberty:`` and ``corners:liberty:``). The project's pending list holds named rows only, and ``ocvolt check pending`` fails on a row with ``*``, ``?`` or ``[``.
-     - Tests check-pending-wildcard-locked, -miss, -tail, -one and -set in ``tests/check.test``, and ``signoff run`` on each configuration.
+     - Tests check-pending-wildcard-locked, -miss, -tail, -one and -set, check-pending-whole-check-check, -empty and -release, check-pending-corner-listed, check-pending-configuration-corner-missing and -corner-empty in ``tests/check.test``, and ``signoff run`` on each configuration.
    * - R4-4
      - The variant check had nothing to compare at ff_100C_1v95 for a cell built at tt only. It skipped a corner that the run lacked, so for the larger cells in CI it judged step 4 at tt and nothing of the leakage claim, while a wrong device moves a state's leakage from 0.116 to 0.454 nA and barely moves a delay (DR-5).
      - Medium
      - For a build without ff_100C_1v95, ``ocvolt check variants`` runs each claimed state there from a deck of its own on the mvt netlist and compares it with the claim within 5% or 10 pA. A claimed state with no result is a failing row, never a skip.
-     - Tests checkvariants-direct-leakage-inside (4.4% above the direct run, passes), -past (5.25%, fails), -six (6%, fails), -unconfirmed, -no-netlist and -garbled in ``tests/checkvariants.test``, on an inv_1 built at tt_025C_1v80 only.
+     - Tests checkvariants-direct-leakage-inside (the direct run 4.43% of the claim below it, passes), -past (5.25%, fails), -six (6.0%, fails), -unconfirmed, -no-deck, -cut-short and -garbled in ``tests/checkvariants.test``, on an inv_1 built at tt_025C_1v80 only.
    * - R4-5
      - A kit median that misses could remove its own gate. Had the larger cells pushed the tt_025C_1v80 median past 10%, leaving the kit flavour out where its median misses would remove the kit library at tt as well, ``signoff``'s reference check would compare nothing and count as not applicable, and CI would stay green with no kit median judged.
      - Medium
      - The kit flavour is left out only at the corners of the committed list ``signoff/kit_left_out``, each with the median that ``signoff`` measured there, and never at tt_025C_1v80. ``ocvolt check pending`` fails on a row that leaves a kit cell or a whole corner out elsewhere, on a list that names tt_025C_1v80 or a median within the limit, and on a configuration that lacks the kit library at a corner the list does not name, where the reference check would compare nothing.
-     - Tests check-pending-kit-tt, -kit-unlisted, -corner-tt, -kit-list-tt, -kit-list-at-limit (10.00%, fails), -kit-list-past-limit (10.01%, passes), -kit-list-garbled and -configuration-no-kit in ``tests/check.test``.
+     - Tests check-pending-kit-tt, -kit-unlisted, -corner-tt, -kit-list-tt, -kit-list-at-limit (10.00%, fails), -kit-list-past-limit (10.01%, passes), -kit-list-garbled, -configuration-no-kit and -configuration-kit-listed in ``tests/check.test``. Each configuration also bounds ``signoff``'s figure kit_median_error_tt_025C_1v80_extracted_pct by a ``[[goal]]``, which fails where the reference check compared nothing at the typical corner (a run with the kit library taken out of sample-tt.toml printed "this run measured no figure kit_median_error_tt_025C_1v80_extracted_pct" and SIGNOFF FAIL).
+
+Review of the three builds
+--------------------------
+
+A reader who had no part in the change read its whole diff, the plan's budget, sign-off and pending paragraphs, the fourth review and the issue, and the procedures that the change touches or calls. It ran the test suite and the project's checks and ``signoff`` on copies of the built tree, and did not run ``.ci/run``, ``make corners`` or ``make grids``. It found twelve faults, all taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-60
+     - A whole-corner row took every lvt and mvt cell of a listed corner out of ``signoff`` unseen. With the ff_100C_1v95 table removed from sample.toml and the row ``sample:liberty:ff_100C_1v95/present`` in the pending list, ``ocvolt check pending`` passed, ``signoff``'s lock passed under the locked ``sample:liberty:*``, and the liberty check was open with no row naming the cells.
+     - High
+     - A row that leaves a whole corner out fails. Each configuration is compared with its build: at every corner of the build's limits file it must give the library of each flavour that the build writes, the kit library only where the committed list does not name the corner, and nothing else.
+     - Tests check-pending-corner-tt, check-pending-corner-listed, check-pending-configuration-corner-missing, -corner-empty and -glob in ``tests/check.test``.
+   * - DR-61
+     - A claim that rejects its variant broke the claim-mode build: on a clean tree the leakage report stopped on the missing mvt results, and on a tree with an earlier run the old mvt netlist and results stayed in the build while ``ocvolt check variants`` passed.
+     - Medium
+     - The claim-mode variant step deletes the mvt netlist and results of a cell whose claim rejects the variant, the leakage report leaves out the mvt cell of a rejected variant, and ``ocvolt check variants`` fails where a rejecting claim's cell still has an mvt netlist or results in the build.
+     - Tests build-claimed-rejected and build-report-rejected in ``tests/build.test``, and checkvariants-claim-rejected-stale and -clean in ``tests/checkvariants.test``.
+   * - DR-62
+     - The build layer had no test. ``tests/common.tcl`` gives every test root the folder build/, so every test took the fallback settings, and nothing ran ``ocvolt::build::get``, the ``-build`` option, the claim-mode variant step, the choice of pending rows by build or the leakage report without the lvt flavour.
+     - Medium
+     - Tests that run as a build of the project on a root of their own.
+     - Tests build-get, build-get-unknown, build-path, build-setting, build-option-unknown, build-option-sets, build-claimed-accepted, build-pending-rows, build-liberty-other-folder and build-report-two-flavours (the variant's 76 times the kit cell's mean current, by hand) in ``tests/build.test``.
+   * - DR-63
+     - doc/results.rst still gave 19.3% and 22.3% as the kit medians of the left-out corners, against 15.71% and 15.45% in ``signoff/kit_left_out``, and gave no budget of the new CI.
+     - Medium
+     - doc/results.rst gives the budget of a ``.ci/run`` of this change by stage and build, and the kit medians with the run that made them.
+     - doc/results.rst (Sign-off and Budget).
+   * - DR-64
+     - The refinement and the variant step printed ``sample:liberty:`` keys for a cell to leave out, which the writers of the corners and sample-tt builds ignore.
+     - Low
+     - The variant step prints the key of its own build, and the refinement the keys of every build that holds the cell, flavour and corner.
+     - None beyond reading the printed lines, which gate nothing.
+   * - DR-65
+     - ``ocvolt liberty -build build/corners`` applied the sample build's rows, flavours and corners to the corners build's folder, and wrote a kit library at ss_n40C_1v28 against the ``corners:`` rows.
+     - Low
+     - The writer's folder option is ``-folder``, and it refuses the folder of another build than the current one.
+     - Test build-liberty-other-folder in ``tests/build.test``.
+   * - DR-66
+     - The reader of the configurations cut a multi-line array at a comment inside it, and so failed a valid configuration.
+     - Low
+     - Comments are stripped line by line before an array is joined. A library given by a pattern fails, because the kit library can't be told apart in it.
+     - Tests check-pending-configuration-comment and -glob in ``tests/check.test``.
+   * - DR-67
+     - A row keyed ``sample-tt:liberty`` passed ``ocvolt check pending`` and covered every missing cell of the build, the kit cells at tt_025C_1v80 among them. Only ``signoff``'s lock stopped it.
+     - Low
+     - A row of a configuration's name must name an item, and a liberty row must name a cell as CELL/CORNER/present.
+     - Tests check-pending-whole-check-check, -empty and -release, and check-pending-liberty-item in ``tests/check.test``.
+   * - DR-68
+     - Two builds storing the same session at once collided in the shared cache, because each staged its copy in the same folder. Two processes storing one key 300 times each failed 272 and 137 times.
+     - Low
+     - A store stages in a folder of its own process, renames it into place with ``mv -T``, which fails where an entry is already there, and keeps a complete entry that another store wrote.
+     - Test cache-store-concurrent in ``tests/cache.test`` (two processes storing the same 200 sessions at once). The former store failed it in one of two runs here, because a collision depends on timing.
+   * - DR-69
+     - The digest of a model file was kept under its path, size and modification time, which has a resolution of one second, so a file rewritten within the second kept its old digest.
+     - Low
+     - Only the files of the installed kit, which do not change during a run, keep their digest for the process.
+     - Test cache-key-model-same-time in ``tests/cache.test``, which rewrites a model file outside the kit at its size and modification time, and which the former memo fails.
+   * - DR-70
+     - The R4-4 tests gave their margins as excesses over the direct run, while the bound is a share of the claimed value, and the test of a missing netlist failed at the device flavours before the direct run was reached, so the direct run's own failures were never tested.
+     - Low
+     - The tests give their margins as shares of the claim, and a missing deck template and a direct result cut short in the cache are tested.
+     - Tests checkvariants-direct-leakage-inside, -past, -six, -no-deck and -cut-short in ``tests/checkvariants.test``.
+   * - DR-71
+     - The README said that ``make`` builds one library and did not list ``make kit-medians``, ``doc/design.rst`` and the README disagreed on whether a claim-mode build has a recipe, ``make grids`` extracted every described cell into the sample build, and ``make kit-medians`` passed where its configuration listed no kit library at a left-out corner.
+     - Low
+     - The texts are corrected, ``make grids`` no longer extracts into a build, and ``make kit-medians`` fails where a corner of the committed list has no median in its report.
+     - ``make kit-medians`` on the corners build, which printed the three medians.
+

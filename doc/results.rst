@@ -1,12 +1,32 @@
 Results
 =======
 
-The figures below come from ``.ci/run`` on a fresh clone of commit eada283, which runs every stage of ``make check`` on the sample (nor3_1, a222oi_1, mux2i_2, inv_1, buf_1 and nand2_1 in the kit, lvt and mvt flavours at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95), run on 2026-12-20 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c, unless a paragraph names another run. The variant figures are those of ``build/reports/variant_report.csv`` from that run.
+The project has three builds (README, Use). The sample (nor3_1 and the support cells at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95 in the kit, lvt and mvt flavours) and sample-tt (a222oi_1, mux2i_2 and the support cells at tt_025C_1v80 in the kit and mvt flavours, the mvt netlists from the committed claims) run in CI. The corners build (every built cell at the three sample corners in three flavours, the variants derived afresh) is run by ``make corners``. The Sign-off and Budget sections give the runs of commit 25295d5 and of the review fixes after it: ``.ci/run`` on a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1``, and ``make corners`` and ``make kit-medians`` on the corners build, all on 2026-12-20 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c. The other sections come from ``.ci/run`` on a fresh clone of commit eada283, whose sample held all six cells at the three corners, as the corners build does now, and whose variant figures are those of its ``build/reports/variant_report.csv``. The corners build of this change derived the same variant for every cell, and its characterisation sessions were the cached sessions of that run, because the decks have not changed since commit c516817.
 
 Sign-off
 --------
 
-``signoff run signoff/sample.toml`` ended in SIGNOFF OPEN on that run, with lock (3 of 3), logic (74 of 74), reference, arcs (1,821 of 1,821) and faults (4 of 4) passed. The arcs check passed all 501 items of mux2i_2 (224 delays and 224 slews on and between grid points, 25 leakage, 21 capacitance and 7 energy items), every S to Y group of both senses among them. The liberty check passed 144 of 158 items and is open on the fourteen rows of ``signoff/pending`` that leave a cell out: the kit flavour of the six cells at ss_n40C_1v28 and ff_100C_1v95, and lvt and mvt a222oi_1 at ff_100C_1v95.
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Verdict
+     - Checks passed
+     - Open
+   * - signoff/sample.toml (CI)
+     - SIGNOFF OPEN
+     - lock, reference, logic (52 of 52), arcs (562 of 562), goals, faults (4 of 4)
+     - liberty, 104 of 112 items, the eight kit cells left out at ss_n40C_1v28 and ff_100C_1v95
+   * - signoff/sample-tt.toml (CI)
+     - SIGNOFF PASS
+     - lock, liberty (39 of 39), reference, logic (15 of 15), arcs (534 of 534), goals
+     - none
+   * - signoff/corners.toml (``make corners``)
+     - SIGNOFF OPEN
+     - lock, reference, logic (70 of 70), arcs (1,512 of 1,512), goals
+     - liberty, 138 of 154 items, the twelve kit cells left out at ss_n40C_1v28 and ff_100C_1v95, and lvt and mvt a222oi_1 at both
+
+Every open item is a named row of ``signoff/pending``. The goal of each configuration bounds ``signoff``'s figure kit_median_error_tt_025C_1v80_extracted_pct, which is missing, and fails the goal, where the reference check compared nothing at the typical corner.
 
 Median error of the kit cells' delays and slews against the kit's own tables, from ``signoff``'s reference check:
 
@@ -14,19 +34,51 @@ Median error of the kit cells' delays and slews against the kit's own tables, fr
    :header-rows: 1
 
    * - Corner
+     - Cells
      - Median
+     - Entries
+     - Furthest cell
      - Kit flavour
+     - Run
    * - tt_025C_1v80
-     - 7.10%
+     - nor3_1, inv_1, buf_1, nand2_1
+     - 9.22%
+     - 7,232
+     - buf_1, 9.93%
      - written
+     - ``.ci/run`` of 25295d5, signoff/sample.toml
+   * - tt_025C_1v80
+     - a222oi_1, mux2i_2, inv_1, buf_1, nand2_1
+     - 7.05%
+     - 29,408
+     - buf_1, 9.93%
+     - written
+     - ``.ci/run`` of 25295d5, signoff/sample-tt.toml
+   * - tt_025C_1v80
+     - all six
+     - 7.10%
+     - 33,440
+     - buf_1, 9.93%
+     - written
+     - ``make kit-medians``
    * - ss_n40C_1v28
-     - 19.3%
+     - all six
+     - 15.71%
+     - 28,980
+     - inv_1, 32.1%
      - left out
+     - ``make kit-medians``
    * - ff_100C_1v95
-     - 22.3%
+     - all six
+     - 15.45%
+     - 33,440
+     - nor3_1, 23.2%
      - left out
+     - ``make kit-medians``
 
-The tt_025C_1v80 figure is the median of |own - kit| / kit over the 33,440 entries of ``build/signoff/sample/models/reference.tt_025C_1v80.csv`` from the run of eada283, which ``signoff`` passed. By cell it is 6.27% for a222oi_1, 9.72% for mux2i_2 (7,072 entries), 9.93% for buf_1, 9.68% for inv_1, 8.45% for nand2_1 and 9.62% for nor3_1. Each group of mux2i_2 is compared with the kit's table of its pin pair. Its tables without ``when`` lie 9.12% (A0) and 7.24% (A1) from the kit's, its fastest groups 7.95% to 12.94%, and the S to Y groups 8.69% under ``!A0&A1`` (negative) and 12.58% under ``A0&!A1`` (positive). The S to Y rise delays lie a median 11.1% below the kit's and the fall delays 0.2% above. The other two figures come from ``signoff run --only reference`` on a configuration that lists the kit library at every corner (not committed), on a sample build of commit 3ad8c2f with the four earlier cells. At ss_n40C_1v28 inv_1 lies furthest from the kit's tables (32.1%), and at ff_100C_1v95 nor3_1 (23.0%). They were not measured again with a222oi_1 or mux2i_2, or with the present decks, and the kit flavours of both cells stay left out there with the others.
+``make kit-medians`` writes the kit library of the corners build at every corner, runs ``signoff``'s reference check on a configuration that lists it everywhere (build/kit-medians.toml, generated from signoff/corners.toml), and writes the corners build's libraries again. ``signoff/kit_left_out`` takes the two left-out corners from that run, which replaces the 19.3% and 22.3% measured on the four small cells at commit 3ad8c2f. The sample's own median at tt_025C_1v80 is the highest of the three, because its cells are the small ones, and lies 0.78 points inside the 10% limit.
+
+On the run of eada283, the tt_025C_1v80 median of the six cells was 7.10%, by cell 6.27% for a222oi_1, 9.72% for mux2i_2 (7,072 entries), 9.93% for buf_1, 9.68% for inv_1, 8.45% for nand2_1 and 9.62% for nor3_1. Each group of mux2i_2 is compared with the kit's table of its pin pair. Its tables without ``when`` lie 9.12% (A0) and 7.24% (A1) from the kit's, its fastest groups 7.95% to 12.94%, and the S to Y groups 8.69% under ``!A0&A1`` (negative) and 12.58% under ``A0&!A1`` (positive). The S to Y rise delays lie a median 11.1% below the kit's and the fall delays 0.2% above.
 
 Side states
 -----------
@@ -314,7 +366,41 @@ Leakage
 Budget
 ------
 
-``.ci/run`` on a fresh clone of commit eada283 (8 cores, empty HOME) took 51 minutes 47 seconds and printed "sample budget: 215.0 CPU minutes", against 191.7 for the five cells without mux2i_2 with the decks before design review DR-47 (commit 835c5e0). The stages took 305 s (tests), 2,288 s (sample), 307 s (check grids), 198 s (``signoff``) and 9 s for the other checks, of wall time. As the runner printed them in the sample build:
+``.ci/run`` on a fresh clone of commit 25295d5, held to two cores, took 39 minutes 1 second and printed "sample budget: 63.1 CPU minutes", against 221.7 for the six-cell sample of c516817 on eight cores. By stage, as ``.ci/run`` printed them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time
+     - CPU
+   * - test
+     - 284 s
+     - 293 CPU s
+   * - sample
+     - 512 s
+     - 938 CPU s
+   * - sample-tt
+     - 906 s
+     - 1,725 CPU s
+   * - check-grids
+     - 342 s
+     - 338 CPU s
+   * - check-variants, check-leakage, check-mapping and check-pending
+     - 13 s
+     - 15 CPU s
+   * - signoff (signoff/sample.toml, the four faults among it)
+     - 247 s
+     - 411 CPU s
+   * - signoff-tt (signoff/sample-tt.toml)
+     - 36 s
+     - 66 CPU s
+
+The runner's own lines give the sessions of each build. The sample spent 45 CPU s on 40 variant screening sessions, 688 CPU s on its 36 characterisation sessions (kit, lvt and the first mvt candidate at three corners), 20 CPU s on the candidates of the restore loop and 133 CPU s on the three sessions of the accepted nor3_1 variant, 886 CPU s of ngspice in all. sample-tt ran four sessions in 1,695 CPU s, the kit and mvt a222oi_1 and mux2i_2 at tt_025C_1v80, and took its support cells and the side states of both larger cells from the cache and the grids' recorded screens. The sample-tt line is about twice the 15 CPU minutes that the plan estimated, because the two a222oi_1 sessions of 5,382 and 5,980 points took about 600 CPU s each. The serial stages (tests, check-grids, the project's checks and the two ``signoff`` runs) took 922 s, and the two builds 1,418 s on two cores, so the whole run ended 21 minutes inside the hour.
+
+fa_1 is not in either build. Its table points took 0.45 CPU s each (A to SUM at tt_025C_1v80, 22.0 CPU s for the 49 points of its kit index, with the present decks), so its 18 series of side states at tt_025C_1v80 in the kit and mvt flavours would add about 13 CPU minutes on its kit index alone, before refinement, to the 63.1 of this run.
+
+The eada283 run on eight cores, with all six cells at three corners in one build, took 51 minutes 47 seconds and printed "sample budget: 215.0 CPU minutes". As the runner printed them in that sample build:
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +425,3 @@ Budget
      - none
      - 1,122 CPU s
      - 30 CPU s
-
-mux2i_2 took 3,270 CPU s (54.5 CPU minutes), at about 0.18 CPU s a table point, and a222oi_1 6,739 CPU s against 7,711 before. The side states of a222oi_1 and of the kit and lvt mux2i_2 came from the screens their grids record (design review DR-50), and only the screens of the variant steps and of the mvt netlists that differ from the claim while the restore loop runs were simulated. The 12 characterisation sessions of mux2i_2 are the kit and lvt flavours, the first mvt candidate and the accepted variant, each at the three corners.
-
-fa_1 is not in the sample. Its table points took 0.45 CPU s each (A to SUM at tt_025C_1v80, 22.0 CPU s for the 49 points of its kit index, with the present decks), so its 18 series of side states in 9 flavours and corners need about 60 CPU minutes on the kit's index alone, before refinement and its variant screening of 28 devices. With the sample at 215.0 CPU minutes that would pass 240.

@@ -57,6 +57,18 @@ test cache-key-model {a model file changed in one digit, at the same size, chang
     list [expr {[file size $model] == $size}] [expr {$before ne $after}]
 } -result {1 1}
 
+test cache-key-model-same-time {a model file changed at the same size and modification time changes the key} -body {
+    set before [key_now]
+    set stamp [file mtime $model]
+    set text [ocvolt::read_text $model]
+    regexp -indices {[0-8]} $text at
+    set position [lindex $at 0]
+    write_file $model [string replace $text $position $position [expr {[string index $text $position] + 1}]]
+    file mtime $model $stamp
+    set after [key_now]
+    list [file mtime $model] [expr {$before ne $after}]
+} -result [list [file mtime $model] 1]
+
 test cache-key-spiceinit {a .spiceinit with another integration option changes the key} -body {
     set path [file join $scratch decks spiceinit]
     set before [key_now]
@@ -98,6 +110,36 @@ test cache-spiceinit-written {the run folder's .spiceinit is the template's text
     close $channel
     list [expr {$text eq [ocvolt::cache::spiceinit]}] [regexp -line {^set num_threads=1$} $text]
 } -result {1 1}
+
+# the builds share the cache, and two of them can finish the same session at once
+test cache-store-concurrent {two processes storing the same 200 sessions at once leave every entry complete} -body {
+    set run [makeDirectory store-run $scratch]
+    write_file [file join $run deck.sp] $deck
+    write_file [file join $run results.txt] "point 1\nend\n"
+    set script [write_file [file join $scratch store.tcl] [string map [list @LIB@ [file join $root lib] @ROOT@ $scratch @RUN@ $run] {
+        lappend auto_path @LIB@
+        package require ocvolt
+        package require ocvolt::cache
+        set ocvolt::root @ROOT@
+        for {set index 0} {$index < 200} {incr index} {
+            ocvolt::cache::store session$index @RUN@
+        }
+    }]]
+    set first [open |[list [info nameofexecutable] $script 2>@1] r]
+    set second [open |[list [info nameofexecutable] $script 2>@1] r]
+    set said {}
+    foreach channel [list $first $second] {
+        append said [read $channel]
+        if {[catch {close $channel} message]} {
+            append said $message
+        }
+    }
+    set complete 0
+    for {set index 0} {$index < 200} {incr index} {
+        incr complete [ocvolt::cache::complete [file join [ocvolt::cache::folder session$index] results.txt]]
+    }
+    list $said $complete [llength [glob -nocomplain -directory [file join $scratch build cache] *.part*]]
+} -result {{} 200 0}
 
 set ocvolt::root $kept_root
 removeDirectory cache-[pid]

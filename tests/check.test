@@ -27,7 +27,7 @@ proc read_report {name} {
 # the check on a list of its own, beside a made-up list of kit corners and one made-up configuration
 proc pending_check {file args} {
     set defaults [list -kit [file join $::cases pending kit_left_out] \
-        -configurations [list [file join $::cases pending good.toml]]]
+        -configurations [list [file join $::cases pending good sample.toml]]]
     ocvolt::check::main pending -reports $::reports {*}[dict merge $defaults $args] $file
 }
 
@@ -112,7 +112,26 @@ test check-pending-kit-unlisted {a kit cell left out at a corner that the list l
 
 test check-pending-corner-tt {a whole corner left out at tt_025C_1v80, the kit library with it, fails} -body {
     pending_check [scratch_file corner_tt "sample-tt:liberty:tt_025C_1v80/present   no library written\n"]
-} -result 1 -match glob -output "*FAIL 1 failures in 1 rows and the kit corners: sample-tt:liberty:tt_025C_1v80/present: leaves the kit flavour out at tt_025C_1v80*"
+} -result 1 -match glob -output "*FAIL 1 failures in 1 rows and the kit corners: sample-tt:liberty:tt_025C_1v80/present: leaves the whole corner tt_025C_1v80 out; the project's list names each cell with its error*"
+
+# a corner row drops the lvt and mvt libraries with the kit's, so it fails at a listed corner too
+test check-pending-corner-listed {a whole corner left out at a listed corner fails} -body {
+    pending_check [scratch_file corner_listed "sample:liberty:ff_100C_1v95/present   kit median 15.45%\n"]
+} -result 1 -match glob -output "*FAIL 1 failures in 1 rows and the kit corners: sample:liberty:ff_100C_1v95/present: leaves the whole corner ff_100C_1v95 out*"
+
+foreach {name key} {
+    check       sample-tt:liberty
+    empty       corners:arcs:
+    release     release:liberty
+} {
+    test check-pending-whole-check-$name "a row keyed $key, which covers every item of the check, fails" -body {
+        pending_check [scratch_file whole_$name "$key   read by hand\n"]
+    } -result 1 -match glob -output "*FAIL 1 failures in 1 rows and the kit corners: $key: names a whole check; the project's list names each item*"
+}
+
+test check-pending-liberty-item {a liberty row whose item is no CELL/CORNER/present fails} -body {
+    pending_check [scratch_file liberty_item "sample:liberty:ocvolt_hd_mvt__nor3_1/ff_100C_1v95/area   0.4% over\n"]
+} -result 1 -match glob -output "*FAIL 1 failures in 1 rows and the kit corners: sample:liberty:ocvolt_hd_mvt__nor3_1/ff_100C_1v95/area: a liberty row names a cell as CELL/CORNER/present*"
 
 test check-pending-mvt-tt {an mvt cell left out at tt_025C_1v80 passes} -body {
     pending_check [scratch_file mvt_tt "sample-tt:liberty:ocvolt_hd_mvt__a222oi_1/tt_025C_1v80/present   3.1% between points\n"]
@@ -124,7 +143,7 @@ test check-pending-kit-list-tt {a committed list with tt_025C_1v80 fails} -body 
 
 test check-pending-kit-list-at-limit {a listed median equal to the 10% limit fails} -body {
     pending_check [scratch_file kit_rows $kit_rows] -kit [file join $cases pending kit_at_limit]
-} -result 1 -match glob -output "*check pending: FAIL 1 failures in 1 rows and the kit corners: *good.toml: ss_n40C_1v28 is left out with a kit median of 10.00%, within the 10% limit*"
+} -result 1 -match glob -output "*check pending: FAIL 1 failures in 1 rows and the kit corners: *good/sample.toml: ss_n40C_1v28 is left out with a kit median of 10.00%, within the 10% limit*"
 
 test check-pending-kit-list-past-limit {a listed median of 10.01% passes} -body {
     pending_check [scratch_file kit_rows $kit_rows] -kit [file join $cases pending kit_past_limit]
@@ -144,26 +163,48 @@ test check-pending-kit-list-missing {a missing committed list fails} -body {
     pending_check [scratch_file kit_rows $kit_rows] -kit [file join $scratch no_such_list]
 } -result 1 -match glob -output "*check pending: FAIL *no_such_list not found*"
 
+proc configuration {name {file sample.toml}} {
+    list -configurations [list [file join $::cases pending $name $file]]
+}
+
 test check-pending-configuration-no-kit {a configuration without the kit library at tt_025C_1v80 fails} -body {
-    pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $cases pending no_kit_tt.toml]]
-} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *no_kit_tt.toml: tt_025C_1v80 lacks the kit library, so the reference check would compare nothing there*"
+    pending_check [scratch_file kit_rows $kit_rows] {*}[configuration no_kit_tt]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *no_kit_tt/sample.toml: tt_025C_1v80 lacks the kit library, so the reference check would compare nothing there*"
 
 test check-pending-configuration-kit-listed {a configuration with the kit library at a listed corner fails} -body {
-    pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $cases pending kit_at_listed.toml]]
-} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *kit_at_listed.toml: ss_n40C_1v28 lists the kit library, which the committed list leaves out*"
+    pending_check [scratch_file kit_rows $kit_rows] {*}[configuration kit_at_listed]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *kit_at_listed/sample.toml: ss_n40C_1v28 lists the kit library, which the committed list leaves out*"
 
-foreach {name message} {
-    garbled     {garbled.toml ends inside an array}
-    no_include  {no_include.toml includes no limits file}
+test check-pending-configuration-corner-missing {a configuration with no table for a corner of its build fails} -body {
+    pending_check [scratch_file kit_rows $kit_rows] {*}[configuration corner_missing]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *corner_missing/sample.toml: ff_100C_1v95 has no \\\[\\\[corner\\\]\\\] table, so nothing is judged there*"
+
+test check-pending-configuration-corner-empty {a configuration with no library at a corner of its build fails} -body {
+    pending_check [scratch_file kit_rows $kit_rows] {*}[configuration corner_empty]
+} -result 1 -match glob -output "*check pending: FAIL 2 failures * the kit corners: *corner_empty/sample.toml: ff_100C_1v95 lacks the lvt library build/sample/lib/ff_100C_1v95/ocvolt_hd_lvt__ff_100C_1v95.lib; *corner_empty/sample.toml: ff_100C_1v95 lacks the mvt library *"
+
+test check-pending-configuration-comment {a comment inside an array of libraries is read past} -body {
+    pending_check [scratch_file kit_rows $kit_rows] {*}[configuration comment]
+} -result 0 -match glob -output "*check pending: PASS 1 rows*"
+
+test check-pending-configuration-glob {libraries given by a pattern fail, because the kit library can't be told apart} -body {
+    pending_check [scratch_file kit_rows $kit_rows] {*}[configuration glob]
+} -result 1 -match glob -output "*check pending: FAIL 3 failures * the kit corners: *ss_n40C_1v28 lacks the lvt library*ss_n40C_1v28 lists build/sample/lib/ss_n40C_1v28/\\*.lib, which the build does not write*"
+
+foreach {name file message} {
+    garbled         sample.toml     {garbled/sample.toml ends inside an array}
+    no_include      sample.toml     {no_include/sample.toml does not include signoff/sample.limits.toml}
+    other_include   sample.toml     {other_include/sample.toml does not include signoff/sample.limits.toml}
+    foreign         nobuild.toml    {foreign/nobuild.toml is not the configuration of a build: unknown build "nobuild"*}
 } {
     test check-pending-configuration-$name "a configuration [string map {_ " "} $name] fails" -body {
-        pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $cases pending $name.toml]]
+        pending_check [scratch_file kit_rows $kit_rows] {*}[configuration $name $file]
     } -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *$message*"
 }
 
 test check-pending-configuration-missing {a missing configuration fails} -body {
-    pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $scratch absent.toml]]
-} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *absent.toml not found*"
+    pending_check [scratch_file kit_rows $kit_rows] -configurations [list [file join $scratch sample.toml]]
+} -result 1 -match glob -output "*check pending: FAIL 1 failures * the kit corners: *sample.toml not found*"
 
 test check-unknown {an unknown check name fails clearly} -body {
     ocvolt::check::main leakiness

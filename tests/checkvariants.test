@@ -38,6 +38,9 @@ proc checked {names {removed {}} args} {
     }
     set ocvolt::root $folder
     try {
+        if {[info exists ::prepare]} {
+            uplevel #0 $::prepare
+        }
         set code [ocvolt::check::variants -corners $corner {*}$args]
         set channel [open [file join $folder build reports variants.csv]]
         set report [string trim [read $channel]]
@@ -207,10 +210,10 @@ test checkvariants-missing-state {a claimed state missing from the results fails
 
 # a cell built at tt_025C_1v80 only, as the larger cells of the sample are: its claimed states at
 # ff_100C_1v95 come from a deck of their own on the mvt netlist, where state A (input high, the
-# fast PMOS off) draws 165.3 nW and state !A 75.2 pW
+# fast PMOS off) draws 165.3 nW and state !A 75.2 pW. The bound is 5% of the claimed value.
 set built_at_tt {build/results/kit/ff_100C_1v95/inv_1.tcl build/results/mvt/ff_100C_1v95/inv_1.tcl}
 
-test checkvariants-direct-leakage-inside {a claimed state 4.4% above its direct run passes} -body {
+test checkvariants-direct-leakage-inside {a direct run 4.43% of the claim below a claimed state of 173.0 nW passes} -body {
     list [checked tt_only $built_at_tt -corners tt_025C_1v80 -from claim] $report
 } -result [list 0 [join {
     cell,corner,item,claim,built,result
@@ -221,11 +224,11 @@ test checkvariants-direct-leakage-inside {a claimed state 4.4% above its direct 
     inv_1,ff_100C_1v95,direct_leakage/!A,7.515e-11,7.51548e-11,pass
     inv_1,ff_100C_1v95,direct_leakage/A,1.730e-07,1.65344e-07,pass} \n]] -match glob -output "*check variants: PASS 1 cells, 0 failures\n"
 
-test checkvariants-direct-leakage-past {a claimed state 5.25% above its direct run fails} -body {
+test checkvariants-direct-leakage-past {a direct run 5.25% of the claim below a claimed state of 174.5 nW fails} -body {
     checked {tt_only tt_only_past} $built_at_tt -corners tt_025C_1v80 -from claim
 } -result 1 -match glob -output "*inv_1 at ff_100C_1v95: state A leaks 1.653e-07 W, the claim 1.745e-07 W\ncheck variants: FAIL 1 cells, 1 failures\n"
 
-test checkvariants-direct-leakage-six {a claimed state 6% above its direct run fails} -body {
+test checkvariants-direct-leakage-six {a claimed state 6.0% of the claim above its direct run fails} -body {
     checked {tt_only tt_only_six} $built_at_tt -corners tt_025C_1v80 -from claim
 } -result 1 -match glob -output "*inv_1 at ff_100C_1v95: state A leaks 1.653e-07 W, the claim 1.759e-07 W\ncheck variants: FAIL 1 cells, 1 failures\n"
 
@@ -236,13 +239,46 @@ test checkvariants-direct-leakage-unconfirmed {a state whose output the direct r
 } -result {1 inv_1,ff_100C_1v95,direct_leakage/!A,7.515e-11,-,fail} -match glob \
     -output "*inv_1 at ff_100C_1v95: state !A could not be run: output Y at * V, not 1.95 V\n*check variants: FAIL 1 cells, 2 failures\n"
 
-test checkvariants-direct-leakage-no-netlist {a claimed corner whose deck has no mvt netlist fails} -body {
-    checked tt_only [concat $built_at_tt [list $mvt_netlist]] -corners tt_025C_1v80 -from claim
-} -result 1 -match glob -output "inv_1: build/netlists/ocvolt_hd_mvt__inv_1.spice is missing\ncheck variants: FAIL 1 cells, 1 failures\n"
+test checkvariants-direct-leakage-no-deck {a claimed corner whose direct deck can't be written is a failing row} -body {
+    list [checked tt_only [concat $built_at_tt decks] -corners tt_025C_1v80 -from claim] \
+        [lsearch -inline [split $report \n] *direct_leakage*]
+} -result {1 {inv_1,ff_100C_1v95,direct_leakage,-,-,cannot run: decks/* is missing}} -match glob \
+    -output "inv_1 at ff_100C_1v95: decks/* is missing\ncheck variants: FAIL 1 cells, 1 failures\n"
+
+test checkvariants-direct-leakage-cut-short {a direct result cut short in the cache fails, and its states with it} -setup {
+    set prepare {
+        set job [ocvolt::check::direct_job inv_1 ocvolt_hd_mvt__inv_1 ff_100C_1v95]
+        set folder [ocvolt::cache::folder [dict get $job key]]
+        file mkdir $folder
+        set channel [open [file join $folder results.txt] w]
+        puts $channel "state 0 vpwr -3.85409E-11 vpb -1.38778E-17 vgnd 3.85289E-11"
+        close $channel
+    }
+} -body {
+    checked tt_only $built_at_tt -corners tt_025C_1v80 -from claim
+} -cleanup {
+    unset prepare
+} -result 1 -match glob -output "the direct leakage runs failed: cache entry *cut short*\ninv_1 at ff_100C_1v95: the direct leakage run did not finish\ncheck variants: FAIL 1 cells, 2 failures\n"
 
 test checkvariants-direct-leakage-garbled {a claimed state with no number fails} -body {
     checked {tt_only tt_only_garbled} $built_at_tt -corners tt_025C_1v80 -from claim
 } -result 1 -output "inv_1: the claim can't be read: variants/inv_1.tcl: state A has power \"much\"\ncheck variants: FAIL 1 cells, 1 failures\n"
+
+# a claim that rejects the variant leaves no mvt cell in a build that takes its variants from the claims
+test checkvariants-claim-rejected-stale {a rejecting claim beside an mvt netlist left in the build fails} -body {
+    checked {tt_only claim_rejected} $built_at_tt -corners tt_025C_1v80 -from claim
+} -result 1 -output [join {
+    "inv_1: the claim rejects the variant, but the build holds build/netlists/ocvolt_hd_mvt__inv_1.spice, build/results/mvt/tt_025C_1v80/inv_1.tcl"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
+
+test checkvariants-claim-rejected-clean {a rejecting claim with no mvt netlist or results in the build passes} -body {
+    list [checked {tt_only claim_rejected} [concat $built_at_tt [list $mvt_netlist build/results/mvt/tt_025C_1v80/inv_1.tcl]] \
+        -corners tt_025C_1v80 -from claim] $report
+} -result [list 0 [join {
+    cell,corner,item,claim,built,result
+    "inv_1,-,accepted,0,-,taken from the claim"
+    "inv_1,-,claim,-,-,\"the claim rejects the variant, so no mvt cell is built\""} \n]] \
+    -output "check variants: PASS 1 cells, 0 failures\n"
 
 test checkvariants-from-unknown {a variant source other than derive or claim fails} -body {
     checked tt_only $built_at_tt -corners tt_025C_1v80 -from guess

@@ -49,7 +49,7 @@ proc writer {build args} {
     rename ::ocvolt::say ::ocvolt::say_kept
     proc ::ocvolt::say {message} {lappend ::said $message}
     try {
-        ocvolt::liberty::main -build $build -pending $::pending -corners $::corner {*}$args
+        ocvolt::liberty::main -folder $build -pending $::pending -corners $::corner {*}$args
     } finally {
         rename ::ocvolt::say {}
         rename ::ocvolt::say_kept ::ocvolt::say
@@ -446,7 +446,7 @@ test liberty-4.9 {an unknown option fails} -body {
 } -returnCodes error -match glob -result {unknown option -corner; usage: ocvolt liberty *}
 
 test liberty-4.10 {a missing pending list fails} -body {
-    ocvolt::liberty::main -build [temporaryDirectory] -corners tt_025C_1v80 \
+    ocvolt::liberty::main -folder [temporaryDirectory] -corners tt_025C_1v80 \
         -pending [file join [temporaryDirectory] nopending]
 } -returnCodes error -match glob -result {no pending list *nopending}
 
@@ -469,7 +469,7 @@ test liberty-5.2 {the wildcard rows alone leave nothing out} -setup {
     recipe $build nor3_1 1
     set rows [makeFile "sample:liberty:*  a cell or corner of the sample left out\nrelease:liberty:*  a cell or corner of the release left out\n" wildcard.pending $build]
 } -body {
-    ocvolt::liberty::main -build $build -pending $rows -corners tt_025C_1v80 -flavours mvt
+    ocvolt::liberty::main -folder $build -pending $rows -corners tt_025C_1v80 -flavours mvt
     file exists [library_file $build mvt]
 } -cleanup {
     removeDirectory liberty-pending

@@ -314,7 +314,7 @@ proc build_fa {} {
     }
     write_file [file join $scratch pending] ""
     quietly {
-        ocvolt::liberty::main -build $build -pending [file join $scratch pending] -corners tt_025C_1v80 -flavours kit
+        ocvolt::liberty::main -folder $build -pending [file join $scratch pending] -corners tt_025C_1v80 -flavours kit
     }
     return $library
 }

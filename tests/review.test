@@ -122,7 +122,7 @@ test variants-reject {inv_1 against a bound of 25% faster: rejected, its fast de
     # pending rows that name no part
     set pending [review_write [file join $inv_root pending] \
         "sample:liberty:*   a cell or corner of the sample left out while its model misses\nrelease:liberty:*   a cell or corner of the release left out while its model misses\n"]
-    set written [review_said {ocvolt::liberty::main -build $build -flavours mvt -corners tt_025C_1v80 -pending $pending}]
+    set written [review_said {ocvolt::liberty::main -folder $build -flavours mvt -corners tt_025C_1v80 -pending $pending}]
     set left [lsearch -all -inline -glob $written "left out ocvolt_hd_mvt__inv_1 at tt_025C_1v80: the variant is rejected*"]
     set library [file join $build lib tt_025C_1v80 ocvolt_hd_mvt__tt_025C_1v80.lib]
 

@@ -276,7 +276,7 @@ proc build_a222oi {} {
     }
     write_file [file join $scratch pending] ""
     quietly {
-        ocvolt::liberty::main -build $build -pending [file join $scratch pending] -corners tt_025C_1v80 -flavours kit
+        ocvolt::liberty::main -folder $build -pending [file join $scratch pending] -corners tt_025C_1v80 -flavours kit
     }
     return [file join $build lib tt_025C_1v80 ocvolt_hd_kit__tt_025C_1v80.lib]
 }

@@ -1,5 +1,6 @@
 package provide ocvolt::cache 1.0
 package require ocvolt
+package require ocvolt::corners
 
 namespace eval ocvolt::cache {
     variable marker end
@@ -35,20 +36,23 @@ proc ocvolt::cache::sha256 {text} {
     return [lindex $digest 0]
 }
 
-# a model file's digest, kept for the process under its path, size and modification time
+# a model file's digest; those of the installed kit are kept for the process, because a key takes
+# several and the kit does not change during a run
 proc ocvolt::cache::digest {path} {
     variable digests
     if {![file isfile $path]} {
         ocvolt::fail "model file $path is missing"
     }
-    set stamp [list $path [file size $path] [file mtime $path]]
-    if {[dict exists $digests $stamp]} {
-        return [dict get $digests $stamp]
+    set kept [string match [file normalize [ocvolt::corners::pdk]]/* [file normalize $path]]
+    if {$kept && [dict exists $digests $path]} {
+        return [dict get $digests $path]
     }
     if {[catch {exec sha256sum $path} digest]} {
         ocvolt::fail "sha256sum of $path failed: $digest"
     }
-    dict set digests $stamp [lindex $digest 0]
+    if {$kept} {
+        dict set digests $path [lindex $digest 0]
+    }
     return [lindex $digest 0]
 }
 
@@ -90,16 +94,31 @@ proc ocvolt::cache::lookup {key} {
     return $results
 }
 
+# the builds share the cache and can store the same session at once, so each stages its copy in a
+# folder of its own and renames it into place only where no complete entry is there
 proc ocvolt::cache::store {key run} {
     set folder [folder $key]
-    set staging $folder.part
+    set results [file join $folder results.txt]
+    if {[complete $results]} {
+        return $results
+    }
+    set staging $folder.part.[pid]
     file delete -force $staging
     file mkdir $staging
     foreach name {.spiceinit deck.sp netlist.spice results.txt cpu.txt} {
         if {![file exists [file join $run $name]]} continue
         file copy [file join $run $name] [file join $staging $name]
     }
-    file delete -force $folder
-    file rename $staging $folder
-    return [file join $folder results.txt]
+    if {[file isdirectory $folder] && ![complete $results]} {
+        file delete -force $folder
+    }
+
+    # mv -T renames onto the folder name itself and fails where another store got there first
+    if {[catch {exec mv -T $staging $folder} message]} {
+        file delete -force $staging
+        if {![complete $results]} {
+            ocvolt::fail "cache entry $folder could not be stored: $message"
+        }
+    }
+    return $results
 }

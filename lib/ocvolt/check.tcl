@@ -1,6 +1,7 @@
 package provide ocvolt::check 1.0
 package require ocvolt
 package require ocvolt::corners
+package require ocvolt::build
 package require csv
 package require json
 
@@ -13,7 +14,6 @@ namespace eval ocvolt::check {
         plan:miss:unseen*
         plan:miss:path*
     }
-    variable kit_library ocvolt_hd_kit__
     variable kit_cell sky130_fd_sc_hd__
     variable kit_never tt_025C_1v80
     variable yosys_seconds 120
@@ -128,16 +128,18 @@ proc ocvolt::check::read_toml {file} {
     set pending ""
     foreach line $lines {
         incr number
+        # a comment ends the line, outside a string
+        regsub {^((?:[^"#]|"[^"]*")*)#.*$} $line {\1} line
         if {$pending ne ""} {
             append pending " " [string trim $line]
         } else {
             set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} continue
-            if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]\s*(#.*)?$} $line -> name]} {
+            if {$line eq ""} continue
+            if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]$} $line -> name]} {
                 lappend sections [list table $name [dict create]]
                 continue
             }
-            if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]\s*(#.*)?$} $line -> name]} {
+            if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]$} $line -> name]} {
                 lappend sections [list section $name [dict create]]
                 continue
             }
@@ -145,7 +147,6 @@ proc ocvolt::check::read_toml {file} {
         }
         # an array is read once its brackets close outside its strings
         set bare [regsub -all {"[^"]*"} $pending {""}]
-        regsub {#.*$} $bare "" bare
         if {[regexp -all {\[} $bare] > [regexp -all {\]} $bare]} continue
         set statement $pending
         set pending ""
@@ -153,11 +154,11 @@ proc ocvolt::check::read_toml {file} {
             error "[shown $file] line $number: cannot read \"$statement\""
         }
         set value [string trim $value]
-        if {[regexp {^"([^"]*)"\s*(#.*)?$} $value -> text]} {
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
             set value $text
-        } elseif {[regexp {^([-+0-9.eE]+|true|false)\s*(#.*)?$} $value -> text]} {
+        } elseif {[regexp {^([-+0-9.eE]+|true|false)$} $value -> text]} {
             set value $text
-        } elseif {[regexp {^\[(.*)\]\s*(#.*)?$} $value -> items]} {
+        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
             set value {}
             foreach item [split $items ,] {
                 set item [string trim $item]
@@ -214,50 +215,72 @@ proc ocvolt::check::kit_left_out {file} {
     return $corners
 }
 
-# where a signoff configuration lists the kit library against the committed list: a corner that the
-# list lacks must give signoff the kit library, so that its reference check compares something there,
-# and a listed corner, whose median lies past the configuration's limit, must not
+# a build's signoff configuration against the committed list: at every corner of the build it gives
+# the library of each flavour that the build writes, the kit library only where the list does not
+# name the corner, so that the reference check compares something wherever the kit is judged
 proc ocvolt::check::kit_configuration {file listed} {
-    variable kit_library
+    set name [file rootname [file tail $file]]
     set sections [read_toml $file]
+    if {[catch {ocvolt::build::get $name} definition]} {
+        error "[shown $file] is not the configuration of a build: $definition"
+    }
     set top [lindex $sections 0 2]
-    if {![dict exists $top include]} {
-        error "[shown $file] includes no limits file"
+    set include signoff/$name.limits.toml
+    if {![dict exists $top include] || [dict get $top include] ne $include} {
+        error "[shown $file] does not include $include"
     }
     set limit ""
-    foreach section [read_toml [ocvolt::path [dict get $top include]]] {
-        lassign $section type name values
-        if {$type eq "section" && $name eq "limits" && [dict exists $values reference_extracted_pct]} {
+    foreach section [read_toml [ocvolt::path $include]] {
+        lassign $section type title values
+        if {$type eq "section" && $title eq "limits" && [dict exists $values reference_extracted_pct]} {
             set limit [dict get $values reference_extracted_pct]
         }
     }
     if {![string is double -strict $limit]} {
-        error "[dict get $top include] sets no reference_extracted_pct"
+        error "$include sets no reference_extracted_pct"
     }
-    set problems {}
-    set count 0
+
+    set given [dict create]
     foreach section $sections {
-        lassign $section type name values
-        if {$type ne "table" || $name ne "corner"} continue
+        lassign $section type title values
+        if {$type ne "table" || $title ne "corner"} continue
         if {![dict exists $values name] || ![dict exists $values lib]} {
             error "[shown $file]: a corner has no name or no lib"
         }
-        incr count
-        set corner [dict get $values name]
-        set kit [lsearch -all -inline -glob [dict get $values lib] *$kit_library*]
-        if {[dict exists $listed $corner]} {
-            if {[llength $kit]} {
-                lappend problems "$corner lists the kit library, which the committed list leaves out"
+        dict set given [dict get $values name] [dict get $values lib]
+    }
+    set problems {}
+    foreach corner [dict get $definition corners] {
+        if {![dict exists $given $corner]} {
+            lappend problems "$corner has no \[\[corner\]\] table, so nothing is judged there"
+            continue
+        }
+        set libraries [dict get $given $corner]
+        foreach flavour [dict get $definition flavours] {
+            set library build/$name/lib/$corner/ocvolt_hd_${flavour}__$corner.lib
+            set found [expr {$library in $libraries}]
+            set libraries [lsearch -all -inline -not -exact $libraries $library]
+            if {$flavour eq "kit" && [dict exists $listed $corner]} {
+                if {$found} {
+                    lappend problems "$corner lists the kit library, which the committed list leaves out"
+                }
+                if {[dict get $listed $corner median] <= $limit} {
+                    lappend problems "$corner is left out with a kit median of [dict get $listed $corner median]%, within the $limit% limit"
+                }
+            } elseif {!$found && $flavour eq "kit"} {
+                lappend problems "$corner lacks the kit library, so the reference check would compare nothing there"
+            } elseif {!$found} {
+                lappend problems "$corner lacks the $flavour library $library"
             }
-            if {[dict get $listed $corner median] <= $limit} {
-                lappend problems "$corner is left out with a kit median of [dict get $listed $corner median]%, within the $limit% limit"
-            }
-        } elseif {![llength $kit]} {
-            lappend problems "$corner lacks the kit library, so the reference check would compare nothing there"
+        }
+        foreach library $libraries {
+            lappend problems "$corner lists $library, which the build does not write"
         }
     }
-    if {!$count} {
-        error "[shown $file] has no corner"
+    foreach corner [dict keys $given] {
+        if {$corner ni [dict get $definition corners]} {
+            lappend problems "$corner is not a corner of $include"
+        }
     }
     return $problems
 }
@@ -266,7 +289,7 @@ proc ocvolt::check::pending {args} {
     variable kit_cell
     lassign [options $args [list -reports [ocvolt::path build reports] \
         -kit [ocvolt::path signoff kit_left_out] \
-        -configurations [lmap name {sample sample-tt corners} {ocvolt::path signoff $name.toml}]]] settings files
+        -configurations [lmap name [dict keys $ocvolt::build::builds] {ocvolt::path signoff $name.toml}]]] settings files
     set reports [dict get $settings -reports]
     if {[llength $files] > 1} {
         ocvolt::fail "check pending takes one file, got [llength $files]"
@@ -290,6 +313,7 @@ proc ocvolt::check::pending {args} {
         lappend rows [list [shown [dict get $settings -kit]] {} $listed]
         set listed [dict create]
     }
+    set configurations [list release {*}[dict keys $ocvolt::build::builds]]
     foreach configuration [dict get $settings -configurations] {
         if {[catch {kit_configuration $configuration $listed} problems]} {
             set problems [list $problems]
@@ -317,11 +341,16 @@ proc ocvolt::check::pending {args} {
             set result "garbled key"
         } elseif {$reason eq ""} {
             set result "no reason"
-        } elseif {([regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell corner]
-                    && [string match $kit_cell* $cell])
-                || [regexp {^[^:]+:liberty:([^/]+)/present$} $key -> corner]} {
-            set result [expr {[dict exists $listed $corner] ? "allowed"
+        } elseif {[lindex [split $key :] 0] in $configurations
+                && ([llength [split $key :]] < 3 || [lindex [split $key :] 2] eq "")} {
+            set result "names a whole check; the project's list names each item"
+        } elseif {[regexp {^[^:]+:liberty:([^/]+)/present$} $key -> corner]} {
+            set result "leaves the whole corner $corner out; the project's list names each cell with its error"
+        } elseif {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell corner]} {
+            set result [expr {![string match $kit_cell* $cell] || [dict exists $listed $corner] ? "allowed"
                 : "leaves the kit flavour out at $corner, which [shown [dict get $settings -kit]] does not list"}]
+        } elseif {[string match *:liberty:* $key]} {
+            set result "a liberty row names a cell as CELL/CORNER/present"
         } else {
             set result allowed
         }

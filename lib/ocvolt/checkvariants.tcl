@@ -127,7 +127,14 @@ proc ocvolt::check::variants {args} {
         if {$from eq "claim"} {
             lappend rows [list $base - accepted $accepted - "taken from the claim"]
             if {!$accepted} {
-                lappend rows [list $base - claim - - "the claim rejects the variant, so no mvt cell is built"]
+                set stale [glob -nocomplain [ocvolt::characterise::netlist_file $base mvt] \
+                    {*}[lmap corner [dict get $settings -corners] {ocvolt::characterise::results_file mvt $corner $base}]]
+                if {[llength $stale]} {
+                    lappend failures "$base: the claim rejects the variant, but the build holds [join [lmap path $stale {shown $path}] {, }]"
+                    lappend rows [list $base - claim - - "rejected, but an mvt netlist or results are built"]
+                } else {
+                    lappend rows [list $base - claim - - "the claim rejects the variant, so no mvt cell is built"]
+                }
                 continue
             }
         } elseif {[catch {recipe [ocvolt::build_path variants $base.tcl]} built]} {

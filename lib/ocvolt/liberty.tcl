@@ -6,7 +6,7 @@ package require ocvolt::table
 namespace eval ocvolt::liberty {
     variable flavours {kit lvt mvt}
     variable kit_prefix sky130_fd_sc_hd__
-    variable usage "usage: ocvolt liberty \[-corners LIST\] \[-flavours LIST\] \[-build DIR\] \[-pending FILE\]"
+    variable usage "usage: ocvolt liberty \[-corners LIST\] \[-flavours LIST\] \[-folder DIR\] \[-pending FILE\]"
     variable result_keys {cell base flavour corner vdd temp index_1 index_2 timing capacitance leakage}
     variable timing_keys {related_pin pin timing_sense timing_type when missing}
     variable tables {cell_rise rise_transition cell_fall fall_transition rise_energy fall_energy}
@@ -20,13 +20,14 @@ proc ocvolt::liberty::main {args} {
     package require ocvolt::extract
 
     set options [options $args]
-    set build [file normalize [dict get $options -build]]
+    set build [file normalize [dict get $options -folder]]
     set corners [dict get $options -corners]
     set flavours [dict get $options -flavours]
     foreach corner $corners {
         ocvolt::corners::get $corner
     }
     set excluded [pending_parts [dict get $options -pending]]
+    set owned [ocvolt::build::setting cells {}]
 
     # every results file is read before anything is written
     set libraries {}
@@ -40,6 +41,10 @@ proc ocvolt::liberty::main {args} {
             set read {}
             set left {}
             foreach file [lsort [glob -nocomplain -directory $folder *.tcl]] {
+                if {[llength $owned] && [file rootname [file tail $file]] ni $owned} {
+                    ocvolt::say "skipped [show $build $file]: not a cell of the build $ocvolt::build"
+                    continue
+                }
                 set result [read_result $file $flavour $corner [show $build $file]]
                 lappend read [show $build $file]
                 set name [dict get $result cell]
@@ -94,19 +99,27 @@ proc ocvolt::liberty::options {arguments} {
     variable usage
     variable flavours
     package require ocvolt::build
-    set options [dict create -flavours [ocvolt::build::setting flavours $flavours] -build [ocvolt::build_path] \
+    set options [dict create -flavours [ocvolt::build::setting flavours $flavours] -folder [ocvolt::build_path] \
         -pending [ocvolt::path signoff pending]]
     if {[llength $arguments] % 2} {
         ocvolt::fail $usage
     }
     foreach {option value} $arguments {
-        if {$option ni {-corners -flavours -build -pending}} {
+        if {$option ni {-corners -flavours -folder -pending}} {
             ocvolt::fail "unknown option $option; $usage"
         }
         dict set options $option $value
     }
     if {![dict exists $options -corners]} {
         dict set options -corners [ocvolt::build::setting corners [ocvolt::corners::sample]]
+    }
+
+    # the rows, flavours and corners are the current build's, so another build's folder is refused
+    set folder [file normalize [dict get $options -folder]]
+    foreach build [dict keys $ocvolt::build::builds] {
+        if {$build ne $ocvolt::build && $folder eq [file normalize [ocvolt::path build $build]]} {
+            ocvolt::fail "[ocvolt::relative $folder] is the folder of the build $build; write it with ocvolt -build $build liberty"
+        }
     }
     if {[llength [dict get $options -corners]] == 0} {
         ocvolt::fail "no corner given"

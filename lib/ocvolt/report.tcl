@@ -20,6 +20,16 @@ proc ocvolt::report::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# whether the build's recipe accepts the variant; a rejected variant has no mvt cell to report
+proc ocvolt::report::accepted {base} {
+    package require ocvolt::variants
+    set path [ocvolt::build_path variants $base.tcl]
+    if {![file exists $path]} {
+        return 1
+    }
+    return [dict get [ocvolt::variants::read_recipe $path] accepted]
+}
+
 # mean over every input vector of the total current and its parts, and the variant against the kit and the twin
 proc ocvolt::report::leakage {args} {
     variable parts
@@ -36,6 +46,7 @@ proc ocvolt::report::leakage {args} {
         foreach corner [dict get $options corners] {
             set means [dict create]
             foreach flavour $flavours {
+                if {$flavour eq "mvt" && ![accepted $base]} continue
                 set path [ocvolt::characterise::results_file $flavour $corner $base]
                 set results [ocvolt::read_dict $path {leakage}]
                 set states [dict get $results leakage]
@@ -44,7 +55,7 @@ proc ocvolt::report::leakage {args} {
                 }
                 dict set means $flavour count [llength $states]
             }
-            foreach flavour $flavours {
+            foreach flavour [dict keys $means] {
                 set ratios {- -}
                 if {$flavour eq "mvt"} {
                     set mvt [dict get $means mvt current]

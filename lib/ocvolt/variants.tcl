@@ -57,6 +57,11 @@ proc ocvolt::variants::claimed {bases} {
         file mkdir [file dirname $target]
         file copy -force $claim $target
         if {![dict get $recipe accepted]} {
+            # a netlist or results of an earlier run would put the rejected cell back into the library
+            file delete [ocvolt::build_path netlists [ocvolt::cell::name $base mvt].spice]
+            foreach stale [glob -nocomplain -directory [ocvolt::build_path results mvt] */$base.tcl] {
+                file delete $stale
+            }
             ocvolt::say "variants: $base from its claim, which rejects the variant, so no mvt netlist is written"
             continue
         }
@@ -463,7 +468,7 @@ proc ocvolt::variants::recipe {base item corners} {
     ocvolt::say "variants: $base [expr {$accepted ? "accepted" : "rejected"}], fast devices [join $moved ,], worst edge [dict get $recipe acceptance worst_change_pct]% against the kit cell"
     if {!$accepted} {
         foreach corner $corners {
-            ocvolt::say "variants: list sample:liberty:[ocvolt::cell::name $base mvt]/$corner/present in signoff/pending, the variant's worst delay is [dict get $recipe acceptance worst_change_pct]% above the kit cell's"
+            ocvolt::say "variants: list $ocvolt::build:liberty:[ocvolt::cell::name $base mvt]/$corner/present in signoff/pending, the variant's worst delay is [dict get $recipe acceptance worst_change_pct]% above the kit cell's"
         }
     }
     return $recipe

@@ -7,8 +7,8 @@ Ocvolt is a Tcl kit. It needs Tcl 8.6 with tcllib, ngspice, Magic, Yosys with AB
 ## Use
 
 ```
-make          # builds the sample library
-make check    # runs the tests, the sample build, the project's checks and signoff
+make          # builds the sample and sample-tt libraries
+make check    # runs the tests, both sample builds, the project's checks and signoff on each
 ```
 
 There are three builds, each in its own folder under build/ and each judged by its own `signoff` configuration. Every library holds the support cells inv_1, buf_1 and nand2_1, because ABC can't map onto a library without an inverter, a buffer and a two-input gate.
@@ -35,6 +35,7 @@ The kit flavour is left out only at the corners that signoff/kit_left_out lists,
 | `check-pending` | `bin/ocvolt check pending` |
 | `signoff`, `signoff-tt` | `signoff run signoff/sample.toml`, `signoff run signoff/sample-tt.toml` |
 | `corners` | `bin/ocvolt build corners`, its checks of the variants, the leakage and the mapping, and `signoff run signoff/corners.toml` |
+| `kit-medians` | writes the kit library of the corners build at every corner and runs `signoff`'s reference check on it, which gives the kit median of each corner, the left-out ones too |
 | `grids` | refines the grid of every cell under cells/ again from the kit's index into cells/grids, in the kit, lvt and claimed mvt flavours at the sample corners |
 | `claims` | copies build/corners/variants/*.tcl to the committed claims under variants/ |
 | `clean` | removes build/ |
@@ -64,7 +65,7 @@ Each check prints one closing line, `check NAME: PASS` or `check NAME: FAIL`, wi
 | grids | a committed grid under cells/grids was not refined from the kit's index, or one of its passes ran other decks, netlists or models than the flow writes now (run `make grids`), or a grid file is unreadable |
 | leakage | a state's leakage in a written library differs from a direct ngspice run of that state, from a deck of its own with its output confirmed, by more than 5% or 10 pA, whichever is larger, or a state can't be run or is missing |
 | mapping | Yosys and ABC can't map designs/sample.v onto a library of the build, a cell of the result is not from that library, or no library is found |
-| pending | a row of signoff/pending names an accuracy figure, holds a wildcard or has no reason; a row leaves the kit flavour out at a corner that signoff/kit_left_out does not list; that list names tt_025C_1v80, a median within the configuration's limit or is unreadable; a configuration lacks the kit library at a corner that the list does not name (its reference check would compare nothing there) or gives it at one that it names; or a file is missing |
+| pending | a row of signoff/pending names an accuracy figure, holds a wildcard, names a whole check or a whole corner, or has no reason; a row leaves a kit cell out at a corner that signoff/kit_left_out does not list; that list names tt_025C_1v80 or a median within the configuration's limit, or is unreadable; a build's configuration does not give, at every corner of the build, the library of each flavour that the build writes, the kit library only where the list does not name the corner (its reference check would otherwise compare nothing there); or a file is missing |
 
 ## Sign-off
 
