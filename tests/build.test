@@ -21,18 +21,6 @@ proc as_build {name script} {
     }
 }
 
-proc copy_tree {source target} {
-    foreach path [glob -nocomplain -directory $source *] {
-        set destination [file join $target [file tail $path]]
-        if {[file isdirectory $path]} {
-            file mkdir $destination
-            copy_tree $path $destination
-        } else {
-            file copy -force $path $destination
-        }
-    }
-}
-
 # a root of its own holding the repository's cells and signoff, a claim and the build folder of sample-tt
 proc scratch_root {name claim} {
     global root cases cases_build

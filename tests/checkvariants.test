@@ -4,18 +4,6 @@ package require ocvolt::checkvariants
 set corner ff_100C_1v95
 set kept_root $ocvolt::root
 
-proc copy_tree {source target} {
-    foreach path [glob -nocomplain -directory $source *] {
-        set destination [file join $target [file tail $path]]
-        if {[file isdirectory $path]} {
-            file mkdir $destination
-            copy_tree $path $destination
-        } else {
-            file copy -force $path $destination
-        }
-    }
-}
-
 # the check on a root of its own: the base case, the named cases over it in turn, then the files
 # removed; the cell descriptions and decks are the repository's
 proc checked {names {removed {}} args} {
