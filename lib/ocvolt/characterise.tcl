@@ -648,6 +648,15 @@ proc ocvolt::characterise::refine_layout {slews loads} {
     return [dict create wide [dict create index_1 [interleave $slews] index_2 [interleave $loads]] chosen $chosen]
 }
 
+# the device models of a claim's variant
+proc ocvolt::characterise::claimed_models {recipe} {
+    set models [dict create]
+    dict for {device figures} [dict get $recipe devices] {
+        dict set models $device [dict get $figures variant]
+    }
+    return $models
+}
+
 # the kit cell, its twin and the claimed variant, each a library the grid serves; the grids serve
 # every build, so the kit netlist is extracted into a folder of their own once a process
 proc ocvolt::characterise::refine_netlists {base} {
@@ -663,11 +672,7 @@ proc ocvolt::characterise::refine_netlists {base} {
     if {[file exists $claim]} {
         set recipe [ocvolt::read_dict $claim {accepted devices}]
         if {[dict get $recipe accepted]} {
-            set models [dict create]
-            dict for {device figures} [dict get $recipe devices] {
-                dict set models $device [dict get $figures variant]
-            }
-            dict set flavours mvt $models
+            dict set flavours mvt [claimed_models $recipe]
         }
     }
     set netlists [dict create kit $kit]

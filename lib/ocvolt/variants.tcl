@@ -65,11 +65,7 @@ proc ocvolt::variants::claimed {bases} {
             ocvolt::say "variants: $base from its claim, which rejects the variant, so no mvt netlist is written"
             continue
         }
-        set models [dict create]
-        dict for {device figures} [dict get $recipe devices] {
-            dict set models $device [dict get $figures variant]
-        }
-        derived $base [ocvolt::cell::name $base mvt] $models
+        derived $base [ocvolt::cell::name $base mvt] [ocvolt::characterise::claimed_models $recipe]
         set moved [lmap {device figures} [dict get $recipe devices] {
             expr {[dict get $figures variant] ne [dict get $figures kit] ? $device : [continue]}
         }]

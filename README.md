@@ -61,7 +61,7 @@ Each check prints one closing line, `check NAME: PASS` or `check NAME: FAIL`, wi
 
 | check | fails when |
 |---|---|
-| variants | the build's recipe accepts the variant where the committed claim rejects it or the other way round (a build that takes the claims has no recipe of its own to compare), the device flavours of the mvt netlist differ from the claim, the variant's worst delay is more than 1% above the kit cell's at a corner of the build, a state's leakage at ff_100C_1v95 differs from the claim by more than 5% or 10 pA (for a build without that corner, each claimed state is run there from a deck of its own), a claimed state has no result, or a claim, recipe, netlist or results file is missing or unreadable |
+| variants | the build's recipe accepts the variant where the committed claim rejects it or the other way round (a build that takes the claims copies each claim as its recipe, so there the flag is not compared, and a rejecting claim fails where the build still holds an mvt netlist or results of the cell), the device flavours of the mvt netlist differ from the claim, the variant's worst delay is more than 1% above the kit cell's at a corner of the build, a state's leakage at ff_100C_1v95 differs from the claim by more than 5% or 10 pA (for a build without that corner, each claimed state is run there from a deck of its own), a claimed state has no result, or a claim, recipe, netlist or results file is missing or unreadable |
 | grids | a committed grid under cells/grids was not refined from the kit's index, or one of its passes ran other decks, netlists or models than the flow writes now (run `make grids`), or a grid file is unreadable |
 | leakage | a state's leakage in a written library differs from a direct ngspice run of that state, from a deck of its own with its output confirmed, by more than 5% or 10 pA, whichever is larger, or a state can't be run or is missing |
 | mapping | Yosys and ABC can't map designs/sample.v onto a library of the build, a cell of the result is not from that library, or no library is found |
