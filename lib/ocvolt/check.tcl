@@ -81,6 +81,11 @@ proc ocvolt::check::shown {path} {
     return $path
 }
 
+# a message with the paths under the root made relative to it
+proc ocvolt::check::unrooted {message} {
+    return [string map [list [file normalize [ocvolt::path]]/ "" [ocvolt::path]/ ""] $message]
+}
+
 proc ocvolt::check::report {folder name header rows} {
     file mkdir $folder
     set path [file join $folder $name.csv]
@@ -112,72 +117,6 @@ proc ocvolt::check::forbidden_pattern {key} {
         }
     }
     return ""
-}
-
-# the sections of a signoff configuration or limits file, in order, each {section name keys}, where a
-# value is a string, a number, true or false, or an array of strings, which may span lines
-proc ocvolt::check::read_toml {file} {
-    if {![file isfile $file]} {
-        error "[shown $file] not found"
-    }
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set sections [list [list top "" [dict create]]]
-    set number 0
-    set pending ""
-    foreach line $lines {
-        incr number
-        # a comment ends the line, outside a string
-        regsub {^((?:[^"#]|"[^"]*")*)#.*$} $line {\1} line
-        if {$pending ne ""} {
-            append pending " " [string trim $line]
-        } else {
-            set line [string trim $line]
-            if {$line eq ""} continue
-            if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]$} $line -> name]} {
-                lappend sections [list table $name [dict create]]
-                continue
-            }
-            if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]$} $line -> name]} {
-                lappend sections [list section $name [dict create]]
-                continue
-            }
-            set pending $line
-        }
-        # an array is read once its brackets close outside its strings
-        set bare [regsub -all {"[^"]*"} $pending {""}]
-        if {[regexp -all {\[} $bare] > [regexp -all {\]} $bare]} continue
-        set statement $pending
-        set pending ""
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $statement -> key value]} {
-            error "[shown $file] line $number: cannot read \"$statement\""
-        }
-        set value [string trim $value]
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            set value $text
-        } elseif {[regexp {^([-+0-9.eE]+|true|false)$} $value -> text]} {
-            set value $text
-        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
-            set value {}
-            foreach item [split $items ,] {
-                set item [string trim $item]
-                if {$item eq ""} continue
-                if {![regexp {^"([^"]*)"$} $item -> text]} {
-                    error "[shown $file] line $number: cannot read the array item $item"
-                }
-                lappend value $text
-            }
-        } else {
-            error "[shown $file] line $number: cannot read the value of $key"
-        }
-        set last [lindex $sections end]
-        lset sections end 2 [dict replace [lindex $last 2] $key $value]
-    }
-    if {$pending ne ""} {
-        error "[shown $file] ends inside an array"
-    }
-    return $sections
 }
 
 # the committed list of corners where the kit flavour is left out: corner -> {median entries run}
@@ -220,7 +159,7 @@ proc ocvolt::check::kit_left_out {file} {
 # name the corner, so that the reference check compares something wherever the kit is judged
 proc ocvolt::check::kit_configuration {file listed} {
     set name [file rootname [file tail $file]]
-    set sections [read_toml $file]
+    set sections [ocvolt::corners::read_toml $file]
     if {[catch {ocvolt::build::get $name} definition]} {
         error "[shown $file] is not the configuration of a build: $definition"
     }
@@ -230,7 +169,7 @@ proc ocvolt::check::kit_configuration {file listed} {
         error "[shown $file] does not include $include"
     }
     set limit ""
-    foreach section [read_toml [ocvolt::path $include]] {
+    foreach section [ocvolt::corners::read_toml [ocvolt::path $include]] {
         lassign $section type title values
         if {$type eq "section" && $title eq "limits" && [dict exists $values reference_extracted_pct]} {
             set limit [dict get $values reference_extracted_pct]
@@ -309,6 +248,7 @@ proc ocvolt::check::pending {args} {
     set rows {}
     set failures {}
     if {[catch {kit_left_out [dict get $settings -kit]} listed]} {
+        set listed [unrooted $listed]
         lappend failures $listed
         lappend rows [list [shown [dict get $settings -kit]] {} $listed]
         set listed [dict create]
@@ -316,7 +256,7 @@ proc ocvolt::check::pending {args} {
     set configurations [list release {*}[dict keys $ocvolt::build::builds]]
     foreach configuration [dict get $settings -configurations] {
         if {[catch {kit_configuration $configuration $listed} problems]} {
-            set problems [list $problems]
+            set problems [list [unrooted $problems]]
         }
         foreach problem $problems {
             lappend failures "[shown $configuration]: $problem"

@@ -5,11 +5,6 @@ package require ocvolt::netlist
 package require ocvolt::checkleakage
 package require ocvolt::build
 
-# a message with the paths under the root made relative to it
-proc ocvolt::check::unrooted {message} {
-    return [string map [list [file normalize [ocvolt::path]]/ "" [ocvolt::path]/ ""] $message]
-}
-
 # a claim or build recipe of a cell, read in full: the message of the first fault is raised
 proc ocvolt::check::recipe {path} {
     if {![file isfile $path]} {

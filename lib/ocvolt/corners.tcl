@@ -86,39 +86,84 @@ proc ocvolt::corners::points {} {
     return $points
 }
 
+# the sections of a signoff configuration or limits file, in order, each {section name keys}, where a
+# value is a string, a number, true or false, or an array of strings, which may span lines
+proc ocvolt::corners::read_toml {file} {
+    if {![file isfile $file]} {
+        ocvolt::fail "$file not found"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set sections [list [list top "" [dict create]]]
+    set number 0
+    set pending ""
+    foreach line $lines {
+        incr number
+        # a comment ends the line, outside a string
+        regsub {^((?:[^"#]|"[^"]*")*)#.*$} $line {\1} line
+        if {$pending ne ""} {
+            append pending " " [string trim $line]
+        } else {
+            set line [string trim $line]
+            if {$line eq ""} continue
+            if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]$} $line -> name]} {
+                lappend sections [list table $name [dict create]]
+                continue
+            }
+            if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]$} $line -> name]} {
+                lappend sections [list section $name [dict create]]
+                continue
+            }
+            set pending $line
+        }
+        # an array is read once its brackets close outside its strings
+        set bare [regsub -all {"[^"]*"} $pending {""}]
+        if {[regexp -all {\[} $bare] > [regexp -all {\]} $bare]} continue
+        set statement $pending
+        set pending ""
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $statement -> key value]} {
+            ocvolt::fail "$file line $number: cannot read \"$statement\""
+        }
+        set value [string trim $value]
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            set value $text
+        } elseif {[regexp {^([-+0-9.eE]+|true|false)$} $value -> text]} {
+            set value $text
+        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
+            set value {}
+            foreach item [split $items ,] {
+                set item [string trim $item]
+                if {$item eq ""} continue
+                if {![regexp {^"([^"]*)"$} $item -> text]} {
+                    ocvolt::fail "$file line $number: cannot read the array item $item"
+                }
+                lappend value $text
+            }
+        } else {
+            ocvolt::fail "$file line $number: cannot read the value of $key"
+        }
+        set last [lindex $sections end]
+        lset sections end 2 [dict replace [lindex $last 2] $key $value]
+    }
+    if {$pending ne ""} {
+        ocvolt::fail "$file ends inside an array"
+    }
+    return $sections
+}
+
 proc ocvolt::corners::read_limits {file} {
     if {![file isfile $file]} {
         ocvolt::fail "limits file $file not found"
     }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set kit ""
     set corners {}
-    set section ""
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]$} $line -> section]} {
-            if {$section eq "corner"} {
-                lappend corners [dict create]
-            }
-            continue
-        }
-        if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]$} $line -> section]} continue
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*("[^"]*"|[-+0-9.eE]+|true|false)\s*(#.*)?$} $line -> key value]} {
-            ocvolt::fail "$file line $number: cannot read \"$line\""
-        }
-        set value [string trim $value \"]
-        if {$section eq "" && $key eq "kit"} {
-            set kit $value
-        } elseif {$section eq "corner"} {
-            set last [lindex $corners end]
-            dict set last $key $value
-            lset corners end $last
+    foreach section [read_toml $file] {
+        lassign $section type name values
+        if {$type eq "top" && [dict exists $values kit]} {
+            set kit [dict get $values kit]
+        } elseif {$type eq "table" && $name eq "corner"} {
+            lappend corners $values
         }
     }
     return [dict create kit $kit corners $corners]
