@@ -70,11 +70,9 @@ kit-medians:
 			|| { echo "kit-medians: no kit median at $$corner"; status=1; }; \
 	done; exit $$status
 
-# the grid of every cell described under cells/, refined again from the kit's index
-GRID_CELLS = $(basename $(notdir $(wildcard cells/*.tcl)))
-
+# the grids of the cells of every build, refined again from the kit's index
 grids:
-	$(OCVOLT) characterise -regrid $(GRID_CELLS)
+	$(OCVOLT) characterise -regrid
 
 # the committed claims of the variants, renewed from the corners build
 claims:

@@ -26,7 +26,7 @@ Each table point is two transients, one for each input edge. Each starts from th
 
 An edge is accepted when its delay and slew were measured and its output sat within 2% of the swing of the starting rail at the ramp's start and of the final rail at the window's end. Otherwise it is run once more with a window four times as long. An edge that still fails has no value, its tables are not written, and the cell is left out of that library. The integration method is trapezoidal with ``reltol=1e-4`` and ``trtol=1``.
 
-The charge of an edge is integrated from the start of the input ramp to the later of the ramp's end and five output slews past the output's threshold. Energy is the charge drawn from VPWR and VPB over that time times the supply, less the leakage of the state after the edge (from its own operating point) over the same time, less the load's C V\ :sup:`2` on an output rise. Pin capacitance is the charge drawn from the input source over the same time divided by the swing, rise and fall apart, at the grid's centre point. The integral runs to the ramp's end at least, because a slow ramp into a fast output still charges the input and the first stage after the output has settled (design review DR-24).
+The charge of an edge is integrated from the start of the input ramp to the later of the ramp's end and five output slews past the output's threshold. Energy is the charge drawn from VPWR and VPB over that time times the supply, less the leakage of the state after the edge (from its own operating point) over the same time, less the load's C V\ :sup:`2` on an output rise. Pin capacitance is the charge drawn from the input source over the same time divided by the swing, rise and fall apart, at the centre point of the grid of the pin's first arc. The integral runs to the ramp's end at least, because a slow ramp into a fast output still charges the input and the first stage after the output has settled (design review DR-24).
 
 Leakage
 -------
@@ -36,29 +36,33 @@ Each input vector is a DC operating point with ``gmin=1e-15`` and ``abstol=1e-16
 Grid
 ----
 
-The grid starts from the kit's index of the cell and is refined in every flavour whose library can hold the cell (the kit cell, its twin, and the variant whose device flavours the committed claim under ``variants/`` gives) at every corner of the written libraries (tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95). The points judged are the midpoint of every interval along each axis on the first, middle and last rows and columns, and the centre of every cell that touches one of those rows or columns, the last cell of both axes among them. A centre is judged against the bilinear interpolation of its four corners, because at a centre the errors of both axes add. An index point is added wherever a judged point of a delay or slew table misses its interpolation by more than 2.5% and 1 ps. The tables are judged as the Liberty writer writes them, with the side state written at each point and edge (see Side states) and that state's transition. A midpoint adds its own axis's value, and a centre adds the values of both axes. Midpoints are rounded to six digits, as the Liberty index is written.
+Each arc (a pin pair, both senses of a non-unate arc together) has a grid of its own at each corner, and the three flavours share it. The grid starts from the index of that arc's table in the kit's Liberty of that corner (ss_n40C_1v28's slews reach 5 ns, tt_025C_1v80's and ff_100C_1v95's 1.5 ns, and the loads follow each output's drive), and the two added supplies take ss_n40C_1v28's. It is refined in every flavour whose library can hold the cell (the kit cell, its twin, and the variant whose device flavours the committed claim under ``variants/`` gives) at every corner of the written libraries (tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95), and an index value that any flavour needs is added to the grid of all three. The variant's acceptance therefore compares the kit cell and the variant at the same points (design review R4-1). One grid for a whole cell took the union of every table's needs, and a study outside the project of the c516817 build's results found that grids per arc need about 40% of the 78,828 points written with one grid a cell.
 
-Refinement runs in passes. Each pass simulates the judged points of the whole grid, and the next pass judges the grid with the points that the last one added, for at most three passes. A table that still misses after the third pass is recorded in the grid file with its error, and its cell is left out of that flavour's library at that corner with the error given as the reason.
+The points judged are the midpoint of every interval along each axis on the first, middle and last rows and columns, and the centre of every cell that touches one of those rows or columns, the last cell of both axes among them. A centre is judged against the bilinear interpolation of its four corners, because at a centre the errors of both axes add. An index value is added wherever a judged point of a delay or transition table misses its interpolation by more than 2.5% and 1 ps. The tables judged are the tables as written (see Side states), computed by the same procedure as the Liberty writer's. A midpoint adds its own axis's value. A centre adds the axis whose own midpoints in that cell carry the larger part of its error, the mean of the judged midpoints' signed errors on each axis, and where one axis's midpoints were not judged its part is the centre's error less the other's. A tie goes to the slew axis. Adding both axes for every centre miss put 35 of the 65 load values of the c516817 grids there for nothing. Midpoints are rounded to six digits, as the Liberty index is written, and points are keyed in the results by their slew and load to six digits.
 
-The refined grid is committed as ``cells/grids/CELL.tcl``, with its generator named in its first line, and used for every flavour and operating point. It records each pass's index and the keys of its sessions, the worst judged point of the last pass, and any miss left. ``ocvolt check grids`` computes the keys of each pass again without simulating, and fails when one differs or when the first pass did not start from the kit's index. ``make grids`` refines the grid of every cell under ``cells/`` again from the kit's index, and each file is replaced only when its refinement is done. The grids are judged at the sample corners only, and the release must judge them at each of its operating points before it writes a library (design review DR-30). A cell without a grid file is refined before its first characterisation, without the variant if it has no claim yet, so a cell's grid must be refined again once its first claim is committed.
+Refinement runs in passes, at most five. Each pass judges every arc's grid whole and simulates only the points that no earlier pass simulated in that flavour, at that corner and on that arc, and the next pass judges the grid with the values that the last one added. A table that still misses after the fifth pass is recorded in the grid file with its error, and its cell is left out of that flavour's library at that corner with the error given as the reason.
+
+The grids of a cell are committed as ``cells/grids/CELL.tcl``, every corner in one file, with its generator named in its first line. It records each pass's grids and the keys of its sessions, the worst judged point of the last pass, any miss left, the screens, and a digest of the code that refines the grids, judges the tables and writes them, with its limits. Procedure bodies are hashed with their argument defaults and without their comment lines. ``ocvolt check grids`` computes the keys of each pass again without simulating, from the pass's grids and the points of the passes before it, and fails when one differs, when the first pass did not start from the kit's index, when a pass holds an index value that is not a midpoint of the pass before, when misses are recorded after fewer than five passes, when the digest is not that of the code it runs, or when a cell of a build has no grid. Grids are compared by value. ``make grids`` refines the grids of the cells of every build again from the kit's index, and each file is replaced only when its refinement is done. The grids are judged at the sample corners only, and the release must judge them at each of its operating points before it writes a library (design review DR-30). A cell without a grid file is refined before its first characterisation, without the variant if it has no claim yet, so a cell's grid must be refined again once its first claim is committed.
+
+Every flavour's netlist is simulated under one subcircuit name, ``ocvolt_cell``, and the deck's title names the cell and the purpose but not the flavour, so two flavours whose device models are equal (the variants of a222oi_1 and buf_1 equal their twins) give one deck and one key, and one session serves both libraries.
 
 Side states
 -----------
 
-An arc with one sensitising side state (every arc of inv_1, buf_1, nand2_1 and nor3_1) is run in that state. An arc with more (a222oi_1 has nine for each pin) is screened first. Every state is simulated at the five screening points of each operating point, which are the four corners and the centre of the kit's index of the cell. The kit's index is used, not the refined grid, so that the refinement and the characterisation screen with the same decks and share their results in the cache. The full grid is then run in these states:
+An arc with one sensitising side state (every arc of inv_1, buf_1, nand2_1 and nor3_1) is run in that state. An arc with more (a222oi_1 has nine for each pin) is screened first. Every state is simulated at the five screening points of each operating point, which are the four corners and the centre of the kit's index of that arc at that corner. The kit's index is used, not the refined grid, so that the refinement and the characterisation screen with the same decks and share their results in the cache. The full grid is then run in these states:
 
-- the slowest states, which are the fewest states such that at every screening point and edge one of them lies within 0.5% of the slowest delay there, chosen greedily, the state near the slowest at the most points first;
+- the slowest states, which are the fewest states such that at every screening point and edge one of them lies within 0.5% of the greatest delay there and one within 0.5% of the greatest transition, chosen greedily, the state near the greatest at the most places first;
 - for each edge the fastest state, which is the one whose delay summed over the five points of every operating point of the run is least, or among the states within 0.5% of that sum one already chosen.
 
 A tie goes to the state listed first, in the order of the side inputs' binary count. The 0.5% is there because below it the order of the states follows the simulator's noise and the time step. On a222oi_1 the C1 and C2 fall delays of all nine states lie within 0.03% to 0.26% of each other, and without the tolerance the set of states changed with the time step and took up to 22 series a flavour and operating point. The fastest states are picked once for all operating points of a run, so that the libraries of a cell hold the same timing groups at every operating point (OpenSTA warns when the groups of a cell differ between the libraries of its corners), and the slowest states at each operating point apart.
 
-The table without ``when`` holds, for each edge, one state through the table: the state run that lies within 0.5% of the slowest at the most points. Where another state is slower than it by more than 0.5%, that point takes the slowest state. Each point's transition is that of the state whose delay is written, and its energy is the mean over the states run, because a power table without ``when`` stands for every state and the slowest rising and falling states can differ. Written with the slowest states' energies, the rise and fall energies of lvt a222oi_1 from A1 at tt_025C_1v80 summed to 41.25 fJ at 10 ps and 0.5 fF, where ``signoff`` simulated 24.21 to 30.43 fJ over the nine states. Taking the slowest state at every point made the transition tables jump wherever two states' delays crossed within noise while their transitions differed, and the fall_transition tables of lvt a222oi_1 at ff_100C_1v95 then missed their interpolation between points by up to 8.3% (21.8 ps) after three passes of refinement. Each fastest state is written again as a timing group of its own under its full ``when`` (the side inputs only, as ``A2&!B1&!B2&!C1&!C2`` for A1 of a222oi_1) with the matching ``sdf_cond``, and these groups are written before the one without ``when``. OpenSTA takes the least delay of the groups of an arc on a minimum path and the greatest on a maximum path, so without these groups hold analysis would use the slowest state (design review R2-1). OpenSTA writes one SDF IOPATH for every group and, reading it back, annotates an IOPATH without COND to every arc of the pin pair, so without ``sdf_cond``, or with the table without ``when`` written first, the fastest state's delay is lost on a read-back. A fastest state's group has no internal power, because OpenSTA averages the internal power groups of a pin pair. An arc with one sensitising state gets no such group, since it would repeat the table without ``when``. Pin capacitance is read at the grid's centre in the first state run.
+The table without ``when`` holds, at each point and in each of its four timing tables apart, the greatest value over the states run: the longest delay and the longest transition, which can come from different states. An STA tool takes that group for every state of the arc, and OpenSTA merges the slews at a pin by taking the greatest. Its energy is the mean over the states run (the slowest and the fastest of each edge), which is not the mean over every sensitising state. Choosing the states by delay alone missed transitions: at ss_n40C_1v28 all nine states' fall delays of B1 and B2 of a222oi_1 lie within 0.5% of each other at the screening points, the screen ran one state, and its fall_transition tables lay 10 to 11 ps below the slowest state's. Writing one state through the table, the state nearest the slowest at most points, made the transition tables jump with no width where another state's delay overtook it by a few ps while its transition was 35 to 43 ps shorter (lvt and mvt a222oi_1 at ff_100C_1v95), and no refinement could close that. Each fastest state is written again as a timing group of its own under its full ``when`` (the side inputs only, as ``A2&!B1&!B2&!C1&!C2`` for A1 of a222oi_1) with the matching ``sdf_cond``, and these groups are written before the one without ``when``. OpenSTA takes the least delay of the groups of an arc on a minimum path and the greatest on a maximum path, so without these groups hold analysis would use the slowest state (design review R2-1). OpenSTA writes one SDF IOPATH for every group and, reading it back, annotates an IOPATH without COND to every arc of the pin pair, so without ``sdf_cond``, or with the table without ``when`` written first, the fastest state's delay is lost on a read-back. A fastest state's group has no internal power, because OpenSTA averages the internal power groups of a pin pair. An arc with one sensitising state gets no such group, since it would repeat the table without ``when``. Pin capacitance is read at the centre of the grid of the pin's first arc, in the first state run.
 
 An arc whose screen has a point without a value is run in every state and its cell is left out at that operating point with the reason, and no other cell is affected.
 
 Within a session the states of an arc are run point by point, each state in turn, so that every state after the first starts from the delay and slew that the state before it gave at the same point. Run state by state, nearly every screening point needed a first-estimate transient, and a screening session of a222oi_1 took 205 CPU s against 59 CPU s this way (tt_025C_1v80, kit flavour). For a cell with one state an arc the order and the decks are the same as before.
 
-The screen of each flavour and operating point is recorded in the results (``side_states``: the states run, the slowest and the fastest, by their ``when``), and a grid file records the screen that its refinement used, with the keys of the screening sessions, which ``ocvolt check grids`` computes again. A screen also records a digest of the code and the 0.5% tolerance that pick the states from its delays, because the keys cover the decks and not that rule. ``ocvolt characterise`` takes a flavour's screen from the grid file, without running it, where the keys of the screening sessions it would write at the grid's corners are the recorded ones, every corner of its run is one of the grid's and the digest is that of the code it runs. A run at fewer corners than the grid's (the sample-tt build at tt_025C_1v80) therefore takes the fastest states that the three corners chose together, and its libraries hold the same timing groups as those of the corners build. ``ocvolt check grids`` fails on a screen recorded under another digest. The refinement judges the table without ``when`` and each fastest state's group, each as its own series.
+The screen of each flavour and operating point is recorded in the results (``side_states``: the states run, the slowest and the fastest, by their ``when``), and a grid file records the screen that its refinement used, with the keys of the screening sessions, which ``ocvolt check grids`` computes again. A screen also records a digest of the code and the 0.5% tolerance that pick the states from its delays and transitions, and of the screen itself, because the keys cover the decks and not that rule. ``ocvolt characterise`` takes a flavour's screen from the grid file, without running it, where the keys of the screening sessions it would write at the grid's corners are the recorded ones, every corner of its run is one of the grid's and the digest is that of the code it runs. A run at fewer corners than the grid's (the sample-tt build at tt_025C_1v80) therefore takes the fastest states that the three corners chose together, and its libraries hold the same timing groups as those of the corners build. ``ocvolt check grids`` fails on a screen recorded under another digest. The refinement judges the table without ``when`` and each fastest state's group, each as its own series.
 
 Non-unate arcs
 --------------
@@ -77,14 +81,14 @@ The tables are those of an unloaded other output. A load on COUT shortens B to S
 Variants
 --------
 
-``ocvolt variants`` writes the twin (every device on the fastest flavour with a model bin at its size) and, for each device that has a faster flavour, a netlist with that device alone moved. All of them, with the kit cell, are run at the five screening points (the four corners and the centre of the refined grid) at tt_025C_1v80 and ss_n40C_1v10, in the side states that the kit cell's screen at those two corners finds slowest somewhere. The fastest states are left out there, because a device is judged by the worst edge. A device sets a worst edge when, at some screening point, moving it shortens that arc's worst-edge delay by at least 0.5% and by a larger fraction than it shortens the other edge. Those devices take the fast flavour in the variant, and all others keep the kit's.
+``ocvolt variants`` writes the twin (every device on the fastest flavour with a model bin at its size) and, for each device that has a faster flavour, a netlist with that device alone moved. All of them, with the kit cell, are run at the five screening points of each arc (the four corners and the centre of the kit's index at that corner) at tt_025C_1v80 and ss_n40C_1v10, in the side states that the kit cell's screen at those two corners finds slowest somewhere. The fastest states are left out there, because a device is judged by the worst edge. A device sets a worst edge when, at some screening point, moving it shortens that arc's worst-edge delay by at least 0.5% and by a larger fraction than it shortens the other edge. Those devices take the fast flavour in the variant, and all others keep the kit's.
 
-The variant is accepted when, for every arc and at every table point of every operating point of the run, the larger of its rise and fall delay is at most 1% above the kit cell's. A rejected variant gives back its fast devices one at a time, the one whose move helped least first. Each candidate is judged at the screening points and at the points that failed, and only a candidate that holds there is characterised at every point of the run. A cell whose last candidate still fails is rejected and left out of the mvt library. The claim (``variants/CELL.tcl``) holds each device's kit, twin and variant flavour, the screening figures, the acceptance figures, the variant's mean leakage at each corner and its leakage in every state at ff_100C_1v95.
+The variant is accepted when, for every arc and at every table point of every operating point of the run, the larger of its rise and fall delay is at most 1% above the kit cell's. A rejected variant gives back its fast devices one at a time, the one whose move helped least first. Each candidate is judged at the screening points and at the points that failed, each failed point in the states that the kit cell's table there was written from, and only a candidate that holds there is characterised at every point of the run. Points are matched by their slew and load, and the step fails where the kit cell and the variant do not have the same points. A cell whose last candidate still fails is rejected and left out of the mvt library. The claim (``variants/CELL.tcl``) holds each device's kit, twin and variant flavour, the screening figures, the acceptance figures, the variant's mean leakage at each corner and its leakage in every state at ff_100C_1v95.
 
 Liberty limits
 --------------
 
-Each output pin carries ``max_capacitance``, the largest load of its cell's grid, and every pin carries ``max_transition``, the largest input slew of the grid, so that OpenSTA reports a load or a slew past the tables instead of extrapolating without a word. Note that OpenSTA 3.1.0's ``report_check_types -max_capacitance -violators`` printed no row for loads of 0.0521 to 0.0529 pF against a limit of 0.052 pF, while the report without ``-violators`` gave them as violated (test liberty-7.3 reads that report).
+Every table carries its own ``index_1`` and ``index_2``, as the kit's Liberty does, with one template of each kind a table size. Each output pin carries ``max_capacitance``, the largest load that every one of its tables reaches, and every pin carries ``max_transition``, the largest slew that every table related to it (an input) or of it (an output) reaches, so that OpenSTA reports a load or a slew past the tables instead of extrapolating without a word. Note that OpenSTA 3.1.0's ``report_check_types -max_capacitance -violators`` printed no row for loads of 0.0521 to 0.0529 pF against a limit of 0.052 pF, while the report without ``-violators`` gave them as violated (test liberty-7.3 reads that report).
 
 Parts not built yet
 -------------------

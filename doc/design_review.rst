@@ -477,8 +477,8 @@ The fourth review read the plan after its grid, side-state table, cache, budget 
    * - R4-1
      - Grids refined apart for each flavour leave the variant's acceptance without common points. nor3_1 C to Y fall at ff_100C_1v95 gains slew and load values in the last interval of the lvt and mvt grids and none in the kit's, so step 4 has no kit value at those points, and interpolating the kit table carries the refinement's own 2.5% or 1 ps.
      - High
-     - One grid for each arc at each corner, shared by the three flavours as the union of their refinements.
-     - Not built yet. The grids are still one a cell, shared by every flavour and corner, so the variant step and ``ocvolt check variants`` compare the kit cell and the variant at the same points; the grids per arc come with their own test of this case.
+     - One grid for each arc at each corner, shared by the three flavours as the union of their refinements. The variant step and ``ocvolt check variants`` key every point by its slew and load, and fail where the variant lacks a point that the kit cell has.
+     - Tests refine-shared-grid (an lvt-only centre miss adds its slew to the grid of that corner and arc, and the next plan judges it in the kit, lvt and mvt flavours), refine-shared-judge (kit and mvt results on that grid are judged at the same keys, and an mvt result without the added slew fails), variants-judge-lacks-point in ``tests/variants.test`` and checkvariants-other-grid in ``tests/checkvariants.test``.
    * - R4-2
      - The larger cells at tt do not fit 100 CPU minutes as planned. From the c516817 figures, fa_1 at 0.45 CPU s a point over 18 series in three flavours takes about 75 CPU minutes, and a sample of every cell about 140 to 160 CPU minutes, 70 to 80 minutes on two cores.
      - High
@@ -575,3 +575,143 @@ A reader who had no part in the change read its whole diff, the plan's budget, s
      - The texts are corrected, ``make grids`` no longer extracts into a build, and ``make kit-medians`` fails where a corner of the committed list has no median in its report.
      - ``make kit-medians`` on the corners build, which printed the three medians.
 
+
+Review of the grids per arc
+---------------------------
+
+The findings below led to the grids per arc at each corner, the tables without ``when`` written as the worst case, and one simulation per netlist. Each was measured outside the project or read from the code, and each is covered by the test or run given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-72
+     - One grid for a whole cell takes the union of every table's needs. ``make grids`` took 27,045 CPU s for six cells at three corners, too long to refine again after a deck change on two cores, and a study outside the project of the c516817 build's 78,828 written points found that grids per arc would need about 40% of them. Each pass also simulated again every point that an earlier pass had simulated.
+     - High
+     - A grid for each arc at each corner, starting from the kit's index of that corner's shipped table, shared by the three flavours. A pass simulates only the points that no earlier pass simulated in that flavour, at that corner and on that arc.
+     - Tests refine-plan-done (a second pass given the first's points simulates 30 points, against 249 without them), refine-plan-nothing-new and refine-kit-start in ``tests/refine.test``, check-grids-done-again in ``tests/check.test``. ``make grids`` took 8,005 CPU s for the six cells (doc/results.rst, Grids).
+   * - DR-73
+     - A centre miss added both axes, and 35 of the 65 load values added in the c516817 grids came only from a centre miss, where the slew axis alone carried the error.
+     - Medium
+     - A centre adds the axis whose own midpoints in its cell carry the larger part of its error; where one axis's midpoints were not judged, its part is the centre's error less the other's.
+     - Tests refine-centre-slew, refine-centre-load, refine-centre-misses-alone, refine-centre-one-axis-judged, refine-centre-axis-absent, refine-centre-past and refine-centre-just-inside in ``tests/refine.test``.
+   * - DR-74
+     - The table without ``when`` held one state through the table, with that state's transition. In lvt and mvt a222oi_1 at ff_100C_1v95, state 0 overtakes the held state's cell_fall by 0.1 to 6 ps near 1.3 to 1.5 ns and 3 to 9 fF while its fall_transition is 35 to 43 ps shorter, so the written transition jumped by up to 42 ps with no width, and refining to 50 ps and 0.5 fF still left 7.97% (measured outside the project).
+     - High
+     - At each point and in each of its four timing tables apart, the table without ``when`` holds the greatest value over the states run, as OpenSTA merges slews at a pin by taking the greatest.
+     - Tests sidestates-worst-tables and -reversed (a slower-delay state with the shorter transition, each edge apart, in both orders of the states), sidestates-written, -reversed, -bad-edge and -no-figure in ``tests/sidestates.test``. ``make grids`` refined a222oi_1 with no miss left, and ``make corners`` writes lvt and mvt a222oi_1 at ff_100C_1v95.
+   * - DR-75
+     - The screen chose states by delay only. At ss_n40C_1v28 all nine states' fall delays of B1 and B2 of a222oi_1 lie within 0.5% at the screening points, so one state was run while the states' transitions differ by 10 ps, and the fall_transition tables without ``when`` lay 10.0 to 11.1 ps (up to 15.6%) below the slowest state's (a draw outside the project, seed 20261221).
+     - High
+     - The slowest states are the fewest such that at every screening point and edge one lies within 0.5% of the greatest delay and one within 0.5% of the greatest transition.
+     - Tests sidestates-pick-transition (in both orders of the states), sidestates-pick-transition-limit (0.4% against 0.6%) and sidestates-selection-transition in ``tests/sidestates.test``, and ``signoff run signoff/corners.toml`` at ss_n40C_1v28.
+   * - DR-76
+     - The refinement chose the held state by counting over its judged points (index points, midpoints and centres), while the writer counted over the index points only, so a probe case judged 70 ps where 40 ps was written at the same index point.
+     - Medium
+     - The refinement and the writer take their tables from one procedure, ``ocvolt::characterise::written``, which needs no count.
+     - Test refine-probe-writer in ``tests/refine.test`` (the refinement's values and the written tables agree at all 36 index-point values of a two-state case whose states tie within 0.5% on one row).
+   * - DR-77
+     - mvt a222oi_1 has the same devices as lvt a222oi_1, but its decks were simulated apart, because the deck's title and the netlist's subcircuit carried the flavour's name.
+     - Low
+     - Every flavour's netlist is simulated under the subcircuit name ``ocvolt_cell``, and the title names the cell, the process and the purpose.
+     - Tests characterise-fixed-subcircuit and characterise-equal-models in ``tests/characterise.test`` and refine-equal-models in ``tests/refine.test``. The refinement screened 18 flavour and process requests of a222oi_1 and mux2i_2 in 15 sessions.
+   * - DR-78
+     - ``make grids`` refined every cell described under ``cells/``, fa_1 among them, after which ``ocvolt check grids`` failed on a fresh clone, and a cell of a build without a grid file was not checked.
+     - Medium
+     - ``make grids`` refines the cells of every build, and ``ocvolt check grids`` fails on a cell of a build without a grid.
+     - Tests check-grids-build-cells, check-grids-none and check-grids-missing in ``tests/check.test``.
+   * - DR-79
+     - The keys of a grid's sessions cover the decks and not the code that reads their results, so a change to the rule that judges or writes the tables, or to the screen, left a committed grid looking current.
+     - Medium
+     - A grid records a digest of the code that judges and writes the tables and of its limits, and each screen a digest of the screen and the code that picks its states. Procedure bodies are hashed without their comment lines.
+     - Tests check-grids-screened-rule, check-grids-screened-key, check-grids-screened-flavour, check-grids-screened-screen-rule and check-grids-no-rule in ``tests/check.test``.
+   * - DR-80
+     - The pick took its screening points from the state listed first, so a point that only a later state had was never judged, and a point missing from the first state passed without a word.
+     - Low
+     - The pick takes its points from every state, and a state without a point fails.
+     - Test sidestates-pick-absent-first in ``tests/sidestates.test``.
+   * - DR-81
+     - With the grid of each arc starting from the kit's index of its own corner, inv_1 at ff_100C_1v95 still missed after three passes (kit A to Y cell_fall 4.39%, 1.01 ps, and lvt 3.51%, 1.21 ps), because the ff index starts from larger loads than the tt index that every corner used before.
+     - Medium
+     - Refinement runs at most five passes, a limit by count. Every grid met the rule after four.
+     - ``make grids`` (doc/results.rst, Grids).
+
+Review of the grids per arc, by a reviewer with no part in the change
+----------------------------------------------------------------------
+
+A reviewer who had no part in the change read the issue, the architecture's Characterisation section, the new sidestates, refine and characterise code in full and the diffs of the check, corners, deck, liberty, variants and checkvariants code, and probed the library in tclsh without ngspice. It did not recompute the pass keys of the committed grids, which needs ngspice's version lines, and read only the names of most tests. It found twelve faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-82
+     - The candidate step of the variant's restore loop built its failed points with ``dict lappend`` under two keys, and the deck writer failed on them before any simulation. ``make corners`` stopped there on nor3_1's first candidate.
+     - High
+     - The failed points are built by corner and by arc and state.
+     - Test variants-candidate-failed-points in ``tests/variants.test``, and ``make corners``, whose restore loop gave back X3, X2 and X5 of nor3_1 and X15 and X5 of mux2i_2.
+   * - DR-83
+     - A failed point of a candidate ran in the states that the screen chose at the screening corners, while the kit value it was compared with came from the states run at the failed point's corner (kit a222oi_1 A2 runs four states at ff_100C_1v95 and three at tt_025C_1v80), which could reject a candidate that holds.
+     - Medium
+     - A failed point runs in the states that the kit cell's table at that corner was written from, which its results record.
+     - Tests variants-candidate-failed-points (the ff job holds the two failed points in the kit's three states there and nothing else) and variants-simulated-states, -other-arc, -none, -no-arc and -missing in ``tests/variants.test``.
+   * - DR-84
+     - The fastest state of each edge is chosen by least summed delay only. Three states with fall delay and transition of 60 and 80 ps, 40 and 80 ps, and 50 and 40 ps give the second, so the least fall slew that a minimum path sees is 80 ps where the third state gives 40 ps.
+     - Medium
+     - None in this change. Covering the least transition needs a further timing group wherever it comes from another state than the least delay, which changes the screens of a222oi_1 and mux2i_2 and the sessions of every build, and the pending list can take no new row. The case stands here until the fastest groups are chosen by transition as well.
+     - The case above, reasoned from ``ocvolt::sidestates::pick``.
+   * - DR-85
+     - The 0.5% tolerance of the screen has no absolute floor, so near a delay of 2 ps a difference of 0.02 ps adds a state, and the set of states can change with the simulator's noise where ff delays cross zero at slow slews.
+     - Medium
+     - None. A floor of 1 ps would let the table without ``when`` lie up to 1 ps below a state that was not run, while an extra state costs time only, because the table holds the greatest value over the states run.
+     - None needed.
+   * - DR-86
+     - The grid's rule digest covered the judging code but not the refinement's own loop (the union over flavours, the stop rule) or the writer's choice of states, it ignored argument defaults, and ``ocvolt check grids`` did not check that a pass adds only midpoints of the pass before, or that a grid with misses ran every pass.
+     - Medium
+     - The digest covers the refinement's loop, its plan, the judged points, the additions and the writer (``written``, ``arc_tables``, ``simulated`` and ``assemble``) with their argument defaults. The check fails on a pass that holds a value that is not a midpoint of the pass before, and on misses recorded after fewer passes than the refinement runs. A recorded selection is still taken on its keys and digests, because a fresh clone has no screening results to derive it from again.
+     - Tests check-grids-misses-short, -misses-all-passes, -short-no-misses, check-midpoints-added, -digits, -dropped, -corner and -arc, check-grids-not-midpoint-750ps, -sixth-digit and -quarter, check-digest-default and check-digest-comment in ``tests/check.test``.
+   * - DR-87
+     - The energy of the table without ``when`` is the mean over the states that the screen ran, so it can differ between flavours and corners whose screens chose different states for equal figures.
+     - Low
+     - None. It is the rule as the design states it, the mean over the states run and not over every sensitising state.
+     - None needed.
+   * - DR-88
+     - At ss_n40C_1v28 the kit's index reaches 5 ns, where the step floor of a fiftieth of the ramp is 167 ps against output edges of about 0.5 ns, and the step test compares delays only.
+     - Low
+     - None in this change. ``signoff`` simulates the ss_n40C_1v28 libraries again at off-grid points and compares delays and transitions.
+     - ``signoff run signoff/corners.toml``.
+   * - DR-89
+     - The screen runs each state at five points only, so a state that is slower only between them is never run.
+     - Low
+     - None. The screen is the design's, and ``signoff`` compares the tables without ``when`` with ngspice at points of its own.
+     - ``signoff run`` on each configuration.
+   * - DR-90
+     - A derived mvt netlist that differs from the claim takes the misses that the grid recorded for the claimed mvt flavour by name.
+     - Low
+     - None needed now, because no committed grid records a miss. A derived variant that differs from its claim fails ``ocvolt check variants``.
+     - ``ocvolt check variants``.
+   * - DR-91
+     - Step 4 checked only the kit cell's points, so a variant with points that the kit cell lacks passed.
+     - Low
+     - The step fails where either has a point that the other lacks.
+     - Tests variants-judge-lacks-point and variants-judge-extra-point in ``tests/variants.test``.
+   * - DR-92
+     - The index points are simulated again in the characterisation sessions, so the refinement judges values from other sessions than those written, which differ by the first estimates of their decks.
+     - Low
+     - None. The refinement's sessions judge its own points, and the written tables are compared with ngspice by ``signoff``.
+     - ``signoff run`` on each configuration.
+   * - DR-93
+     - ``ocvolt check grids`` compared grids as strings, so corners listed in another order, or a value written with other digits, failed a current grid.
+     - Low
+     - Grids are compared by value, corner by corner and arc by arc.
+     - Tests check-grids-other-order, check-grids-other-order-corners and check-same-grids-by-value in ``tests/check.test``.

@@ -133,41 +133,103 @@ A table written under the other sense would read 670.9 ps where ngspice gives 24
 Grids
 -----
 
-The grids were refined again, because the decks changed (the step floor, the window and the first estimate of design review DR-47, DR-48 and DR-52). ``ocvolt characterise -regrid`` refined the grids of the five earlier cells and mux2i_2 from the kit's 7 x 7 index together, with the committed claims, in every flavour at the three sample corners. The runner printed 3,912 CPU s for the first pass (54 sessions), 8,636 for the second (54) and 14,497 for the third (45), of which a222oi_1 took about 1,000 to 1,140 CPU s a session of 9,400 to 10,400 points in the third.
+Each arc has its own grid at each sample corner, shared by the three flavours. ``ocvolt characterise -regrid`` (``make grids``) refined the grids of the six cells of the builds from the kit's index of each arc at each corner, with the committed claims, on 2026-12-21 on six cores. The runner printed these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Sessions
+     - Points simulated
+     - CPU
+   * - side-state screen
+     - 15
+     - 1,890
+     - 310 CPU s
+   * - pass 1
+     - 39
+     - 34,398
+     - 3,466 CPU s
+   * - pass 2
+     - 39
+     - 32,137
+     - 2,988 CPU s
+   * - pass 3
+     - 33
+     - 15,537
+     - 1,128 CPU s
+   * - pass 4
+     - 13
+     - 1,466
+     - 113 CPU s
+
+The refinement took 8,005 CPU s in all, against 27,045 CPU s for the one-grid-a-cell refinement of c516817. A pass simulates only the points that no earlier pass simulated, so the later passes are short. The screen and the passes ran 18 flavour and process requests of a222oi_1 in 15 sessions, because its variant has the devices of its twin. Every grid met the rule of 2.5% or 1 ps after four passes, with no miss left. The points counts of a pass count a session that serves two flavours twice.
+
+The index points of each grid, counted from the committed grid files, against the grid of c516817, which held one index for every arc and corner of a cell. The three flavours share each grid, so each flavour's tables hold these points.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Grid
+     - Arcs
+     - c516817 grid
+     - tt_025C_1v80, points an arc
+     - ss_n40C_1v28
+     - ff_100C_1v95
+     - All arcs and corners against c516817
      - Passes
-     - Worst judged point of the last pass
    * - nor3_1
+     - 3
      - 16 x 21
-     - 3
-     - kit A to Y fall_transition at ff_100C_1v95, 1.91% (0.76 ps)
+     - 132 to 169
+     - 77 to 84
+     - 182 to 240
+     - 1,286 against 3,024 (43%)
+     - 4
    * - inv_1
+     - 1
      - 15 x 19
-     - 3
-     - lvt A to Y cell_fall at ff_100C_1v95, 3.48% (0.74 ps)
+     - 208
+     - 143
+     - 238
+     - 589 against 855 (69%)
+     - 4
    * - buf_1
+     - 1
      - 9 x 11
-     - 2
-     - lvt A to X cell_rise at ff_100C_1v95, 2.32% (1.11 ps)
+     - 63
+     - 63
+     - 72
+     - 198 against 297 (67%)
+     - 3
    * - nand2_1
+     - 2
      - 13 x 16
+     - 143 to 169
+     - 130 to 140
+     - 154 to 169
+     - 905 against 1,248 (73%)
      - 3
-     - kit A to Y rise_transition at tt_025C_1v80, 3.08% (0.81 ps)
    * - a222oi_1
+     - 6
      - 13 x 23
-     - 3
-     - lvt C1 to Y fall_transition at ff_100C_1v95, 6.88% (20.41 ps), a miss
+     - 90 to 143
+     - 77
+     - 132 to 182
+     - 2,048 against 5,382 (38%)
+     - 4
    * - mux2i_2
-     - 13 x 17
      - 3
-     - kit A1 to Y fall_transition at ff_100C_1v95, 3.07% (0.83 ps)
+     - 13 x 17
+     - 121 to 132
+     - 77 to 91
+     - 143 to 156
+     - 1,099 against 1,989 (55%)
+     - 4
 
-The worst points of the support cells, nor3_1 and mux2i_2 lie past 2.5% but within 1 ps, so they pass the rule. a222oi_1 is left with 46 judged points that miss, all in the fall_transition tables of B1, B2, C1 and C2 to Y of the lvt and mvt flavours at ff_100C_1v95 (the two netlists have the same devices), near 1.4 ns input slew and 3.7 fF. Both flavours are left out of their ff_100C_1v95 libraries and listed in ``signoff/pending`` (design review DR-45). Test refine-lvt-nor3-ff simulates lvt nor3_1 C to Y at ff_100C_1v95 at the quarter points of the grid over its last two slew intervals and every load from 24 fF up, where a draw outside the project had found misses of 5.02% and 5.06%, and passes on the new grid.
+In all the grids hold 6,125 index points against 12,795, 48%. ss_n40C_1v28 needs the fewest points, although its index reaches 5 ns, and ff_100C_1v95 the most. The single-output cells gain least, because their one grid a cell already served a single arc.
+
+The worst judged point of each cell's last pass lies within the rule: nor3_1 lvt C to Y cell_fall at ff_100C_1v95, 3.23% (0.99 ps); inv_1 lvt A to Y cell_fall at tt_025C_1v80, 14.88% (0.99 ps) of a 6.7 ps delay; buf_1 lvt A to X cell_rise at ff_100C_1v95, 2.43% (1.19 ps); nand2_1 lvt A to Y cell_fall at ff_100C_1v95, 2.50% (3.91 ps); a222oi_1 kit C1 to Y fall_transition at ss_n40C_1v28, 2.47% (2.60 ps); mux2i_2 mvt A1 to Y cell_fall at ff_100C_1v95, 2.37% (0.96 ps). lvt and mvt a222oi_1 at ff_100C_1v95, which missed by up to 6.88% (20.4 ps) with one state through each table, meet the rule with the table without ``when`` written as the worst case (design review DR-74). Test refine-lvt-nor3-ff simulates lvt nor3_1 C to Y at ff_100C_1v95 at the quarter points of its grid over the last two slew intervals and every load from 24 fF up, and passes.
 
 Variants
 --------

@@ -83,9 +83,10 @@ proc test_cell {name} {
         arcs [ocvolt::cell::arcs {A} {Y !A}]]
 }
 
-# one session of a test cell at one operating point, run and parsed, its deck rewritten by patch if given
-proc run_session {cell netlist corner grid points leakage {patch {}}} {
-    set plan [dict create corners [list [ocvolt::corners::get $corner]] grid $grid points $points \
+# one session of a test cell at one operating point, on the {arc state} -> {slew load} points given, run
+# and parsed, its deck rewritten by patch if given
+proc run_session {cell netlist corner points leakage {patch {}}} {
+    set plan [dict create corners [list [ocvolt::corners::get $corner]] points [dict create $corner $points] \
         leakage $leakage purpose test]
     lassign [ocvolt::deck::session $cell $netlist $plan] deck modelfiles
     if {[llength $patch]} {
@@ -104,7 +105,15 @@ set grid {index_1 {2.30506e-11 1.22474e-10} index_2 {1.33517e-15 9.52062e-15}}
 # the same loads with a slowest slew of 1.5 ns, a ramp of 2.5 ns
 set slow_grid {index_1 {2.30506e-11 1.5e-9} index_2 {1.33517e-15 9.52062e-15}}
 
-set all_points {{0 0} {{0 0} {0 1} {1 0} {1 1}}}
+proc every_point {grid} {
+    return [dict create {0 0} [ocvolt::characterise::grid_points $grid]]
+}
+
+# the result key of a grid point of A to Y
+proc grid_key {corner grid row column {state 0}} {
+    return [list $corner A Y $state {*}[ocvolt::characterise::point_key \
+        [lindex [dict get $grid index_1] $row] [lindex [dict get $grid index_2] $column]]]
+}
 
 # the levels of Y and A at the end of each edge's charge window, added to the point's results
 proc window_deck {deck} {
@@ -138,9 +147,10 @@ proc point_figures {parsed key names} {
 # pin capacitance
 
 test characterise-pin-capacitance {a 2 fF capacitor on A reads 2 fF on both edges} -body {
+    set centre [grid_key tt_025C_1v80 $grid 1 1]
     set parsed [run_session [test_cell pin_capacitor] [case_netlist pin_capacitor] tt_025C_1v80 \
-        $grid {{0 0} {{1 1}}} 0]
-    set values [dict get $parsed point {tt_025C_1v80 A Y 0 1 1}]
+        [dict create {0 0} [list [lrange $centre 4 5]]] 0]
+    set values [dict get $parsed point $centre]
     dict create rise_bad [dict get $values rise_bad] fall_bad [dict get $values fall_bad] \
         cap_rise [dict get $values cap_rise] cap_fall [dict get $values cap_fall]
 } -match figures -result {rise_bad 0 fall_bad 0 cap_rise {2e-15 0.02} cap_fall {2e-15 0.02}}
@@ -148,13 +158,13 @@ test characterise-pin-capacitance {a 2 fF capacitor on A reads 2 fF on both edge
 # Ca 1 fF on A, and Cb 2 fF through a switch that is on while A is below half the supply
 proc switched_capacitance {name grid} {
     set cell [test_cell $name]
-    set parsed [run_session $cell [case_netlist $name] tt_025C_1v80 $grid $::all_points 1 window_deck]
-    set results [ocvolt::characterise::assemble $cell kit tt_025C_1v80 $grid $parsed test]
+    set parsed [run_session $cell [case_netlist $name] tt_025C_1v80 [every_point $grid] 1 window_deck]
+    set results [ocvolt::characterise::assemble $cell kit tt_025C_1v80 [list $grid] $parsed test]
     set figures [dict create missing [missing_items $results]]
     foreach edge {rise fall} {
         dict set figures cap_$edge [dict get $results capacitance A $edge]
     }
-    dict for {item value} [point_figures $parsed {tt_025C_1v80 A Y 0 1 1} {rise_input_end fall_input_end}] {
+    dict for {item value} [point_figures $parsed [grid_key tt_025C_1v80 $grid 1 1] {rise_input_end fall_input_end}] {
         dict set figures centre_$item $value
     }
     return $figures
@@ -176,10 +186,11 @@ test characterise-pin-capacitance-slow-ramp {the same cell at a 1.5 ns slew: ris
 # hold vdd^2/100k over that time, and the output rise adds 1 fF * vdd^2.
 proc crowbar_figures {point} {
     set cell [test_cell pin_capacitance_crowbar]
-    set parsed [run_session $cell [case_netlist pin_capacitance_crowbar] tt_025C_1v80 $::slow_grid \
-        $::all_points 1 window_deck]
-    set results [ocvolt::characterise::assemble $cell kit tt_025C_1v80 $::slow_grid $parsed test]
+    set parsed [run_session $cell [case_netlist pin_capacitance_crowbar] tt_025C_1v80 [every_point $::slow_grid] \
+        1 window_deck]
+    set results [ocvolt::characterise::assemble $cell kit tt_025C_1v80 [list $::slow_grid] $parsed test]
     lassign $point row column
+    set key [grid_key tt_025C_1v80 $::slow_grid $row $column]
     set figures [dict create missing [missing_items $results]]
     foreach table {rise_energy fall_energy} {
         dict set figures $table [lindex [dict get [lindex [dict get $results timing] 0] $table] $row $column]
@@ -189,11 +200,11 @@ proc crowbar_figures {point} {
             dict set figures cap_$edge [dict get $results capacitance A $edge]
         }
     } else {
-        dict for {name value} [point_figures $parsed [list tt_025C_1v80 A Y 0 $row $column] {cap_rise cap_fall}] {
+        dict for {name value} [point_figures $parsed $key {cap_rise cap_fall}] {
             dict set figures $name $value
         }
     }
-    dict for {name value} [point_figures $parsed [list tt_025C_1v80 A Y 0 $row $column] {rise_input_end fall_input_end}] {
+    dict for {name value} [point_figures $parsed $key {rise_input_end fall_input_end}] {
         dict set figures $name $value
     }
     return $figures
@@ -217,10 +228,10 @@ test characterise-crowbar-slow-ramp {crowbar cell at 1.5 ns and 9.5 fF: rise ene
 # series from Y to VPWR: VPWR delivers (C2 + load) * vdd on an output rise and C1 * vdd on a fall
 test characterise-energy-switched-inverter {rise C2*vdd^2 = 3.24 fJ, fall C1*vdd^2 = 9.72 fJ at every point, Y settled at each window's end} -body {
     set parsed [run_session [test_cell energy_inverter] [case_netlist energy_inverter] tt_025C_1v80 \
-        $grid $all_points 0 window_deck]
+        [every_point $grid] 0 window_deck]
     set figures [dict create]
     foreach point {{0 0} {0 1} {1 0} {1 1}} {
-        dict for {name value} [point_figures $parsed [list tt_025C_1v80 A Y 0 {*}$point] \
+        dict for {name value} [point_figures $parsed [grid_key tt_025C_1v80 $grid {*}$point] \
             {rise_bad fall_bad rise_energy fall_energy rise_output_end fall_output_end}] {
             dict set figures [join $point ""]/$name $value
         }
@@ -235,7 +246,7 @@ test characterise-energy-switched-inverter {rise C2*vdd^2 = 3.24 fJ, fall C1*vdd
 
 proc resistor_leakage {name} {
     set cell [test_cell $name]
-    set parsed [run_session $cell [case_netlist $name] tt_025C_1v80 $::grid {} 1]
+    set parsed [run_session $cell [case_netlist $name] tt_025C_1v80 {} 1]
     set figures [dict create]
     foreach vector [ocvolt::cell::vectors {A}] {
         set key [list tt_025C_1v80 [dict get $vector A]]
@@ -286,7 +297,7 @@ let source_junction = INSTANCE[ibs]
 test leakage-parts-junction {nfet with d, g and s on VPWR at ff_100C_1v95: junction = supply = |ibd| + |ibs|, subthreshold and gate 0} -body {
     set vdd 1.95
     set parsed [run_session [test_cell leakage_junction] [case_netlist leakage_junction] ff_100C_1v95 \
-        $grid {} 1 junction_deck]
+        {} 1 junction_deck]
     set figures [dict create]
     foreach vector [ocvolt::cell::vectors {A}] {
         set raw [dict get $parsed leakage [list ff_100C_1v95 [dict get $vector A]]]
@@ -313,7 +324,7 @@ test leakage-parts-junction {nfet with d, g and s on VPWR at ff_100C_1v95: junct
 }]]
 
 proc input_leakage {name} {
-    set parsed [run_session [test_cell $name] [case_netlist $name] tt_025C_1v80 $::grid {} 1]
+    set parsed [run_session [test_cell $name] [case_netlist $name] tt_025C_1v80 {} 1]
     set figures [dict create]
     foreach vector [ocvolt::cell::vectors {A}] {
         set raw [dict get $parsed leakage [list tt_025C_1v80 [dict get $vector A]]]
@@ -362,8 +373,7 @@ proc nor3_netlist {} {
 
 test leakage-balance-nor3-ff {nor3_1 at ff_100C_1v95: the currents balance, VPB carries a share of the power} -body {
     set cell [ocvolt::cell::load nor3_1]
-    set jobs [ocvolt::characterise::jobs $cell [nor3_netlist] leakage {ff_100C_1v95} \
-        [ocvolt::corners::kit_index nor3_1] {} 1]
+    set jobs [ocvolt::characterise::jobs $cell [nor3_netlist] leakage {ff_100C_1v95} {} 1]
     set results [quietly {ocvolt::runner::run test $jobs 1}]
     set parsed [ocvolt::characterise::parse [dict get $results [dict get [lindex $jobs 0] key]]]
     set vdd 1.95
@@ -410,10 +420,15 @@ test leakage-balance-message {a state that fails names its imbalance and bound} 
 
 # time step
 
-proc step_figures {point} {
+# one point of A to Y at each corner, by its row and column in the kit's index there
+proc step_figures {row column} {
     set cell [ocvolt::cell::load nor3_1]
-    set jobs [ocvolt::characterise::jobs $cell [nor3_netlist] step {tt_025C_1v80 ss_n40C_1v10} \
-        [ocvolt::corners::kit_index nor3_1] [list {0 0} [list $point]] 0]
+    set points [dict create]
+    foreach corner {tt_025C_1v80 ss_n40C_1v10} {
+        set kit [dict get [ocvolt::corners::kit_grids nor3_1 $corner] {A Y}]
+        dict set points $corner {0 0} [list [lrange [grid_key $corner $kit $row $column] 4 5]]
+    }
+    set jobs [ocvolt::characterise::jobs $cell [nor3_netlist] step {tt_025C_1v80 ss_n40C_1v10} $points 0]
     set all {}
     foreach job $jobs {
         # every step bound of the deck replaced by 0.5 ps
@@ -429,7 +444,7 @@ proc step_figures {point} {
     set figures [dict create]
     foreach pair $all {
         set corner [expr {[dict get $pair rule process] eq "tt" ? "tt_025C_1v80" : "ss_n40C_1v10"}]
-        set key [list $corner A Y 0 {*}$point]
+        set key [list $corner A Y 0 {*}[lindex [dict get $points $corner {0 0}] 0]]
         lassign [lmap kind {rule forced} {
             dict get [ocvolt::characterise::parse [dict get $results [dict get $pair $kind key]]] point $key
         }] rule forced
@@ -442,8 +457,8 @@ proc step_figures {point} {
     return $figures
 }
 
-test step-rule {nor3_1 A to Y at the kit grid's centre: the step rule against a 0.5 ps step, within 0.1%} -body {
-    step_figures {3 3}
+test step-rule {nor3_1 A to Y at the centre of each corner's kit index: the step rule against a 0.5 ps step, within 0.1%} -body {
+    step_figures 3 3
 } -match figures -result {
     tt_025C_1v80/cell_rise number tt_025C_1v80/cell_rise_forced number tt_025C_1v80/cell_rise_change {0 0 0.001}
     tt_025C_1v80/cell_fall number tt_025C_1v80/cell_fall_forced number tt_025C_1v80/cell_fall_change {0 0 0.001}
@@ -452,8 +467,8 @@ test step-rule {nor3_1 A to Y at the kit grid's centre: the step rule against a 
 }
 
 # at the slowest input into the smallest load the floor of a fiftieth of the ramp sets the step
-test step-rule-slow-ramp {nor3_1 A to Y at 1.5 ns and the smallest load: the step rule against a 0.5 ps step, within 0.1%} -body {
-    step_figures {6 0}
+test step-rule-slow-ramp {nor3_1 A to Y at the kit's slowest slew (1.5 ns at tt, 5 ns at ss) and smallest load: the step rule against a 0.5 ps step, within 0.1%} -body {
+    step_figures end 0
 } -match figures -result {
     tt_025C_1v80/cell_rise number tt_025C_1v80/cell_rise_forced number tt_025C_1v80/cell_rise_change {0 0 0.001}
     tt_025C_1v80/cell_fall number tt_025C_1v80/cell_fall_forced number tt_025C_1v80/cell_fall_change {0 0 0.001}
@@ -461,79 +476,160 @@ test step-rule-slow-ramp {nor3_1 A to Y at 1.5 ns and the smallest load: the ste
     ss_n40C_1v10/cell_fall number ss_n40C_1v10/cell_fall_forced number ss_n40C_1v10/cell_fall_change {0 0 0.001}
 }
 
-# slowest side state
+# tables without when
 
-proc side_point {delay transition energy {bad 0}} {
-    set values [dict create]
-    foreach edge {rise fall} {
-        dict set values ${edge}_bad $bad
-        dict set values cell_$edge $delay
-        dict set values ${edge}_transition $transition
-        dict set values ${edge}_energy $energy
+# two side states on a 2 x 2 grid, in ps: at a point of base delay d (100 + 40 per row + 10 per
+# column) the slow state rises in d + 7 with a 20 ps transition and falls in d - 30 with 26 ps, and
+# the other state rises in d with 30 ps and falls in d - 25 with 24 ps, so each edge's greater delay
+# and greater transition come from different states. Rise energies are 1 and 2 fJ, fall energies 3
+# and 5 fJ.
+proc side_figures {slow delay} {
+    if {$slow} {
+        return [dict create rise_bad 0 cell_rise [expr {($delay + 7) * 1e-12}] rise_transition 20e-12 rise_energy 1e-15 \
+            fall_bad 0 cell_fall [expr {($delay - 30) * 1e-12}] fall_transition 26e-12 fall_energy 3e-15]
     }
-    return $values
+    return [dict create rise_bad 0 cell_rise [expr {$delay * 1e-12}] rise_transition 30e-12 rise_energy 2e-15 \
+        fall_bad 0 cell_fall [expr {($delay - 25) * 1e-12}] fall_transition 24e-12 fall_energy 5e-15]
 }
 
-# two side states on a 2 x 2 grid; the slower state has the shorter transition and the smaller energy
-proc side_parsed {slower {failed {}}} {
+proc side_parsed {slow {failed {}}} {
     set parsed [dict create point {} leakage {}]
     foreach row {0 1} {
         foreach column {0 1} {
             set delay [expr {100 + 40 * $row + 10 * $column}]
             foreach state {0 1} {
-                if {$state == $slower} {
-                    set values [side_point [expr {$delay + 7}]e-12 20e-12 1e-15]
-                } else {
-                    set values [side_point ${delay}e-12 30e-12 2e-15]
-                }
+                set values [side_figures [expr {$state == $slow}] $delay]
                 if {[list $state $row $column] eq $failed} {
                     dict set values rise_bad 1
                 }
-                dict set parsed point [list tt_025C_1v80 A Y $state $row $column] $values
+                dict set parsed point [grid_key tt_025C_1v80 $::grid $row $column $state] $values
             }
         }
     }
     return $parsed
 }
 
-proc side_tables {parsed} {
-    set cell [dict create name sides inputs {A B} outputs {Y} function {Y !A} support 0 \
-        arcs [ocvolt::cell::arcs {A B} {Y !A}]]
-    set arc [lindex [dict get $cell arcs] 0]
-    set entry [ocvolt::characterise::arc_tables $cell 0 $arc tt_025C_1v80 $::grid $parsed {0 1}]
-    return [lmap table {cell_rise rise_transition rise_energy cell_fall fall_transition fall_energy missing} {
-        dict get $entry $table
+proc scaled {matrix factor} {
+    return [lmap row $matrix {
+        lmap value $row {expr {$value eq "" ? "" : [format %.4g [expr {$value * $factor}]]}}
     }]
 }
 
-# the energy is the mean of the two states' 1 fJ and 2 fJ
-set mean [expr {(1e-15 + 2e-15) / 2.0}]
-set slowest_tables [list {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} [list [list $mean $mean] [list $mean $mean]] \
-    {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} [list [list $mean $mean] [list $mean $mean]] {}]
+# the index and tables of A to Y over the states given, delays and transitions in ps, energies in fJ
+proc side_tables {parsed {states {0 1}} {when {}}} {
+    set cell [dict create name sides inputs {A B} outputs {Y} function {Y !A} support 0 \
+        arcs [ocvolt::cell::arcs {A B} {Y !A}]]
+    set arc [lindex [dict get $cell arcs] 0]
+    set entry [ocvolt::characterise::arc_tables $cell $arc tt_025C_1v80 $::grid $parsed $states $when]
+    set found [list [dict get $entry when] [dict get $entry index_1] [dict get $entry index_2]]
+    foreach edge {rise fall} {
+        lappend found [scaled [dict get $entry cell_$edge] 1e12] [scaled [dict get $entry ${edge}_transition] 1e12] \
+            [scaled [dict get $entry ${edge}_energy] 1e15]
+    }
+    lappend found [dict get $entry missing]
+    return $found
+}
 
-test characterise-slowest-state-0 {state 0 slower: its delay and transition at every point, and the mean energy} -body {
+set worst_tables [list {} [dict get $grid index_1] [dict get $grid index_2] \
+    {{107 117} {147 157}} {{30 30} {30 30}} {{1.5 1.5} {1.5 1.5}} \
+    {{75 85} {115 125}} {{26 26} {26 26}} {{4 4} {4 4}} {}]
+
+test characterise-worst-state-0 {state 0 slow on rise: the greater delay and the greater transition of each edge apart, and the mean energy} -body {
     side_tables [side_parsed 0]
-} -result $slowest_tables
+} -result $worst_tables
 
-test characterise-slowest-state-1 {state 1 slower: its delay and transition at every point, and the mean energy} -body {
+test characterise-worst-state-1 {state 1 slow on rise: the same tables} -body {
     side_tables [side_parsed 1]
-} -result $slowest_tables
+} -result $worst_tables
 
-test characterise-slowest-failed {a state that failed at one point leaves that point of its edge missing} -body {
+test characterise-worst-states-reversed {the states given in the other order: the same tables} -body {
+    side_tables [side_parsed 0] {1 0}
+} -result $worst_tables
+
+test characterise-own-state {one state under its when: its own delays, transitions and energies} -body {
+    side_tables [side_parsed 0] {0} !B
+} -result [list !B [dict get $grid index_1] [dict get $grid index_2] \
+    {{107 117} {147 157}} {{20 20} {20 20}} {{1 1} {1 1}} \
+    {{70 80} {110 120}} {{26 26} {26 26}} {{3 3} {3 3}} {}]
+
+test characterise-worst-failed {a state that failed one edge at one point leaves that point out of the edge's three tables} -body {
     side_tables [side_parsed 0 {1 1 0}]
-} -result [list {{107e-12 117e-12} {{} 157e-12}} {{20e-12 20e-12} {{} 20e-12}} [list [list $mean $mean] [list {} $mean]] \
-    {{107e-12 117e-12} {147e-12 157e-12}} {{20e-12 20e-12} {20e-12 20e-12}} [list [list $mean $mean] [list $mean $mean]] \
+} -result [list {} [dict get $grid index_1] [dict get $grid index_2] \
+    {{107 117} {{} 157}} {{30 30} {{} 30}} {{1.5 1.5} {{} 1.5}} \
+    {{75 85} {115 125}} {{26 26} {26 26}} {{4 4} {4 4}} \
     {{cell_rise 1 0} {rise_transition 1 0} {rise_energy 1 0}}]
 
-test characterise-slowest-absent {a side state with no result fails} -body {
+test characterise-worst-absent {a side state with no result fails} -body {
     set parsed [side_parsed 0]
-    dict unset parsed point {tt_025C_1v80 A Y 1 0 1}
+    dict unset parsed point [grid_key tt_025C_1v80 $grid 0 1 1]
     side_tables $parsed
-} -returnCodes error -result {no result for point tt_025C_1v80 A Y 1 0 1}
+} -returnCodes error -result {no result for point tt_025C_1v80 A Y 1 2.30506e-11 9.52062e-15}
+
+test characterise-worst-figure-missing {a side state without its rise transition at a point fails} -body {
+    set parsed [side_parsed 0]
+    dict unset parsed point [grid_key tt_025C_1v80 $grid 0 1 1] rise_transition
+    side_tables $parsed
+} -returnCodes error -result {point 0 1 in state 1 has no rise_transition}
+
+# one simulation per netlist
+
+# nor3_1 in the kit's models, as the twin with every device fast, as a flavour with the twin's models,
+# and as one with a single device of the twin back at its kit model
+proc flavour_jobs {} {
+    set kit [nor3_netlist]
+    set netlist [ocvolt::netlist::read $kit]
+    set twin [ocvolt::netlist::twin_models $netlist]
+    set back {}
+    foreach device [dict get $netlist devices] {
+        if {[dict get $twin [dict get $device name]] ne [dict get $device model]} {
+            set back [dict replace $twin [dict get $device name] [dict get $device model]]
+            break
+        }
+    }
+    set folder [file join $::scratch build netlists]
+    set paths [dict create kit $kit \
+        lvt [ocvolt::netlist::derive $kit ocvolt_hd_lvt__nor3_1 $twin [file join $folder ocvolt_hd_lvt__nor3_1.spice]] \
+        mvt [ocvolt::netlist::derive $kit ocvolt_hd_mvt__nor3_1 $twin [file join $folder ocvolt_hd_mvt__nor3_1.spice]] \
+        one [ocvolt::netlist::derive $kit ocvolt_hd_one__nor3_1 $back [file join $folder ocvolt_hd_one__nor3_1.spice]]]
+    set points {tt_025C_1v80 {{0 0} {{1e-11 5e-16}}}}
+    return [dict map {flavour path} $paths {
+        lindex [ocvolt::characterise::jobs [ocvolt::cell::load nor3_1] $path characterise {tt_025C_1v80} $points 1] 0
+    }]
+}
+
+test characterise-fixed-subcircuit {a job's deck and netlist name the subcircuit ocvolt_cell, and the deck neither flavour's name} -body {
+    set found {}
+    dict for {flavour job} [flavour_jobs] {
+        if {$flavour ni {kit lvt}} continue
+        set deck [dict get $job deck]
+        set netlist [dict get $job netlist]
+        lappend found $flavour [lindex [split $deck \n] 0] \
+            [regexp -line {^xdut .* ocvolt_cell$} $deck] [regexp -all -line {^\.subckt .*$} $netlist subckt] \
+            [lindex $subckt 1] [llength [regexp -all -inline {sky130_fd_sc_hd__nor3_1|ocvolt_hd_lvt__nor3_1} $deck]]
+    }
+    set found
+} -result {kit {* ocvolt nor3_1 tt characterise} 1 1 ocvolt_cell 0 lvt {* ocvolt nor3_1 tt characterise} 1 1 ocvolt_cell 0}
+
+test characterise-equal-models {two flavours with equal device models give one key, and one device apart gives another} -body {
+    set jobs [flavour_jobs]
+    set keys [dict map {flavour job} $jobs {dict get $job key}]
+    list [expr {[dict get $keys lvt] eq [dict get $keys mvt]}] [expr {[dict get $jobs lvt deck] eq [dict get $jobs mvt deck]}] \
+        [expr {[dict get $keys one] ne [dict get $keys lvt]}] [expr {[dict get $keys one] ne [dict get $keys kit]}] \
+        [expr {[dict get $keys lvt] ne [dict get $keys kit]}]
+} -result {1 1 1 1 1}
 
 # missing or garbled inputs
 
-set point_line "point tt_025C_1v80 A Y 0 0 0 rise_bad 0 cell_rise 1.2e-10 fall_bad 0 cell_fall 8e-11"
+set point_line "point tt_025C_1v80 A Y 0 1e-11 5e-16 rise_bad 0 cell_rise 1.2e-10 fall_bad 0 cell_fall 8e-11"
+
+test characterise-results-point {a result line is keyed by corner, arc, state, slew and load} -body {
+    ocvolt::characterise::parse [write_file [file join $scratch results point.txt] "$point_line\nleakage tt_025C_1v80 1 vpwr -2e-11\nend\n"]
+} -result {point {{tt_025C_1v80 A Y 0 1e-11 5e-16} {rise_bad 0 cell_rise 1.2e-10 fall_bad 0 cell_fall 8e-11}} leakage {{tt_025C_1v80 1} {vpwr -2e-11}}}
+
+test characterise-results-no-load {a result line without its load fails} -body {
+    ocvolt::characterise::parse [write_file [file join $scratch results noload.txt] \
+        "[string map {{ 5e-16} {}} $point_line]\nend\n"]
+} -returnCodes error -match glob -result {*noload.txt line 1 is cut short: "point tt_025C_1v80 A Y 0 1e-11 rise_bad 0 *"}
 
 test characterise-results-unparsed {a results file with a line that is not a result fails} -body {
     ocvolt::characterise::parse [write_file [file join $scratch results unparsed.txt] \
@@ -557,8 +653,13 @@ test characterise-cache-cut-short {a cache entry whose results stop before the c
 
 test characterise-netlist-missing {jobs on a netlist file that is missing fail} -body {
     ocvolt::characterise::jobs [ocvolt::cell::load nor3_1] [file join $scratch build netlists absent.spice] \
-        test {tt_025C_1v80} $grid {} 1
-} -returnCodes error -match glob -result {*/build/netlists/absent.spice is missing}
+        test {tt_025C_1v80} {} 1
+} -returnCodes error -match glob -result {netlist */build/netlists/absent.spice not found}
+
+test characterise-points-differ {two side states of one arc given different points fail} -body {
+    ocvolt::characterise::jobs [ocvolt::cell::load nor3_1] [nor3_netlist] test {tt_025C_1v80} \
+        {tt_025C_1v80 {{0 0} {{1e-11 5e-16} {1e-11 1e-15}} {0 1} {{1e-11 5e-16}}}} 0
+} -returnCodes error -result {the side states of A to Y are given different points}
 
 test characterise-deck-placeholder {a placeholder left unfilled fails} -body {
     ocvolt::deck::fill "tran @STEP@ @STOP@" {STEP 1e-12}

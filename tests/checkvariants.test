@@ -143,24 +143,37 @@ test checkvariants-garbled-recipe {a build recipe whose accepted flag is no 0 or
     "inv_1: the build recipe can't be read: build/variants/inv_1.tcl: accepted is \"maybe\", not 0 or 1"
     "check variants: FAIL 1 cells, 1 failures" ""} \n]
 
-# step 4: the kit cell's worst edge is the rise at row 0 column 1 (100 ps) and the fall at row 1
-# column 1 (100 ps), and the variant's other edge there is 12.5% above the kit cell's same edge
+# step 4: the kit cell's worst edge is the rise at 10 ps and 10 fF (100 ps) and the fall at 100 ps
+# and 10 fF (100 ps), and the variant's other edge there is 12.5% above the kit cell's same edge
 test checkvariants-step4-rise-past {the rise 1.01% above the kit cell's worst fails, the fall 0.99% passes} -body {
     checked step4_rise_past
 } -result 1 -output [join {
-    "inv_1 at ff_100C_1v95: worst delay 1.01% above the kit cell's at 1 points (arc 0 row 0 column 1)"
+    "inv_1 at ff_100C_1v95: worst delay 1.01% above the kit cell's at 1 points (arc 0 slew 1e-11 s load 1e-14 F)"
     "check variants: FAIL 1 cells, 1 failures" ""} \n]
 
 test checkvariants-step4-fall-past {the fall 1.01% above the kit cell's worst fails, the rise 0.99% passes} -body {
     checked step4_fall_past
 } -result 1 -output [join {
-    "inv_1 at ff_100C_1v95: worst delay 1.01% above the kit cell's at 1 points (arc 0 row 1 column 1)"
+    "inv_1 at ff_100C_1v95: worst delay 1.01% above the kit cell's at 1 points (arc 0 slew 1e-10 s load 1e-14 F)"
     "check variants: FAIL 1 cells, 1 failures" ""} \n]
 
 test checkvariants-step4-inside {the rise and the fall 0.99% above the kit cell's worst pass} -body {
     list [checked step4_inside] [lsearch -inline [split $report \n] *acceptance*]
 } -result {0 {inv_1,ff_100C_1v95,acceptance,at most 1%,0.99%,pass}} \
     -output "check variants: PASS 1 cells, 0 failures\n"
+
+# the points are keyed by value, so an index written with other digits meets the kit cell's
+test checkvariants-index-written {the kit cell's index written as 1.0e-11, 1.00e-10, 0.1e-14 and 10e-15 passes} -body {
+    list [checked index_written] [lsearch -inline [split $report \n] *acceptance*]
+} -result {0 {inv_1,ff_100C_1v95,acceptance,at most 1%,0.00%,pass}} \
+    -output "check variants: PASS 1 cells, 0 failures\n"
+
+test checkvariants-other-grid {variant results on another load than the kit cell's fail step 4} -body {
+    list [checked other_grid] [lsearch -inline [split $report \n] *acceptance*]
+} -result {1 {inv_1,ff_100C_1v95,acceptance,-,-,"cannot run: the variant has no delay at ff_100C_1v95 0 1e-11 1e-14, where the kit cell has one"}} \
+    -output [join {
+    "inv_1 at ff_100C_1v95: the variant has no delay at ff_100C_1v95 0 1e-11 1e-14, where the kit cell has one"
+    "check variants: FAIL 1 cells, 1 failures" ""} \n]
 
 test checkvariants-missing-results {missing mvt results at the leakage corner fail step 4 and the leakage} -body {
     checked base build/results/mvt/ff_100C_1v95/inv_1.tcl

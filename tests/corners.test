@@ -163,25 +163,128 @@ test corners-3.12 {a missing limits file fails} -body {
     ocvolt::corners::check_release [file join $scratch absent.toml]
 } -returnCodes error -match glob -result {limits file *absent.toml not found}
 
-# kit index values
+# kit grids
 
-test corners-4.1 {nor3_1 index of the first cell_rise table in seconds and farads} -body {
-    set index [ocvolt::corners::kit_index nor3_1]
-    set slews [dict get $index index_1]
-    set loads [dict get $index index_2]
-    list [llength $slews] [close_to [lindex $slews 0] 1e-11] [close_to [lindex $slews 1] 2.30506e-11] \
-        [close_to [lindex $slews end] 1.5e-9] [llength $loads] [close_to [lindex $loads 0] 5e-16] \
-        [close_to [lindex $loads end] 5.2195e-14]
-} -result {7 1 1 1 7 1 1}
+proc close_all {values expected} {
+    if {[llength $values] != [llength $expected]} {
+        return 0
+    }
+    foreach value $values target $expected {
+        if {![close_to $value $target]} {
+            return 0
+        }
+    }
+    return 1
+}
 
-test corners-4.2 {each cell has its own loads} -body {
-    set loads [dict get [ocvolt::corners::kit_index inv_1] index_2]
+test corners-4.1 {nor3_1 at tt_025C_1v80: each arc's index in seconds and farads} -body {
+    set grids [ocvolt::corners::kit_grids nor3_1 tt_025C_1v80]
+    set found [list [dict keys $grids]]
+    dict for {pair index} $grids {
+        lappend found [close_all [dict get $index index_1] {1e-11 2.30506e-11 5.31329e-11 1.22474e-10 2.82311e-10 6.50743e-10 1.5e-9}] \
+            [close_all [dict get $index index_2] {5e-16 1.08496e-15 2.35427e-15 5.10857e-15 1.10852e-14 2.40539e-14 5.2195e-14}]
+    }
+    set found
+} -result {{{A Y} {B Y} {C Y}} 1 1 1 1 1 1}
+
+test corners-4.2 {nor3_1 at ss_n40C_1v28: slews end at 5 ns, loads at 20.6 fF} -body {
+    set grids [ocvolt::corners::kit_grids nor3_1 ss_n40C_1v28]
+    set found [list [dict keys $grids]]
+    dict for {pair index} $grids {
+        lappend found [close_all [dict get $index index_1] {1e-11 2.81727e-11 7.93701e-11 2.23607e-10 6.29961e-10 1.77477e-9 5e-9}] \
+            [close_all [dict get $index index_2] {5e-16 9.29293e-16 1.72717e-15 3.21009e-15 5.96623e-15 1.10887e-14 2.06094e-14}]
+    }
+    set found
+} -result {{{A Y} {B Y} {C Y}} 1 1 1 1 1 1}
+
+test corners-4.3 {nor3_1 at ff_100C_1v95: the slews of tt, loads that end at 83.3 fF against tt's 52.2 fF} -body {
+    set tt [dict get [ocvolt::corners::kit_grids nor3_1 tt_025C_1v80] {A Y}]
+    set grids [ocvolt::corners::kit_grids nor3_1 ff_100C_1v95]
+    set found [list [dict keys $grids]]
+    dict for {pair index} $grids {
+        lappend found [expr {[dict get $index index_1] eq [dict get $tt index_1]}] \
+            [close_all [dict get $index index_2] {5e-16 1.17292e-15 2.75149e-15 6.45457e-15 1.51414e-14 3.55194e-14 8.3323e-14}] \
+            [expr {[lindex [dict get $index index_2] end] > [lindex [dict get $tt index_2] end]}]
+    }
+    set found
+} -result {{{A Y} {B Y} {C Y}} 1 1 1 1 1 1 1 1 1}
+
+test corners-4.4 {inv_1 has loads of its own} -body {
+    set loads [dict get [ocvolt::corners::kit_grids inv_1 tt_025C_1v80] {A Y} index_2]
     list [close_to [lindex $loads 1] 1.33517e-15] [close_to [lindex $loads end] 1.81284e-13]
 } -result {1 1}
 
-test corners-4.3 {the made-up cell nokit fails} -body {
-    ocvolt::corners::kit_index nokit
+# the kit's fa_1 gives its SUM tables slightly smaller loads than its COUT tables
+test corners-4.5 {fa_1 at tt_025C_1v80: the SUM and COUT arcs share their slews and differ in their loads} -body {
+    set grids [ocvolt::corners::kit_grids fa_1 tt_025C_1v80]
+    set sum [dict get $grids {A SUM}]
+    set carry [dict get $grids {A COUT}]
+    list [lsort [dict keys $grids]] [expr {[dict get $sum index_1] eq [dict get $carry index_1]}] \
+        [close_to [lindex [dict get $sum index_2] 1] 1.30167e-15] [close_to [lindex [dict get $carry index_2] 1] 1.30294e-15] \
+        [close_to [lindex [dict get $sum index_2] end] 1.5565e-13] [close_to [lindex [dict get $carry index_2] end] 1.56565e-13] \
+        [expr {[dict get $grids {B SUM}] eq $sum && [dict get $grids {CIN COUT}] eq $carry}]
+} -result {{{A COUT} {A SUM} {B COUT} {B SUM} {CIN COUT} {CIN SUM}} 1 1 1 1 1 1}
+
+test corners-4.6 {an added supply takes the index of ss_n40C_1v28, not of another corner} -body {
+    set added [ocvolt::corners::kit_grids nor3_1 ss_n40C_1v10]
+    list [expr {$added eq [ocvolt::corners::kit_grids nor3_1 ss_n40C_1v28]}] \
+        [expr {$added eq [ocvolt::corners::kit_grids nor3_1 tt_025C_1v80]}]
+} -result {1 0}
+
+test corners-4.7 {the made-up cell nokit fails} -body {
+    ocvolt::corners::kit_grids nokit tt_025C_1v80
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__tt_025C_1v80.lib has no cell sky130_fd_sc_hd__nokit}
+
+test corners-4.8 {a corner that is no operating point fails} -body {
+    ocvolt::corners::kit_grids nor3_1 tt_025C_1v70
+} -returnCodes error -result {tt_025C_1v70 is not an operating point of the kit or one of the added supplies}
+
+# a made-up kit nokit: its tt Liberty in ps and fF, its ss Liberty with a garbled time unit
+proc nokit_grids {base corner} {
+    set folder [file join $::scratch nokit sky130A libs.ref sky130_fd_sc_hd lib]
+    file mkdir $folder
+    set text [ocvolt::read_text [file join $::cases corners nokit_tt.lib]]
+    foreach {name edited} [list tt_025C_1v80 $text ss_n40C_1v28 [string map {{"1ps"} {"1fortnight"}} $text]] {
+        set channel [open [file join $folder sky130_fd_sc_hd__$name.lib] w]
+        puts -nonewline $channel $edited
+        close $channel
+    }
+    set saved [array get ::env PDK_ROOT]
+    set kept [list $ocvolt::corners::corners $ocvolt::corners::indices]
+    set ::env(PDK_ROOT) [file join $::scratch nokit]
+    set ocvolt::corners::corners [dict create]
+    set ocvolt::corners::indices [dict create]
+    try {
+        return [ocvolt::corners::kit_grids $base $corner]
+    } finally {
+        unset ::env(PDK_ROOT)
+        array set ::env $saved
+        lassign $kept ocvolt::corners::corners ocvolt::corners::indices
+    }
+}
+
+test corners-4.9 {a kit in ps and fF: 10 ps and 1500 ps, 0.5 fF to 52 fF, each arc by its related pin} -body {
+    set grids [nokit_grids nand2_1 tt_025C_1v80]
+    list [dict keys $grids] \
+        [close_all [dict get $grids {A Y} index_1] {1e-11 1.5e-9}] [close_all [dict get $grids {A Y} index_2] {5e-16 4e-15 5.2e-14}] \
+        [close_all [dict get $grids {B Y} index_1] {2e-11 1e-9}] [close_all [dict get $grids {B Y} index_2] {6e-16 3e-14}]
+} -result {{{A Y} {B Y}} 1 1 1 1}
+
+test corners-4.10 {an index value that is not a number fails} -body {
+    nokit_grids nor3_1 tt_025C_1v80
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__nor3_1 in */nokit/*/sky130_fd_sc_hd__tt_025C_1v80.lib: index_2 value "4.0x" is not a number}
+
+test corners-4.11 {a timing group without its related pin fails} -body {
+    nokit_grids buf_1 tt_025C_1v80
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__buf_1 in */sky130_fd_sc_hd__tt_025C_1v80.lib: a timing group of pin X has no related_pin}
+
+test corners-4.12 {a cell without a delay table fails} -body {
+    nokit_grids inv_1 tt_025C_1v80
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__inv_1 in */sky130_fd_sc_hd__tt_025C_1v80.lib has no cell_rise or cell_fall table with index_1 and index_2}
+
+test corners-4.13 {a time unit that is not read fails} -body {
+    nokit_grids nand2_1 ss_n40C_1v28
+} -returnCodes error -match glob -result {*/sky130_fd_sc_hd__ss_n40C_1v28.lib: cannot read time_unit}
 
 file delete -force $scratch
 cleanupTests

@@ -99,6 +99,36 @@ proc first {group type} {
     lindex [ocvolt::liberty::values [lindex [ocvolt::liberty::groups $group $type] 0]] 0 0
 }
 
+# the library written from the given results in a build of its own, read back
+proc written {name results {flavour kit}} {
+    set build [makeDirectory $name]
+    foreach result $results {
+        place $build $result
+    }
+    writer $build -flavours $flavour
+    ocvolt::liberty::read_library [library_file $build $flavour]
+}
+
+proc reindexed {result number index_1 index_2} {
+    set timings [dict get $result timing]
+    lset timings $number [dict replace [lindex $timings $number] index_1 $index_1 index_2 $index_2]
+    dict set result timing $timings
+    return $result
+}
+
+# max_transition of every pin and max_capacitance of the outputs
+proc limits {cell} {
+    set found {}
+    foreach pin [ocvolt::liberty::groups $cell pin] {
+        set limits [list [ocvolt::liberty::attribute $pin max_transition]]
+        if {[ocvolt::liberty::attribute $pin direction] eq "output"} {
+            lappend limits [ocvolt::liberty::attribute $pin max_capacitance]
+        }
+        lappend found [lindex $pin 2 0] $limits
+    }
+    return $found
+}
+
 test liberty-1.1 {kit library written with both cells} -body {
     kit_library
     set ::kit_said
@@ -138,7 +168,7 @@ test liberty-1.3 {header units, thresholds, derate and operating point} -body {
     set found
 } -result {technology cmos delay_model table_lookup time_unit 1ns voltage_unit 1V current_unit 1mA leakage_power_unit 1nW capacitive_load_unit {1 pf} pulling_resistance_unit 1kohm input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1 nom_process 1 nom_temperature 25 nom_voltage 1.8 default_operating_conditions tt_025C_1v80 process 1 temperature 25 voltage 1.8 ocvolt_hd_kit__tt_025C_1v80 {VPWR 1.8} {VGND 0} {VPB 1.8} {VNB 0}}
 
-test liberty-1.4 {templates for each cell's grid, with its index} -body {
+test liberty-1.4 {a template pair for each table size, with the index of its first table} -body {
     set library [ocvolt::liberty::read_library [kit_library]]
     set found {}
     foreach type {lu_table_template power_lut_template} {
@@ -150,14 +180,14 @@ test liberty-1.4 {templates for each cell's grid, with its index} -body {
         }
     }
     set found
-} -result {delay_template_inv_1 input_net_transition total_output_net_capacitance {{0.0005, 0.036, 0.068}} delay_template_nor3_1 input_net_transition total_output_net_capacitance {{0.0005, 0.052}} power_template_inv_1 input_transition_time total_output_net_capacitance {{0.0005, 0.036, 0.068}} power_template_nor3_1 input_transition_time total_output_net_capacitance {{0.0005, 0.052}}}
+} -result {delay_template_2x2 input_net_transition total_output_net_capacitance {{0.0005, 0.052}} delay_template_2x3 input_net_transition total_output_net_capacitance {{0.0005, 0.036, 0.068}} power_template_2x2 input_transition_time total_output_net_capacitance {{0.0005, 0.052}} power_template_2x3 input_transition_time total_output_net_capacitance {{0.0005, 0.036, 0.068}}}
 
 test liberty-2.1 {delay 1.5e-10 s written as 0.15 ns, index in ns and pF} -body {
     set timing [arc [kit_cell nor3_1] Y A]
     set rise [lindex [ocvolt::liberty::groups $timing cell_rise] 0]
     list [lindex $rise 2] [ocvolt::liberty::attribute $rise index_1] \
         [ocvolt::liberty::attribute $rise index_2] [ocvolt::liberty::values $rise]
-} -result {delay_template_nor3_1 {{0.01, 1.5}} {{0.0005, 0.052}} {{0.15 0.41} {0.32 0.66}}}
+} -result {delay_template_2x2 {{0.01, 1.5}} {{0.0005, 0.052}} {{0.15 0.41} {0.32 0.66}}}
 
 test liberty-2.2 {each table from its own key} -body {
     set timing [arc [kit_cell nor3_1] Y B]
@@ -195,7 +225,7 @@ test liberty-2.7 {internal power 3.0e-15 J written as 0.003 pJ, rise and fall ap
     list [ocvolt::liberty::values [lindex [ocvolt::liberty::groups $group rise_power] 0]] \
         [ocvolt::liberty::values [lindex [ocvolt::liberty::groups $group fall_power] 0]] \
         [lindex [ocvolt::liberty::groups $group rise_power] 0 2]
-} -result {{{0.003 0.0034} {0.0027 0.0031}} {{-0.0011 -0.0008} {0.0009 0.0012}} power_template_nor3_1}
+} -result {{{0.003 0.0034} {0.0027 0.0031}} {{-0.0011 -0.0008} {0.0009 0.0012}} power_template_2x2}
 
 test liberty-2.8 {output pin, function and arc attributes} -body {
     set cell [kit_cell nor3_1]
@@ -288,6 +318,68 @@ test liberty-2.11 {limits of the grid: max_transition on every pin, max_capacita
     set found
 } -result {nor3_1 {A 1.5} nor3_1 {B 1.5} nor3_1 {C 1.5} nor3_1 {Y 1.5 0.052} inv_1 {A 1.5} inv_1 {Y 1.5 0.068}}
 
+test liberty-2.12 {arcs on grids of two sizes: a template pair a size, each table with its own index} -setup {
+    set library [written liberty-grids [list [case nor3_1_grids]]]
+} -body {
+    set found {}
+    foreach template [ocvolt::liberty::groups $library lu_table_template] {
+        lappend found [lindex $template 2] [lindex [ocvolt::liberty::attribute $template index_1] 0] \
+            [lindex [ocvolt::liberty::attribute $template index_2] 0]
+    }
+    lappend found [lmap template [ocvolt::liberty::groups $library power_lut_template] {lindex $template 2}]
+    set cell [lindex [ocvolt::liberty::groups $library cell] 0]
+    foreach related {A B C} {
+        set templates {}
+        set indices {}
+        set count 0
+        foreach group [list [arc $cell Y $related] [power $cell Y $related]] {
+            foreach entry [lindex $group 3] {
+                if {[lindex $entry 0] ne "group"} continue
+                incr count
+                lappend templates [lindex $entry 2 0]
+                lappend indices [list [lindex [ocvolt::liberty::attribute $entry index_1] 0] \
+                    [lindex [ocvolt::liberty::attribute $entry index_2] 0]]
+            }
+        }
+        lappend found $related $count [lsort -unique $templates] [lsort -unique $indices]
+    }
+    set found
+} -cleanup {
+    removeDirectory liberty-grids
+} -result {delay_template_3x3 {0.01, 0.3, 1.5} {0.0005, 0.012, 0.052} delay_template_5x5 {0.01, 0.1, 0.3, 0.7, 1.5} {0.0005, 0.003, 0.012, 0.03, 0.052} {power_template_3x3 power_template_5x5} A 6 {delay_template_3x3 power_template_3x3} {{{0.01, 0.3, 1.5} {0.0005, 0.012, 0.052}}} B 6 {delay_template_5x5 power_template_5x5} {{{0.01, 0.1, 0.3, 0.7, 1.5} {0.0005, 0.003, 0.012, 0.03, 0.052}}} C 6 {delay_template_3x3 power_template_3x3} {{{0.01, 0.5, 1.5} {0.0005, 0.02, 0.052}}}}
+
+# input A of fa_1 is related to COUT and to SUM, whose grids reach 1.5 ns and 1.2 ns
+test liberty-2.13 {max_transition of an input is the least reach of its arcs, 1.2 ns to SUM} -setup {
+    set library [written liberty-reach [list [case fa_1]]]
+} -body {
+    limits [lindex [ocvolt::liberty::groups $library cell] 0]
+} -cleanup {
+    removeDirectory liberty-reach
+} -result {A 1.2 B 1.5 CIN 1.5 COUT {1.5 0.04} SUM {1.2 0.04}}
+
+test liberty-2.13-exchanged {the same with the reaches exchanged, 1.2 ns to COUT} -setup {
+    set result [reindexed [reindexed [case fa_1] 0 {1e-11 1.2e-09} {5e-16 4e-14}] 3 {1e-11 1.5e-09} {5e-16 4e-14}]
+    set library [written liberty-reach [list $result]]
+} -body {
+    limits [lindex [ocvolt::liberty::groups $library cell] 0]
+} -cleanup {
+    removeDirectory liberty-reach
+} -result {A 1.2 B 1.5 CIN 1.5 COUT {1.2 0.04} SUM {1.5 0.04}}
+
+# Y of nor3_1 takes its max_transition from one arc and its max_capacitance from another
+foreach {name first second result} {
+    first   {{1e-11 1.5e-09} {5e-16 4e-14}}     {{1e-11 1.2e-09} {5e-16 5.2e-14}}   {A 1.5 B 1.2 C 1.5 Y {1.2 0.04}}
+    second  {{1e-11 1.2e-09} {5e-16 5.2e-14}}   {{1e-11 1.5e-09} {5e-16 4e-14}}     {A 1.2 B 1.5 C 1.5 Y {1.2 0.04}}
+} {
+    test liberty-2.14-$name "max_capacitance of an output is the least of its arcs' largest loads, 0.04 pF on the $name arc" -setup {
+        set library [written liberty-reach [list [reindexed [reindexed [case nor3_1] 0 {*}$first] 1 {*}$second]]]
+    } -body {
+        limits [lindex [ocvolt::liberty::groups $library cell] 0]
+    } -cleanup {
+        removeDirectory liberty-reach
+    } -result $result
+}
+
 test liberty-3.1 {a cell with a missing point is left out and named with the point} -setup {
     set build [makeDirectory liberty-missing]
     place $build [flavoured [case nor3_1] lvt]
@@ -371,13 +463,13 @@ test liberty-4.1 {a results file that is not a dict fails naming the file} -setu
 test liberty-4.2 {a results file without a key fails naming the file and the key} -setup {
     set build [makeDirectory liberty-garbled]
     set result [case inv_1]
-    dict unset result index_2
+    dict unset result vdd
     place $build $result
 } -body {
     writer $build -flavours kit
 } -cleanup {
     removeDirectory liberty-garbled
-} -returnCodes error -result {liberty-garbled/results/kit/tt_025C_1v80/inv_1.tcl: no key index_2}
+} -returnCodes error -result {liberty-garbled/results/kit/tt_025C_1v80/inv_1.tcl: no key vdd}
 
 test liberty-4.3 {a complete arc without a table fails naming the key} -setup {
     set build [makeDirectory liberty-garbled]
@@ -449,6 +541,42 @@ test liberty-4.10 {a missing pending list fails} -body {
     ocvolt::liberty::main -folder [temporaryDirectory] -corners tt_025C_1v80 \
         -pending [file join [temporaryDirectory] nopending]
 } -returnCodes error -match glob -result {no pending list *nopending}
+
+test liberty-4.11 {a timing entry without index_1 fails naming the arc} -setup {
+    set build [makeDirectory liberty-garbled]
+    set result [case inv_1]
+    dict set result timing [list [dict remove [lindex [dict get $result timing] 0] index_1]]
+    place $build $result
+} -body {
+    writer $build -flavours kit
+} -cleanup {
+    removeDirectory liberty-garbled
+} -returnCodes error -result {liberty-garbled/results/kit/tt_025C_1v80/inv_1.tcl: key timing, arc 0 has no index_1}
+
+# each arc of the case is checked against its own index: B's index has five slews and loads, C's three
+foreach {name number key value message} {
+    rows        1 cell_rise {{1.5e-10 2.3e-10 4.1e-10} {2.1e-10 3.0e-10 4.8e-10} {3.2e-10 4.4e-10 6.6e-10}}
+        {arc 1 (B to Y), cell_rise: 3 rows for 5 index_1 values}
+    columns     2 index_2 {5e-16 2e-14 3e-14 5.2e-14}
+        {arc 2 (C to Y), cell_rise: row 0 has 3 values for 4 index_2 values}
+    order       1 index_2 {5e-16 3e-15 3e-14 1.2e-14 5.2e-14}
+        {arc 1 (B to Y), index_2: index_2: index not increasing at 1.2e-14}
+    garbled     2 index_1 {1e-11 fast 1.5e-09}
+        {arc 2 (C to Y), index_1: index_1: 'fast' is not a number}
+} {
+    test liberty-4.12-$name "a table that does not fit its own arc's index fails ($name)" -setup {
+        set build [makeDirectory liberty-garbled]
+        set result [case nor3_1_grids]
+        set timings [dict get $result timing]
+        lset timings $number [dict replace [lindex $timings $number] $key $value]
+        dict set result timing $timings
+        place $build $result
+    } -body {
+        writer $build -flavours kit
+    } -cleanup {
+        removeDirectory liberty-garbled
+    } -returnCodes error -result "liberty-garbled/results/kit/tt_025C_1v80/nor3_1.tcl: key timing, $message"
+}
 
 test liberty-5.1 {a pending row leaves its cell out at its corner only} -setup {
     set build [makeDirectory liberty-pending]
@@ -524,7 +652,7 @@ module ocvolt_hd_lvt__nor3_1 (Y, A, B, C);
 
     assign Y = ~(A | B | C);
 
-    // delays at tt_025C_1v80, the grid's centre point
+    // delays at tt_025C_1v80, each arc at the centre point of its grid
     specify
         (A => Y) = (0.66, 0.38);
         (B => Y) = (0.64, 0.39);
@@ -559,6 +687,20 @@ test liberty-6.5 {Yosys evaluates the model as nor3} -setup {
     removeDirectory liberty-verilog
 } -result {{1'0 1'0 1'0 | 1'1} {1'0 1'0 1'1 | 1'0} {1'0 1'1 1'0 | 1'0} {1'0 1'1 1'1 | 1'0} {1'1 1'0 1'0 | 1'0} {1'1 1'0 1'1 | 1'0} {1'1 1'1 1'0 | 1'0} {1'1 1'1 1'1 | 1'0}}
 
+# the centre of A's and C's 3 x 3 grids is row 1 column 1, of B's 5 x 5 grid row 2 column 2
+test liberty-6.6 {each specify delay is the centre value of its own arc's grid} -setup {
+    set build [makeDirectory liberty-verilog]
+    place $build [flavoured [case nor3_1_grids] lvt]
+} -body {
+    writer $build -flavours lvt
+    set channel [open [file join $build verilog ocvolt_hd_lvt__nor3_1.v]]
+    set text [read $channel]
+    close $channel
+    regexp -all -inline -line {^\s+\(\w+ => Y\) = .*$} $text
+} -cleanup {
+    removeDirectory liberty-verilog
+} -result {{        (A => Y) = (0.3, 0.13);} {        (B => Y) = (0.2914, 0.1195);} {        (C => Y) = (0.34, 0.16);}}
+
 test liberty-7.1 {OpenSTA reads the library with no warning} -body {
     if {[auto_execok sta] eq ""} {
         error "sta is not on PATH"
@@ -579,6 +721,22 @@ test liberty-7.2 {Yosys reads the library with no warning} -body {
     set problems [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}]
     list $status $problems [regexp {Imported 2 cell types} $log]
 } -result {0 {} 1}
+
+test liberty-7.5 {OpenSTA reads a cell whose arcs have grids of two sizes with no warning} -setup {
+    written liberty-grids [list [case nor3_1_grids]]
+} -body {
+    if {[auto_execok sta] eq ""} {
+        error "sta is not on PATH"
+    }
+    set library [library_file [file join [temporaryDirectory] liberty-grids] kit]
+    set script [makeFile "read_liberty $library\nputs \"cells \[llength \[get_lib_cells */*\]\]\"\n" read_grids.sta]
+    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} log]
+    set problems [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}]
+    list $status $problems [string trim $log]
+} -cleanup {
+    removeFile read_grids.sta
+    removeDirectory liberty-grids
+} -result {0 {} {cells 1}}
 
 # one nor3_1 of the kit library, loaded through the port Y
 # the report is read without -violators, with which OpenSTA printed no row for a load below 0.053 pF

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 package require ocvolt::characterise
+package require ocvolt::sidestates
 package require ocvolt::extract
 package require ocvolt::liberty
 
@@ -44,7 +45,7 @@ test nonunate-mux-sense {mux2i_2 S to Y is non-unate, positive under A0&!A1 and 
     set arc [arc_of mux2i_2 S Y]
     set cell [ocvolt::cell::load mux2i_2]
     list [dict get $arc sense] [dict get $arc side_states] [dict get $arc state_senses] \
-        [ocvolt::characterise::sense_groups $arc] \
+        [ocvolt::sidestates::sense_groups $arc] \
         [ocvolt::deck::sense_in_state $cell S Y {A0 1 A1 0}] [ocvolt::deck::sense_in_state $cell S Y {A0 0 A1 1}]
 } -result {non_unate {{A0 0 A1 1} {A0 1 A1 0}} {negative_unate positive_unate} {{sense positive_unate states 1 when A0&!A1} {sense negative_unate states 0 when !A0&A1}} positive negative}
 
@@ -55,14 +56,14 @@ test nonunate-mux-blind {a side state in which S does not switch Y has no sense}
 test nonunate-fa-sum-sense {fa_1 A to SUM is positive under !B&!CIN and B&CIN and negative under the other two} -body {
     set arc [arc_of fa_1 A SUM]
     set cell [ocvolt::cell::load fa_1]
-    list [dict get $arc sense] [dict get $arc state_senses] [ocvolt::characterise::sense_groups $arc] \
+    list [dict get $arc sense] [dict get $arc state_senses] [ocvolt::sidestates::sense_groups $arc] \
         [lmap state [dict get $arc side_states] {ocvolt::deck::sense_in_state $cell A SUM $state}]
 } -result {non_unate {positive_unate negative_unate negative_unate positive_unate} {{sense positive_unate states {0 3} when (!B&!CIN)|(B&CIN)} {sense negative_unate states {1 2} when (!B&CIN)|(B&!CIN)}} {positive negative negative positive}}
 
 test nonunate-fa-cout-sense {fa_1 A to COUT is positive-unate in two side states, one group without when} -body {
     set arc [arc_of fa_1 A COUT]
     list [dict get $arc sense] [dict get $arc side_states] [dict get $arc state_senses] \
-        [ocvolt::characterise::sense_groups $arc]
+        [ocvolt::sidestates::sense_groups $arc]
 } -result {positive_unate {{B 0 CIN 1} {B 1 CIN 0}} {positive_unate positive_unate} {{sense positive_unate states {0 1} when {}}}}
 
 # when of a sum of products
@@ -94,22 +95,34 @@ test nonunate-sdf-product {a single product becomes one conjunction without brac
 
 # picking within each sense
 
-proc screen_point {rise fall} {
-    return [dict create rise_bad 0 cell_rise $rise rise_transition 5e-11 rise_energy 1e-15 cap_rise 1e-15 \
-        fall_bad 0 cell_fall $fall fall_transition 4e-11 fall_energy 1e-15 cap_fall 1e-15]
+proc screen_point {rise fall risetransition falltransition} {
+    return [dict create rise_bad 0 cell_rise $rise rise_transition $risetransition rise_energy 2e-15 cap_rise 1.1e-15 \
+        fall_bad 0 cell_fall $fall fall_transition $falltransition fall_energy 3e-15 cap_fall 1.2e-15]
 }
 
-# every arc of fa_1 at four points, the SUM arcs with delays in ps {rise fall} by side state
+# each arc's grid of fa_1, SUM and COUT with loads of their own
+proc fa_grids {} {
+    return [lmap arc [dict get [ocvolt::cell::load fa_1] arcs] {
+        expr {[dict get $arc pin] eq "SUM" ? {index_1 {1e-11 1.5e-09} index_2 {5e-16 1.5565e-13}}
+            : {index_1 {1e-11 1.5e-09} index_2 {5e-16 1.56565e-13}}}
+    }]
+}
+
+# every arc of fa_1 at the four points of its grid, the SUM arcs with figures in ps
+# {cell_rise cell_fall rise_transition fall_transition} by side state
 proc fa_screen {corner sum} {
     set parsed [dict create point {} leakage {}]
-    foreach arc [dict get [ocvolt::cell::load fa_1] arcs] {
+    foreach arc [dict get [ocvolt::cell::load fa_1] arcs] grid [fa_grids] {
         set count [llength [dict get $arc side_states]]
         for {set state 0} {$state < $count} {incr state} {
-            lassign [expr {[dict get $arc pin] eq "SUM" ? [dict get $sum $state] : [list [expr {100 + 5 * $state}] 80]}] rise fall
-            foreach {row column} {0 0 0 1 1 0 1 1} {
-                set grow [expr {50 * $row + 20 * $column}]
-                dict set parsed point [list $corner [dict get $arc related_pin] [dict get $arc pin] $state $row $column] \
-                    [screen_point [expr {($rise + $grow) * 1e-12}] [expr {($fall + $grow) * 1e-12}]]
+            set figures [expr {[dict get $arc pin] eq "SUM" ? [dict get $sum $state] : [list [expr {100 + 5 * $state}] 80 [expr {60 + 2 * $state}] 45]}]
+            foreach slew [dict get $grid index_1] row {0 1} {
+                foreach load [dict get $grid index_2] column {0 1} {
+                    set grow [expr {50 * $row + 20 * $column}]
+                    dict set parsed point [list $corner [dict get $arc related_pin] [dict get $arc pin] $state \
+                        {*}[ocvolt::characterise::point_key $slew $load]] \
+                        [screen_point {*}[lmap value $figures {expr {($value + $grow) * 1e-12}}]]
+                }
             }
         }
     }
@@ -120,37 +133,37 @@ proc sum_choice {sum} {
     set cell [ocvolt::cell::load fa_1]
     set index [ocvolt::characterise::arc_index $cell A SUM]
     set parsed [fa_screen tt_025C_1v80 $sum]
-    set bycorner [dict create tt_025C_1v80 [ocvolt::characterise::screen_delays $cell tt_025C_1v80 $parsed]]
-    list [lindex [ocvolt::characterise::selection $cell tt_025C_1v80 $parsed] $index] \
-        [lindex [ocvolt::characterise::joint_fastest $bycorner $cell] $index]
+    set bycorner [dict create tt_025C_1v80 [ocvolt::sidestates::screen_delays $cell tt_025C_1v80 $parsed]]
+    list [lindex [ocvolt::sidestates::selection $cell tt_025C_1v80 $parsed] $index] \
+        [lindex [ocvolt::sidestates::joint_fastest $bycorner $cell] $index]
 }
 
-# states 1 and 2 (negative) are slower than 0 and 3 (positive) on both edges
+# states 1 and 2 (negative) are slower than 0 and 3 (positive) on both edges, with longer transitions
 test nonunate-pick-negative-slower {the slower negative states do not displace the positive ones from the slowest set} -body {
-    sum_choice {0 {100 90} 1 {300 280} 2 {310 290} 3 {120 95}}
+    sum_choice {0 {100 90 60 50} 1 {300 280 150 140} 2 {310 290 160 145} 3 {120 95 70 55}}
 } -result {{slowest {2 3} fastest {0 1}} {0 1}}
 
-# the values exchanged between the senses and within each
+# the figures exchanged between the senses and within each
 test nonunate-pick-positive-slower {the slower positive states do not displace the negative ones from the slowest set} -body {
-    sum_choice {0 {310 290} 1 {120 95} 2 {100 90} 3 {300 280}}
+    sum_choice {0 {310 290 160 145} 1 {120 95 70 55} 2 {100 90 60 50} 3 {300 280 150 140}}
 } -result {{slowest {0 1} fastest {2 3}} {2 3}}
 
 test nonunate-pick-one-sense {a sense with one side state takes it as its slowest and has no fastest} -body {
     set parsed [dict create point {} leakage {}]
     foreach arc [dict get [ocvolt::cell::load mux2i_2] arcs] {
-        foreach state {0 1} rise {100 200} {
-            dict set parsed point [list tt_025C_1v80 [dict get $arc related_pin] Y $state 0 0] \
-                [screen_point [expr {$rise * 1e-12}] 80e-12]
+        foreach state {0 1} rise {100 200} risetransition {60 110} {
+            dict set parsed point [list tt_025C_1v80 [dict get $arc related_pin] Y $state 1e-11 5e-16] \
+                [screen_point [expr {$rise * 1e-12}] 80e-12 [expr {$risetransition * 1e-12}] 45e-12]
         }
     }
-    ocvolt::characterise::selection [ocvolt::cell::load mux2i_2] tt_025C_1v80 $parsed
+    ocvolt::sidestates::selection [ocvolt::cell::load mux2i_2] tt_025C_1v80 $parsed
 } -result {{slowest 1 fastest 0} {slowest 1 fastest 0} {slowest {0 1} fastest {}}}
 
-# the tables of fa_1 A to SUM as assembled from the screen of the first order above, on a 2 x 2 grid
+# the tables of fa_1 A to SUM as assembled from the screen of the first order above, on 2 x 2 grids
 
 proc fa_assembled {} {
     set cell [ocvolt::cell::load fa_1]
-    set parsed [fa_screen tt_025C_1v80 {0 {100 90} 1 {300 280} 2 {310 290} 3 {120 95}}]
+    set parsed [fa_screen tt_025C_1v80 {0 {100 90 60 50} 1 {300 280 150 140} 2 {310 290 160 145} 3 {120 95 70 55}}]
     foreach vector [ocvolt::cell::vectors [dict get $cell inputs]] {
         set values {vpwr -1e-12 vpb 0 vgnd 1e-12 vnb 0 gate 0 junction 0}
         foreach pin [dict get $cell inputs] {
@@ -158,31 +171,33 @@ proc fa_assembled {} {
         }
         dict set parsed leakage [list tt_025C_1v80 [join [dict values $vector] ""]] $values
     }
-    set selection [ocvolt::characterise::selection $cell tt_025C_1v80 $parsed]
-    set grid {index_1 {1e-11 1e-10} index_2 {1e-15 1e-14}}
-    return [ocvolt::characterise::assemble $cell kit tt_025C_1v80 $grid $parsed deck $selection]
+    set selection [ocvolt::sidestates::selection $cell tt_025C_1v80 $parsed]
+    return [ocvolt::characterise::assemble $cell kit tt_025C_1v80 [fa_grids] $parsed deck $selection]
 }
 
 test nonunate-assemble {each sense of A to SUM has its slowest table under its when and each fastest state its own} -body {
     lmap timing [dict get [fa_assembled] timing] {
         expr {[dict get $timing related_pin] eq "A" && [dict get $timing pin] eq "SUM" ?
             [list [dict get $timing timing_sense] [dict get $timing when] [dict get $timing group] \
-                [expr {round(1e12 * [lindex [dict get $timing cell_rise] 0 0])}] \
-                [expr {round(1e12 * [lindex [dict get $timing cell_fall] 0 0])}]] : [continue]}
+                {*}[lmap name {cell_rise cell_fall rise_transition fall_transition} {
+                    expr {round(1e12 * [lindex [dict get $timing $name] 0 0])}
+                }] [dict get $timing index_2]] : [continue]}
     }
-} -result {{positive_unate (!B&!CIN)|(B&CIN) slowest 120 95} {positive_unate !B&!CIN fastest 100 90} {negative_unate (!B&CIN)|(B&!CIN) slowest 310 290} {negative_unate !B&CIN fastest 300 280}}
+} -result {{positive_unate (!B&!CIN)|(B&CIN) slowest 120 95 70 55 {5e-16 1.5565e-13}} {positive_unate !B&!CIN fastest 100 90 60 50 {5e-16 1.5565e-13}} {negative_unate (!B&CIN)|(B&!CIN) slowest 310 290 160 145 {5e-16 1.5565e-13}} {negative_unate !B&CIN fastest 300 280 150 140 {5e-16 1.5565e-13}}}
 
 # results of mux2i_2 read back after one timing group is changed
 
 proc mux_results {} {
     set cell [ocvolt::cell::load mux2i_2]
+    set grid {index_1 {1e-11 1e-10} index_2 {1e-15 1e-14}}
     set parsed [dict create point {} leakage {}]
     foreach arc [dict get $cell arcs] {
         foreach state {0 1} {
-            foreach row {0 1} {
-                foreach column {0 1} {
-                    dict set parsed point [list tt_025C_1v80 [dict get $arc related_pin] Y $state $row $column] \
-                        [screen_point [expr {(100 + 10 * $row + 20 * $column) * 1e-12}] 80e-12]
+            foreach slew [dict get $grid index_1] row {0 1} {
+                foreach load [dict get $grid index_2] column {0 1} {
+                    set grow [expr {10 * $row + 20 * $column}]
+                    dict set parsed point [list tt_025C_1v80 [dict get $arc related_pin] Y $state {*}[ocvolt::characterise::point_key $slew $load]] \
+                        [screen_point [expr {(100 + $grow) * 1e-12}] 80e-12 [expr {(50 + $grow) * 1e-12}] 40e-12]
                 }
             }
         }
@@ -194,8 +209,7 @@ proc mux_results {} {
         }
         dict set parsed leakage [list tt_025C_1v80 [join [dict values $vector] ""]] $values
     }
-    set grid {index_1 {1e-11 1e-10} index_2 {1e-15 1e-14}}
-    return [ocvolt::characterise::assemble $cell kit tt_025C_1v80 $grid $parsed deck]
+    return [ocvolt::characterise::assemble $cell kit tt_025C_1v80 [lrepeat 3 $grid] $parsed deck]
 }
 
 # the group of related pin RELATED under WHEN set to the pairs given, then the results read back
@@ -253,9 +267,9 @@ proc specify_line {positive negative} {
     set timing {}
     foreach sense {positive_unate negative_unate} when {A0&!A1 !A0&A1} delays [list $positive $negative] {
         lappend timing [dict create related_pin S pin Y timing_sense $sense when $when group slowest \
-            cell_rise [centred [lindex $delays 0]] cell_fall [centred [lindex $delays 1]]]
+            index_1 {1e-11 1e-10 1e-9} index_2 {1e-15 1e-14 1e-13} cell_rise [centred [lindex $delays 0]] cell_fall [centred [lindex $delays 1]]]
     }
-    set result [dict create corner tt_025C_1v80 index_1 {1e-11 1e-10 1e-9} index_2 {1e-15 1e-14 1e-13} timing $timing]
+    set result [dict create corner tt_025C_1v80 timing $timing]
     regexp -line {^\s*\(S => Y\).*$} [ocvolt::liberty::verilog ocvolt_hd_lvt__mux2i_2 mux2i_2 $result] line
     return [string trim $line]
 }
@@ -271,15 +285,16 @@ test nonunate-specify-negative-rise {the reverse gives the same path} -body {
 # decks of a two-output cell
 
 proc session_deck {base netlist points} {
-    set plan [dict create corners [list [ocvolt::corners::get tt_025C_1v80]] points $points leakage 0 purpose test \
-        grid {index_1 {1e-11 1e-10} index_2 {5e-16 8.84774e-15}}]
+    set plan [dict create corners [list [ocvolt::corners::get tt_025C_1v80]] points [dict create tt_025C_1v80 $points] \
+        leakage 0 purpose test]
     lindex [ocvolt::deck::session [ocvolt::cell::load $base] $netlist $plan] 0
 }
 
 test nonunate-deck-other-output {a point of A to COUT sets SUM's load to 0 and COUT's to the table's load} -body {
     set netlist {subckt sky130_fd_sc_hd__fa_1 ports {A B CIN VGND VNB VPB VPWR COUT SUM} devices {}}
     set index [ocvolt::characterise::arc_index [ocvolt::cell::load fa_1] A COUT]
-    set deck [session_deck fa_1 $netlist [dict create [list $index 0] {{0 0} {0 1}} [list $index 1] {{0 0} {0 1}}]]
+    set deck [session_deck fa_1 $netlist [dict create [list $index 0] {{1e-11 5e-16} {1e-11 8.84774e-15}} \
+        [list $index 1] {{1e-11 5e-16} {1e-11 8.84774e-15}}]]
     list [regexp -all -line {^alter @cload_sum\[capacitance\] = 0$} $deck] \
         [regexp -all -line {^alter @cload_sum\[capacitance\] = [^0]} $deck] \
         [regexp -all -line {^alter @cload_cout\[capacitance\] = 5e-16$} $deck] \
@@ -288,26 +303,31 @@ test nonunate-deck-other-output {a point of A to COUT sets SUM's load to 0 and C
 
 test nonunate-deck-one-output {a one-output cell's deck sets no other load} -body {
     set netlist {subckt sky130_fd_sc_hd__nand2_1 ports {A B VGND VNB VPB VPWR Y} devices {}}
-    set deck [session_deck nand2_1 $netlist [dict create {0 0} {{0 0} {0 1}}]]
+    set deck [session_deck nand2_1 $netlist [dict create {0 0} {{1e-11 5e-16} {1e-11 8.84774e-15}}]]
     list [regexp -all -line {^alter @cload_.*= 0$} $deck] [regexp -all -line {^alter @cload_y\[capacitance\]} $deck]
 } -result {0 2}
 
-# fa_1 characterised in the kit flavour at tt_025C_1v80 on three slews and three loads of the kit's
-# index, and written; a deck of the test's own then times A to SUM
+# fa_1 characterised in the kit flavour at tt_025C_1v80 on three slews and three loads of each arc's
+# kit index, and written; a deck of the test's own then times A to SUM
 
-set kit_grid [ocvolt::corners::kit_index fa_1]
-set slews [lmap position {0 3 6} {lindex [dict get $kit_grid index_1] $position}]
-set loads [lmap position {0 3 6} {lindex [dict get $kit_grid index_2] $position}]
+set kit_grids [dict create]
+dict for {pair index} [ocvolt::corners::kit_grids fa_1 tt_025C_1v80] {
+    foreach key {index_1 index_2} {
+        dict set kit_grids $pair $key [lmap position {0 3 6} {lindex [dict get $index $key] $position}]
+    }
+}
+set slews [dict get $kit_grids {A SUM} index_1]
+set loads [dict get $kit_grids {A SUM} index_2]
 
 proc build_fa {} {
-    global scratch slews loads
+    global scratch kit_grids
     set build [file join $scratch build]
     set library [file join $build lib tt_025C_1v80 ocvolt_hd_kit__tt_025C_1v80.lib]
     if {[file exists $library]} {
         return $library
     }
-    ocvolt::write_dict [file join $scratch cells grids fa_1.tcl] "three slews and three loads of the kit's index of fa_1" \
-        [dict create index_1 $slews index_2 $loads]
+    ocvolt::write_dict [file join $scratch cells grids fa_1.tcl] "three slews and three loads of each arc's kit index of fa_1" \
+        [dict create corners [dict create tt_025C_1v80 $kit_grids] misses {}]
     quietly {
         ocvolt::extract::cell fa_1 $build
         ocvolt::characterise::run {fa_1} {kit} {tt_025C_1v80} 2

@@ -104,11 +104,12 @@ test variants-reject {inv_1 against a bound of 25% faster: rejected, its fast de
     set build [file join $inv_root build]
     review_said {ocvolt::extract::cell inv_1 $build}
 
-    # three slews and three loads of the kit's index, so the screening points are all distinct
-    set index [ocvolt::corners::kit_index inv_1]
-    ocvolt::write_dict [ocvolt::characterise::grid_file inv_1] "three slews and three loads of the kit's index of inv_1" \
-        [dict create index_1 [lmap position {0 2 4} {lindex [dict get $index index_1] $position}] \
-            index_2 [lmap position {0 2 4} {lindex [dict get $index index_2] $position}] refine_keys {}]
+    # three slews and three loads of the kit's index at tt_025C_1v80, so the screening points are all distinct
+    set index [dict get [ocvolt::corners::kit_grids inv_1 tt_025C_1v80] {A Y}]
+    ocvolt::write_dict [ocvolt::refine::grid_file inv_1] "three slews and three loads of the kit's index of inv_1" \
+        [dict create corners [dict create tt_025C_1v80 [dict create {A Y} [dict create \
+            index_1 [lmap position {0 2 4} {lindex [dict get $index index_1] $position}] \
+            index_2 [lmap position {0 2 4} {lindex [dict get $index index_2] $position}]]]] misses {}]
     set derived [review_said {ocvolt::variants::derive {inv_1} {tt_025C_1v80} 2}]
 
     set recipe [ocvolt::variants::read_recipe [file join $build variants inv_1.tcl]]
@@ -142,12 +143,16 @@ test variants-reject {inv_1 against a bound of 25% faster: rejected, its fast de
 
 # energy against the window
 
-test energy-window {nor3_1 A to Y at tt_025C_1v80, loads 0 and 1 of row 0: every energy with window factor 4 within 1% of factor 1, and the fall energy of load 1 within 10% of load 0} -setup {
+test energy-window {nor3_1 A to Y at tt_025C_1v80, loads 0 and 1 of the kit's row 0: every energy with window factor 4 within 1% of factor 1, and the fall energy of load 1 within 10% of load 0} -setup {
     set ocvolt::root $nor3_root
 } -body {
     set cell [ocvolt::cell::load nor3_1]
+    set index [dict get [ocvolt::corners::kit_grids nor3_1 tt_025C_1v80] {A Y}]
+    set points [lmap column {0 1} {
+        ocvolt::characterise::point_key [lindex [dict get $index index_1] 0] [lindex [dict get $index index_2] $column]
+    }]
     set job [lindex [ocvolt::characterise::jobs $cell [review_nor3] window {tt_025C_1v80} \
-        [ocvolt::corners::kit_index nor3_1] {{0 0} {{0 0} {0 1}}} 0] 0]
+        [dict create tt_025C_1v80 [dict create {0 0} $points]] 0] 0]
     set deck [dict get $job deck]
     set count [regsub -all -line {^set factor = 1$} $deck {set factor = 4} longer]
     if {$count != 2 * 2} {
@@ -159,8 +164,8 @@ test energy-window {nor3_1 A to Y at tt_025C_1v80, loads 0 and 1 of row 0: every
     review_said {set results [ocvolt::runner::run window [list $job $long] 2]}
 
     set figures [dict create]
-    foreach column {0 1} {
-        set key [list tt_025C_1v80 A Y 0 0 $column]
+    foreach column {0 1} point $points {
+        set key [list tt_025C_1v80 A Y 0 {*}$point]
         set short [dict get [ocvolt::characterise::parse [dict get $results [dict get $job key]]] point $key]
         set wide [dict get [ocvolt::characterise::parse [dict get $results [dict get $long key]]] point $key]
         foreach edge {fall rise} {
@@ -183,100 +188,6 @@ test energy-window {nor3_1 A to Y at tt_025C_1v80, loads 0 and 1 of row 0: every
     1/rise_bad 0 1/rise_tries 1 1/rise_tries_factor4 4 1/rise_energy number 1/rise_energy_factor4 number 1/rise_change {0 0 0.01}
     fall_step {0 0 0.1}
 }
-
-# committed grids against the decks written now
-
-# a grid of one or two passes: the kit's index, then the kit's index with one slew added
-proc review_passes {count} {
-    review_nor3
-    set index [ocvolt::corners::kit_index nor3_1]
-    set passes {}
-    set grid $index
-    for {set pass 1} {$pass <= $count} {incr pass} {
-        if {$pass == 2} {
-            dict set grid index_1 [lsort -real [concat [dict get $index index_1] 7.5e-10]]
-        }
-        set plan [ocvolt::characterise::refine_plan nor3_1 $grid [ocvolt::characterise::recorded_screens nor3_1 {}]]
-        lappend passes [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
-            keys [lmap job [dict get $plan jobs] {dict get $job key}]]
-    }
-    return $passes
-}
-
-proc review_grid {passes {final {}} {without {}}} {
-    set last [lindex $passes end]
-    set grid [dict create index_1 [dict get $last index_1] index_2 [dict get $last index_2] misses {} passes $passes]
-    set grid [dict merge $grid $final]
-    ocvolt::write_dict [ocvolt::characterise::grid_file nor3_1] "the kit's index of nor3_1 with the given passes" \
-        [dict remove $grid {*}$without]
-}
-
-test check-grids-none {a grids folder with no grid fails} -setup {
-    set ocvolt::root $nor3_root
-    file delete [ocvolt::characterise::grid_file nor3_1]
-} -body {
-    ocvolt::check::grids
-} -cleanup {
-    set ocvolt::root $kept_root
-} -match glob -result 1 -output "*check grids: FAIL no grid under cells/grids*"
-
-test check-grids-current {a grid of two passes, each with the keys of its plan now, passes} -setup {
-    set ocvolt::root $nor3_root
-} -body {
-    review_grid [review_passes 2]
-    ocvolt::check::grids
-} -cleanup {
-    set ocvolt::root $kept_root
-} -match glob -result 0 -output "*check grids: PASS 1 grids, 0 stale or unreadable*"
-
-test check-grids-stale {a second pass with one key of another deck fails with "run make grids"} -setup {
-    set ocvolt::root $nor3_root
-} -body {
-    set passes [review_passes 2]
-    set keys [dict get [lindex $passes 1] keys]
-    lset passes 1 [dict replace [lindex $passes 1] keys [lreplace $keys end end [string repeat 0 64]]]
-    review_grid $passes
-    ocvolt::check::grids nor3_1
-} -cleanup {
-    set ocvolt::root $kept_root
-} -match glob -result 1 -output "nor3_1: pass 2 of the grid was refined from other decks, netlists or models; run make grids\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
-
-test check-grids-other-index {a first pass on another index than the kit's fails} -setup {
-    set ocvolt::root $nor3_root
-} -body {
-    review_grid [lrange [review_passes 2] 1 1]
-    ocvolt::check::grids nor3_1
-} -cleanup {
-    set ocvolt::root $kept_root
-} -match glob -result 1 -output "nor3_1: the grid was refined from another index than the kit's; run make grids\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
-
-test check-grids-not-last {a grid that is not the one its last pass judged fails} -setup {
-    set ocvolt::root $nor3_root
-} -body {
-    set passes [review_passes 2]
-    review_grid $passes [dict create index_1 [dict get [lindex $passes 0] index_1]]
-    ocvolt::check::grids nor3_1
-} -cleanup {
-    set ocvolt::root $kept_root
-} -match glob -result 1 -output "nor3_1: the grid is not the one its last pass judged; run make grids\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
-
-test check-grids-no-passes {a grid without its passes fails and says so} -setup {
-    set ocvolt::root $nor3_root
-} -body {
-    review_grid [review_passes 1] {} passes
-    ocvolt::check::grids nor3_1
-} -cleanup {
-    set ocvolt::root $kept_root
-} -match glob -result 1 -output "nor3_1: */cells/grids/nor3_1.tcl has no passes\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
-
-test check-grids-missing {a cell named without a grid file fails and says so} -setup {
-    set ocvolt::root $nor3_root
-    file delete [ocvolt::characterise::grid_file nor3_1]
-} -body {
-    ocvolt::check::grids nor3_1
-} -cleanup {
-    set ocvolt::root $kept_root
-} -match glob -result 1 -output "nor3_1: */cells/grids/nor3_1.tcl is missing\n*check grids: FAIL 1 grids, 1 stale or unreadable*"
 
 set ocvolt::root $kept_root
 removeDirectory review-inv-[pid]

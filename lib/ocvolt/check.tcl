@@ -536,47 +536,128 @@ proc ocvolt::check::mapping {args} {
     return [verdict mapping 1 "$count $noun [shown $design]"]
 }
 
-# "current", or how the grid differs from one refined from the kit's index by the decks written now
+# "current", or how the grid differs from one refined from the kit's index by the decks and the rule
+# of the flow as written now
 proc ocvolt::check::grid_state {base} {
-    set grid [ocvolt::read_dict [ocvolt::characterise::grid_file $base] {index_1 index_2 passes}]
+    set grid [ocvolt::read_dict [ocvolt::refine::grid_file $base] {corners passes}]
     set passes [dict get $grid passes]
     if {![llength $passes]} {
         return "the grid records no refinement pass"
     }
-    set kit [ocvolt::corners::kit_index $base]
-    if {[catch {ocvolt::characterise::recorded_screens $base $grid} screens]} {
+    if {![dict exists $grid rule] || [dict get $grid rule] ne [ocvolt::refine::rule]} {
+        return "the grid was judged by another rule than the flow's (the code that judges and writes the tables, or its limits)"
+    }
+    set corners [ocvolt::refine::corners]
+    if {[lsort [dict keys [dict get $grid corners]]] ne [lsort $corners]} {
+        return "the grid holds [join [lsort [dict keys [dict get $grid corners]]] {, }], the flow refines at [join [lsort $corners] {, }]"
+    }
+    set kit [ocvolt::refine::kit_start [ocvolt::cell::load $base] $corners]
+    if {[catch {ocvolt::refine::recorded_screens $base $grid} screens]} {
         return $screens
     }
     set number 0
+    set done {}
+    set before {}
     foreach pass $passes {
         incr number
-        foreach key {index_1 index_2 keys} {
+        foreach key {grids keys} {
             if {[catch {dict get $pass $key}]} {
                 ocvolt::fail "pass $number of the grid has no $key"
             }
         }
-        if {$number == 1 && ([dict get $pass index_1] ne [dict get $kit index_1] || [dict get $pass index_2] ne [dict get $kit index_2])} {
+        if {$number == 1 && ![same_grids [dict get $pass grids] $kit]} {
             return "the grid was refined from another index than the kit's"
         }
-        set plan [ocvolt::characterise::refine_plan $base $pass $screens]
+        if {$number > 1 && ![midpoints_added $before [dict get $pass grids]]} {
+            return "pass $number of the grid holds an index value that is not a midpoint of the pass before"
+        }
+        set before [dict get $pass grids]
+        set plan [ocvolt::refine::plan $base [dict get $pass grids] $screens $done]
         if {[lmap job [dict get $plan jobs] {dict get $job key}] ne [dict get $pass keys]} {
             return "pass $number of the grid was refined from other decks, netlists or models"
         }
+        set done [dict get $plan done]
     }
-    if {[dict get $pass index_1] ne [dict get $grid index_1] || [dict get $pass index_2] ne [dict get $grid index_2]} {
+    if {![same_grids [dict get $pass grids] [dict get $grid corners]]} {
         return "the grid is not the one its last pass judged"
     }
+    if {[llength [dict get $grid misses]] && [llength $passes] < $ocvolt::refine::passes} {
+        return "the grid records misses after [llength $passes] passes, where the refinement runs $ocvolt::refine::passes"
+    }
     return current
+}
+
+# two sets of grids (corner -> {related pin} -> index) with the same corners, arcs and values, in any order
+proc ocvolt::check::same_grids {first second} {
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
+        return 0
+    }
+    dict for {corner pairs} $first {
+        if {[lsort [dict keys $pairs]] ne [lsort [dict keys [dict get $second $corner]]]} {
+            return 0
+        }
+        dict for {pair index} $pairs {
+            foreach key {index_1 index_2} {
+                set other [dict get $second $corner $pair $key]
+                if {[llength [dict get $index $key]] != [llength $other]} {
+                    return 0
+                }
+                foreach value [dict get $index $key] value2 $other {
+                    if {$value != $value2} {
+                        return 0
+                    }
+                }
+            }
+        }
+    }
+    return 1
+}
+
+# every index value of a pass is one of the pass before or a midpoint of its intervals, as the
+# refinement adds them
+proc ocvolt::check::midpoints_added {before after} {
+    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
+        return 0
+    }
+    dict for {corner pairs} $after {
+        if {[lsort [dict keys $pairs]] ne [lsort [dict keys [dict get $before $corner]]]} {
+            return 0
+        }
+        dict for {pair index} $pairs {
+            foreach key {index_1 index_2} {
+                set allowed [ocvolt::refine::interleave [dict get $before $corner $pair $key]]
+                foreach value [dict get $index $key] {
+                    if {[lsearch -exact -real $allowed $value] < 0} {
+                        return 0
+                    }
+                }
+                foreach value [dict get $before $corner $pair $key] {
+                    if {[lsearch -exact -real [dict get $index $key] $value] < 0} {
+                        return 0
+                    }
+                }
+            }
+        }
+    }
+    return 1
 }
 
 # each committed grid was refined from the decks that the flow writes now
 proc ocvolt::check::grids {args} {
     package require ocvolt::characterise
+    package require ocvolt::build
     lassign [options $args [dict create -reports [ocvolt::path build reports]]] settings bases
     if {![llength $bases]} {
         set bases [lmap path [lsort [glob -nocomplain -directory [ocvolt::path cells grids] *.tcl]] {
             file rootname [file tail $path]
         }]
+        foreach build [dict keys $ocvolt::build::builds] {
+            foreach base [dict get [ocvolt::build::get $build] cells] {
+                if {$base ni $bases} {
+                    lappend bases $base
+                }
+            }
+        }
     }
     if {![llength $bases]} {
         return [verdict grids 0 "no grid under cells/grids"]
@@ -584,7 +665,10 @@ proc ocvolt::check::grids {args} {
     set rows {}
     set failures {}
     foreach base $bases {
-        if {[catch {grid_state $base} state]} {
+        if {![file exists [ocvolt::refine::grid_file $base]]} {
+            lappend failures "$base: no grid under cells/grids; run make grids"
+            lappend rows [list $base fail "no grid"]
+        } elseif {[catch {grid_state $base} state]} {
             lappend failures "$base: $state"
             lappend rows [list $base fail $state]
         } elseif {$state ne "current"} {

@@ -208,8 +208,8 @@ proc ocvolt::check::variants {args} {
             lappend rows [list $base $corner acceptance "at most 1%" "$change%" [expr {$ok ? "pass" : "fail"}]]
             if {!$ok} {
                 set points [lmap key [lrange $failed 0 2] {
-                    lassign $key -> arc row column
-                    format "arc %d row %d column %d" $arc $row $column
+                    lassign $key -> arc slew load
+                    format "arc %d slew %s s load %s F" $arc $slew $load
                 }]
                 lappend failures "$base at $corner: worst delay $change% above the kit cell's at [llength $failed] points\
                     ([join $points {, }][expr {[llength $failed] > 3 ? ", ..." : ""}])"

@@ -5,7 +5,6 @@ namespace eval ocvolt::corners {
     variable library sky130_fd_sc_hd
     variable added {ss_n40C_1v20 ss_n40C_1v10}
     variable added_header ss_n40C_1v28
-    variable index_corner tt_025C_1v80
     variable fields {
         in_rise input_threshold_pct_rise
         in_fall input_threshold_pct_fall
@@ -310,14 +309,15 @@ proc ocvolt::corners::scale {file attributes} {
     return [list $time $load]
 }
 
-proc ocvolt::corners::kit_index {base} {
+# the index of each arc's tables in the kit's Liberty at a corner, by pin pair {related pin}; an added
+# supply takes the index of the file whose header it takes
+proc ocvolt::corners::kit_grids {base corner} {
     variable library
-    variable index_corner
     variable indices
-    if {[dict exists $indices $base]} {
-        return [dict get $indices $base]
+    set file [dict get [get $corner] header]
+    if {[dict exists $indices $file $base]} {
+        return [dict get $indices $file $base]
     }
-    set file [liberty $index_corner]
     lassign [scale $file [attributes $file]] time load
 
     set channel [open $file]
@@ -334,22 +334,42 @@ proc ocvolt::corners::kit_index {base} {
     }
     set body [string range $text $start $end]
     unset text
-    if {![regexp {cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]*)"\s*\)} $body -> slews loads]} {
-        ocvolt::fail "${library}__$base in $file has no cell_rise table with index_1 and index_2"
-    }
 
-    set index [dict create]
-    foreach key {index_1 index_2} values [list $slews $loads] unit [list $time $load] {
-        set converted {}
-        foreach value [split $values ,] {
-            set value [string trim $value]
-            if {![string is double -strict $value]} {
-                ocvolt::fail "${library}__$base in $file: $key value \"$value\" is not a number"
+    # each output pin's timing groups; a timing group names its related pin after its tables
+    set grids [dict create]
+    set pins [regexp -all -indices -inline {\mpin\s*\(\s*"([A-Za-z0-9_]+)"\s*\)} $body]
+    for {set number 0} {$number < [llength $pins]} {incr number 2} {
+        lassign [lrange $pins $number [expr {$number + 1}]] whole name
+        set next [expr {$number + 2 < [llength $pins] ? [lindex $pins [expr {$number + 2}] 0] : [string length $body]}]
+        set pin [string range $body {*}$name]
+        set chunk [string range $body [lindex $whole 1] [expr {$next - 1}]]
+        foreach group [lrange [split [regsub -all {\mtiming\s*\(\s*\)\s*\{} $chunk \x01] \x01] 1 end] {
+            set group [lindex [split [regsub -all {\minternal_power\s*\(} $group \x01] \x01] 0]
+            if {![regexp {related_pin\s*:\s*"([A-Za-z0-9_]+)"} $group -> related]} {
+                ocvolt::fail "${library}__$base in $file: a timing group of pin $pin has no related_pin"
             }
-            lappend converted [format %.10g [expr {$value * $unit}]]
+            if {![regexp {cell_(?:rise|fall)\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]*)"\s*\)} $group -> slews loads]} {
+                continue
+            }
+            if {[dict exists $grids [list $related $pin]]} continue
+            set index [dict create]
+            foreach key {index_1 index_2} values [list $slews $loads] unit [list $time $load] {
+                set converted {}
+                foreach value [split $values ,] {
+                    set value [string trim $value]
+                    if {![string is double -strict $value]} {
+                        ocvolt::fail "${library}__$base in $file: $key value \"$value\" is not a number"
+                    }
+                    lappend converted [format %.10g [expr {$value * $unit}]]
+                }
+                dict set index $key $converted
+            }
+            dict set grids [list $related $pin] $index
         }
-        dict set index $key $converted
     }
-    dict set indices $base $index
-    return $index
+    if {![dict size $grids]} {
+        ocvolt::fail "${library}__$base in $file has no cell_rise or cell_fall table with index_1 and index_2"
+    }
+    dict set indices $file $base $grids
+    return $grids
 }

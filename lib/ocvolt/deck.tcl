@@ -203,16 +203,14 @@ proc ocvolt::deck::leakage {key cell vector corner devices} {
 }
 
 # one session: a cell, a flavour and a process, over its operating points
-#   plan: corners (corner dicts of one process), points (dict of arc index -> list of {row column}),
-#   grid (index_1 index_2), leakage (0 or 1), purpose
+#   plan: corners (corner dicts of one process), points (corner name -> {arc index, state} -> list of
+#   {slew load}), leakage (0 or 1), purpose
 proc ocvolt::deck::session {cell netlist plan} {
     set process [lsort -unique [lmap corner [dict get $plan corners] {dict get $corner process}]]
     if {[llength $process] != 1} {
         ocvolt::fail "a session holds one process, not $process"
     }
     lassign [models $process] modellines modelfiles
-    set slews [dict get $plan grid index_1]
-    set loads [dict get $plan grid index_2]
 
     set inputs {}
     foreach pin [dict get $cell inputs] {
@@ -231,45 +229,50 @@ proc ocvolt::deck::session {cell netlist plan} {
             TEMP [number [dict get $corner temp]] VDD [number [dict get $corner vdd]]]]
         set arcs [dict get $cell arcs]
         set byarc [dict create]
-        dict for {arcstate points} [dict get $plan points] {
-            dict lappend byarc [lindex $arcstate 0] [list [lindex $arcstate 1] $points]
+        if {[dict exists $plan points $name]} {
+            dict for {arcstate points} [dict get $plan points $name] {
+                dict lappend byarc [lindex $arcstate 0] [list [lindex $arcstate 1] $points]
+            }
         }
 
         # point by point, each side state of an arc in turn, so that a state's first estimate is the
         # state measured just before it at the same point
-        dict for {arcindex entries} $byarc {
+        foreach arcindex [lsort -integer [dict keys $byarc]] {
+            set entries [dict get $byarc $arcindex]
             set arc [lindex $arcs $arcindex]
             set points [lindex $entries 0 1]
             foreach entry $entries {
-                if {[lindex $entry 1] ne $points} {
+                if {[lsort [lindex $entry 1]] ne [lsort $points]} {
                     ocvolt::fail "the side states of [dict get $arc related_pin] to [dict get $arc pin] are given different points"
                 }
             }
             set several [expr {[llength $entries] > 1}]
+            set ordered [lsort -real -index 0 [lsort -real -index 1 $points]]
+            set firstslew [lindex $ordered 0 0]
             set previous {}
-            set rowstart -1
-            foreach point [lsort -integer -index 0 [lsort -integer -index 1 $points]] {
-                lassign $point row column
-                set first [expr {$row != $rowstart}]
+            foreach point $ordered {
+                set slew [number [lindex $point 0]]
+                set load [number [lindex $point 1]]
+                set first [expr {$previous eq "" || $slew != [lindex $previous 0]}]
                 set ratio 1.0
                 if {!$first} {
-                    set ratio [expr {max(1.0, [lindex $loads $column] / [lindex $loads [lindex $previous 1]])}]
-                } elseif {$rowstart >= 0} {
-                    set ratio [expr {max(1.0, [lindex $slews $row] / [lindex $slews $rowstart])}]
+                    set ratio [expr {max(1.0, $load / [lindex $previous 1])}]
+                } elseif {$previous ne ""} {
+                    set ratio [expr {max(1.0, $slew / $rowslew)}]
                 }
-                set rowstart $row
-                set firstrow [expr {$row == [lindex [lsort -integer -index 0 $points] 0 0]}]
+                if {$first} {
+                    set rowslew $slew
+                }
+                set firstrow [expr {$slew == $firstslew}]
                 set leading 1
                 foreach entry $entries {
                     set stateindex [lindex $entry 0]
                     set state [lindex [dict get $arc side_states] $stateindex]
-                    set key [list $name [dict get $arc related_pin] [dict get $arc pin] $stateindex $row $column]
+                    set key [list $name [dict get $arc related_pin] [dict get $arc pin] $stateindex $slew $load]
                     if {$leading} {
-                        lappend body [point $key $cell $arc $state $corner [lindex $slews $row] \
-                            [lindex $loads $column] $firstrow $first $ratio $several]
+                        lappend body [point $key $cell $arc $state $corner $slew $load $firstrow $first $ratio $several]
                     } else {
-                        lappend body [point $key $cell $arc $state $corner [lindex $slews $row] \
-                            [lindex $loads $column] 0 0 1.0 1]
+                        lappend body [point $key $cell $arc $state $corner $slew $load 0 0 1.0 1]
                     }
                     set leading 0
                 }
@@ -285,7 +288,7 @@ proc ocvolt::deck::session {cell netlist plan} {
     }
 
     set first [lindex [dict get $plan corners] 0]
-    set text [fill [template session.sp] [dict create CELL [dict get $netlist subckt] \
+    set text [fill [template session.sp] [dict create CELL [dict get $cell name] \
         PROCESS $process PURPOSE [dict get $plan purpose] MODELS $modellines \
         PORTS [join $ports] SUBCKT [dict get $netlist subckt] VDD [number [dict get $first vdd]] \
         INPUTS [join $inputs \n] LOADS [join $outputs \n] BODY [join $body \n]]]

@@ -7,8 +7,8 @@ namespace eval ocvolt::liberty {
     variable flavours {kit lvt mvt}
     variable kit_prefix sky130_fd_sc_hd__
     variable usage "usage: ocvolt liberty \[-corners LIST\] \[-flavours LIST\] \[-folder DIR\] \[-pending FILE\]"
-    variable result_keys {cell base flavour corner vdd temp index_1 index_2 timing capacitance leakage}
-    variable timing_keys {related_pin pin timing_sense timing_type when missing}
+    variable result_keys {cell base flavour corner vdd temp timing capacitance leakage}
+    variable timing_keys {related_pin pin timing_sense timing_type when index_1 index_2 missing}
     variable tables {cell_rise rise_transition cell_fall fall_transition rise_energy fall_energy}
     variable leakage_keys {when power current subthreshold gate junction balance}
     variable senses {positive_unate negative_unate non_unate}
@@ -282,12 +282,6 @@ proc ocvolt::liberty::read_result {file flavour corner where} {
             ocvolt::fail "$where: key $key is not a number"
         }
     }
-    foreach key {index_1 index_2} {
-        if {[catch {ocvolt::table::check_index [dict get $result $key] $key} message]} {
-            ocvolt::fail "$where: key $key: $message"
-        }
-    }
-
     # arcs
     set timings [dict get $result timing]
     if {[catch {llength $timings}] || [llength $timings] == 0} {
@@ -320,6 +314,11 @@ proc ocvolt::liberty::read_result {file flavour corner where} {
         if {[catch {sense_check $info $timing} message]} {
             ocvolt::fail "$where: key timing, $arc: $message"
         }
+        foreach key {index_1 index_2} {
+            if {[catch {ocvolt::table::check_index [dict get $timing $key] $key} message]} {
+                ocvolt::fail "$where: key timing, $arc, $key: $message"
+            }
+        }
         if {[catch {llength [dict get $timing missing]}]} {
             ocvolt::fail "$where: key timing, $arc: missing is not a list"
         }
@@ -328,8 +327,8 @@ proc ocvolt::liberty::read_result {file flavour corner where} {
             if {![dict exists $timing $key]} {
                 ocvolt::fail "$where: key timing, $arc has no $key"
             }
-            if {[catch {ocvolt::table::check [dict get $result index_1] \
-                            [dict get $result index_2] [dict get $timing $key]} message]} {
+            if {[catch {ocvolt::table::check [dict get $timing index_1] \
+                            [dict get $timing index_2] [dict get $timing $key]} message]} {
                 ocvolt::fail "$where: key timing, $arc, $key: $message"
             }
         }
@@ -502,12 +501,18 @@ proc ocvolt::liberty::library {name corner cells} {
         [simple process 1] [simple temperature $temp] [simple voltage $vdd]]]
     lappend body [simple default_operating_conditions $corner]
 
-    # one template pair a grid, with the grid's own index, which ABC's reader needs
+    # one template pair a table size, with the index of the first table of that size, which ABC's
+    # reader needs; every table carries its own index
     set grids {}
     foreach result $cells {
-        dict set grids [shape $result] [list [dict get $result index_1] [dict get $result index_2]]
+        foreach timing [dict get $result timing] {
+            set size [shape $timing]
+            if {![dict exists $grids $size]} {
+                dict set grids $size [list [dict get $timing index_1] [dict get $timing index_2]]
+            }
+        }
     }
-    foreach size [lsort [dict keys $grids]] {
+    foreach size [lsort -dictionary [dict keys $grids]] {
         lassign [dict get $grids $size] index_1 index_2
         set index [list [complex index_1 [series $index_1 1e9]] [complex index_2 [series $index_2 1e12]]]
         lappend body [group lu_table_template [list delay_template_$size] [list \
@@ -524,8 +529,13 @@ proc ocvolt::liberty::library {name corner cells} {
     return [group library [list $name] $body]
 }
 
-proc ocvolt::liberty::shape {result} {
-    return [dict get $result base]
+proc ocvolt::liberty::shape {timing} {
+    return [llength [dict get $timing index_1]]x[llength [dict get $timing index_2]]
+}
+
+# the largest index value that every table of a pin reaches, past which OpenSTA would extrapolate
+proc ocvolt::liberty::reach {timings key} {
+    return [tcl::mathfunc::min {*}[lmap timing $timings {tcl::mathfunc::max {*}[dict get $timing $key]}]]
 }
 
 proc ocvolt::liberty::cell_group {result} {
@@ -550,14 +560,15 @@ proc ocvolt::liberty::cell_group {result} {
             [simple value [number [expr {[dict get $state power] * 1e9}]]]]]
     }
 
-    # limits of the characterised grid, past which OpenSTA would extrapolate
-    set max_transition [number [expr {[tcl::mathfunc::max {*}[dict get $result index_1]] * 1e9}]]
-    set max_capacitance [number [expr {[tcl::mathfunc::max {*}[dict get $result index_2]] * 1e12}]]
-
     # input pins
     foreach pin [dict get $info inputs] {
         set rise [dict get $result capacitance $pin rise]
         set fall [dict get $result capacitance $pin fall]
+        set related [lmap timing [dict get $result timing] {expr {[dict get $timing related_pin] eq $pin ? $timing : [continue]}}]
+        if {![llength $related]} {
+            ocvolt::fail "cell $base has no timing group related to $pin"
+        }
+        set max_transition [number [expr {[reach $related index_1] * 1e9}]]
         lappend body [group pin [list $pin] [list \
             [simple direction input] \
             [simple capacitance [number [expr {($rise + $fall) / 2 * 1e12}]]] \
@@ -569,11 +580,16 @@ proc ocvolt::liberty::cell_group {result} {
     }
 
     # output pins
-    set size [shape $result]
     foreach pin [dict get $info outputs] {
         if {![dict exists $info function $pin]} {
             ocvolt::fail "cell $base has no function for output $pin"
         }
+        set own [lmap timing [dict get $result timing] {expr {[dict get $timing pin] eq $pin ? $timing : [continue]}}]
+        if {![llength $own]} {
+            ocvolt::fail "cell $base has no timing group of output $pin"
+        }
+        set max_transition [number [expr {[reach $own index_1] * 1e9}]]
+        set max_capacitance [number [expr {[reach $own index_2] * 1e12}]]
         set pinbody [list \
             [simple direction output] \
             [simple function [dict get $info function $pin]] \
@@ -598,11 +614,12 @@ proc ocvolt::liberty::cell_group {result} {
                 lappend arc [simple when [dict get $timing when]] [simple sdf_cond [sdf_condition [dict get $timing when]]]
                 lappend power [simple when [dict get $timing when]]
             }
+            set size [shape $timing]
             foreach key {cell_rise rise_transition cell_fall fall_transition} {
-                lappend arc [table $key delay_template_$size $result [dict get $timing $key] 1e9]
+                lappend arc [table $key delay_template_$size $timing [dict get $timing $key] 1e9]
             }
             foreach key {rise_power fall_power} source {rise_energy fall_energy} {
-                lappend power [table $key power_template_$size $result [dict get $timing $source] 1e12]
+                lappend power [table $key power_template_$size $timing [dict get $timing $source] 1e12]
             }
             lappend pinbody [group timing {} $arc]
 
@@ -644,11 +661,11 @@ proc ocvolt::liberty::sdf_condition {when} {
     return [join [lmap sum $sums {string cat ( $sum )}] " || "]
 }
 
-proc ocvolt::liberty::table {type template result rows factor} {
+proc ocvolt::liberty::table {type template timing rows factor} {
     set values [lmap row $rows {series $row $factor}]
     return [group $type [list $template] [list \
-        [complex index_1 [series [dict get $result index_1] 1e9]] \
-        [complex index_2 [series [dict get $result index_2] 1e12]] \
+        [complex index_1 [series [dict get $timing index_1] 1e9]] \
+        [complex index_2 [series [dict get $timing index_2] 1e12]] \
         [complex values {*}$values]]]
 }
 
@@ -836,14 +853,14 @@ proc ocvolt::liberty::verilog {name base {result {}}} {
         lappend lines "    assign $pin = [expression [dict get $info function $pin] $inputs];"
     }
     if {[dict size $result]} {
-        set row [expr {[llength [dict get $result index_1]] / 2}]
-        set column [expr {[llength [dict get $result index_2]] / 2}]
-        lappend lines "" "    // delays at [dict get $result corner], the grid's centre point" "    specify"
+        lappend lines "" "    // delays at [dict get $result corner], each arc at the centre point of its grid" "    specify"
         # one path a pin pair: a non-unate arc takes the slower of its two senses on each edge
         set paths [dict create]
         foreach timing [dict get $result timing] {
             if {[fastest_group $timing]} continue
             set path [list [dict get $timing related_pin] [dict get $timing pin]]
+            set row [expr {[llength [dict get $timing index_1]] / 2}]
+            set column [expr {[llength [dict get $timing index_2]] / 2}]
             set rise [lindex [dict get $timing cell_rise] $row $column]
             set fall [lindex [dict get $timing cell_fall] $row $column]
             if {[dict exists $paths $path]} {

@@ -65,7 +65,7 @@ proc ocvolt::variants::claimed {bases} {
             ocvolt::say "variants: $base from its claim, which rejects the variant, so no mvt netlist is written"
             continue
         }
-        derived $base [ocvolt::cell::name $base mvt] [ocvolt::characterise::claimed_models $recipe]
+        derived $base [ocvolt::cell::name $base mvt] [ocvolt::refine::claimed_models $recipe]
         set moved [lmap {device figures} [dict get $recipe devices] {
             expr {[dict get $figures variant] ne [dict get $figures kit] ? $device : [continue]}
         }]
@@ -75,55 +75,61 @@ proc ocvolt::variants::claimed {bases} {
     return $accepted
 }
 
-# the screening points of the grid in the side states that the kit cell's screen finds slowest at some
-# point of the screening corners; the fastest states are left out, because step 3 judges worst edges
-proc ocvolt::variants::screening_points {cell grid screen} {
+# the screening points of the kit's index of each arc at the screening corners, in the side states
+# that the kit cell's screen finds slowest there; the fastest states are left out, because step 3
+# judges worst edges. By corner, {arc state} -> {slew load} points.
+proc ocvolt::variants::screening_points {cell screen} {
     variable screening_corners
-    set selections {}
+    set points [dict create]
     foreach corner $screening_corners {
-        lappend selections [lmap choice [dict get $screen selection $corner] {dict replace $choice fastest {}}]
-    }
-    set chosen [dict values [ocvolt::characterise::screening_points $cell $grid]]
-    return [ocvolt::characterise::chosen_points $selections [lindex $chosen 0]]
-}
-
-# rise and fall delay of every arc at the points: corner arc row column -> {rise fall}
-proc ocvolt::variants::delays {cell parsed corners points} {
-    set delays [dict create]
-    foreach corner $corners {
+        set kit [ocvolt::corners::kit_grids [dict get $cell name] $corner]
         set arcindex 0
-        foreach arc [dict get $cell arcs] {
-            set states [lmap arcstate [dict keys $points] {
-                expr {[lindex $arcstate 0] == $arcindex ? [lindex $arcstate 1] : [continue]}
-            }]
-            if {![llength $states]} {
-                ocvolt::fail "no points of [dict get $arc related_pin] to [dict get $arc pin]"
-            }
-            set arcpoints [dict get $points [list $arcindex [lindex $states 0]]]
-            foreach point $arcpoints {
-                lassign $point row column
-                set edges {}
-                foreach edge {rise fall} {
-                    set worst {}
-                    foreach state $states {
-                        set key [list $corner [dict get $arc related_pin] [dict get $arc pin] $state $row $column]
-                        if {![dict exists $parsed $key]} {
-                            ocvolt::fail "no result for point $key"
-                        }
-                        set values [dict get $parsed $key]
-                        if {[dict get $values ${edge}_bad] != 0} {
-                            ocvolt::fail "[dict get $cell name]: the $edge edge of point $key has no value"
-                        }
-                        set value [dict get $values cell_$edge]
-                        if {$worst eq "" || $value > $worst} {
-                            set worst $value
-                        }
-                    }
-                    lappend edges $worst
-                }
-                dict set delays [list $corner $arcindex $row $column] $edges
+        foreach arc [dict get $cell arcs] choice [dict get $screen selection $corner] {
+            set chosen [ocvolt::sidestates::screening_points [dict get $kit [list [dict get $arc related_pin] [dict get $arc pin]]]]
+            foreach state [dict get $choice slowest] {
+                dict set points $corner [list $arcindex $state] $chosen
             }
             incr arcindex
+        }
+    }
+    return $points
+}
+
+# rise and fall delay of every arc at the points (by corner, {arc state} -> {slew load}), the
+# greatest over the states run: corner arc slew load -> {rise fall}
+proc ocvolt::variants::delays {cell parsed points} {
+    set delays [dict create]
+    dict for {corner arcstates} $points {
+        set byarc [dict create]
+        dict for {arcstate keys} $arcstates {
+            lassign $arcstate arcindex state
+            foreach key $keys {
+                dict lappend byarc [list $arcindex {*}$key] $state
+            }
+        }
+        dict for {place states} $byarc {
+            lassign $place arcindex slew load
+            set arc [lindex [dict get $cell arcs] $arcindex]
+            set edges {}
+            foreach edge {rise fall} {
+                set worst {}
+                foreach state $states {
+                    set key [list $corner [dict get $arc related_pin] [dict get $arc pin] $state $slew $load]
+                    if {![dict exists $parsed $key]} {
+                        ocvolt::fail "no result for point $key"
+                    }
+                    set values [dict get $parsed $key]
+                    if {[dict get $values ${edge}_bad] != 0} {
+                        ocvolt::fail "[dict get $cell name]: the $edge edge of point $key has no value"
+                    }
+                    set value [dict get $values cell_$edge]
+                    if {$worst eq "" || $value > $worst} {
+                        set worst $value
+                    }
+                }
+                lappend edges $worst
+            }
+            dict set delays [list $corner $arcindex $slew $load] $edges
         }
     }
     return $delays
@@ -177,8 +183,16 @@ proc ocvolt::variants::judge {kitdelays variantdelays} {
     set faster_slowdown -1e9
     set faster_slowdown_pct n/a
     set faster_speedup 1e9
+    dict for {key edges} $variantdelays {
+        if {![dict exists $kitdelays $key]} {
+            ocvolt::fail "the kit cell has no delay at [join $key { }], where the variant has one"
+        }
+    }
     dict for {key kitedges} $kitdelays {
         lassign $kitedges kitrise kitfall
+        if {![dict exists $variantdelays $key]} {
+            ocvolt::fail "the variant has no delay at [join $key { }], where the kit cell has one"
+        }
         lassign [dict get $variantdelays $key] rise fall
         set kitworst [expr {max($kitrise, $kitfall)}]
         set worst [expr {max($rise, $fall)}]
@@ -220,7 +234,8 @@ proc ocvolt::variants::full_delays {base flavour corners} {
             for {set row 0} {$row < [llength $rows]} {incr row} {
                 for {set column 0} {$column < [llength [lindex $rows $row]]} {incr column} {
                     # the two senses of a non-unate arc give the slower of each edge
-                    set key [list $corner $arcindex $row $column]
+                    set key [list $corner $arcindex {*}[ocvolt::characterise::point_key \
+                        [lindex [dict get $entry index_1] $row] [lindex [dict get $entry index_2] $column]]]
                     set rise [lindex $rows $row $column]
                     set fall [lindex $falls $row $column]
                     if {[dict exists $delays $key]} {
@@ -252,7 +267,6 @@ proc ocvolt::variants::mean_leakage {flavour corner base} {
 # the twin and the screening netlists of a cell
 proc ocvolt::variants::prepare {base screen} {
     set cell [ocvolt::cell::load $base]
-    set grid [ocvolt::characterise::grid $base]
     set kitpath [kit_netlist $base]
     set netlist [ocvolt::netlist::read $kitpath]
     set kitmodels [dict create]
@@ -267,15 +281,15 @@ proc ocvolt::variants::prepare {base screen} {
         set moved [dict replace $kitmodels $device [dict get $fastmodels $device]]
         dict set netlists $device [derived $base ocvolt_screen_${base}_[string tolower $device] $moved]
     }
-    return [dict create cell $cell grid $grid kitmodels $kitmodels fastmodels $fastmodels \
-        netlists $netlists points [screening_points $cell $grid $screen]]
+    return [dict create cell $cell kitmodels $kitmodels fastmodels $fastmodels \
+        netlists $netlists points [screening_points $cell $screen]]
 }
 
 # the twin, the classification, the variant, its acceptance and the restore loop, for several cells
 proc ocvolt::variants::derive {bases corners workers} {
     variable screening_corners
-    ocvolt::characterise::grids $bases $workers
-    set screens [ocvolt::characterise::screen [lmap base $bases {
+    ocvolt::refine::grids $bases $workers
+    set screens [ocvolt::sidestates::screen [lmap base $bases {
         list $base kit [kit_netlist $base] $screening_corners
     }] $workers]
     set work [dict create]
@@ -289,7 +303,7 @@ proc ocvolt::variants::derive {bases corners workers} {
     dict for {base item} $work {
         dict with item {
             dict for {label path} $netlists {
-                foreach job [ocvolt::characterise::jobs $cell $path "screening $label" $screening_corners $grid $points 0] {
+                foreach job [ocvolt::characterise::jobs $cell $path screening $screening_corners $points 0] {
                     lappend jobs $job
                     lappend owners [list $base $label [dict get $job key]]
                 }
@@ -310,7 +324,7 @@ proc ocvolt::variants::derive {bases corners workers} {
         set cell [dict get $item cell]
         set screened [dict create]
         dict for {label values} [dict get $parsed $base] {
-            dict set screened $label [delays $cell $values $screening_corners [dict get $item points]]
+            dict set screened $label [delays $cell $values [dict get $item points]]
         }
         set sensitivity [classify [dict get $screened kit] [dict remove $screened kit]]
         dict set work $base kitscreen [dict get $screened kit]
@@ -377,51 +391,71 @@ proc ocvolt::variants::derive {bases corners workers} {
     return $recipes
 }
 
-# a restore candidate at the screening points and at the points that failed, against the kit cell
+# the side states that a flavour's results at a corner were written from, by arc index
+proc ocvolt::variants::simulated_states {cell flavour corner} {
+    set results [read_results $flavour $corner [dict get $cell name]]
+    if {![dict exists $results side_states]} {
+        ocvolt::fail "[dict get $cell name] $flavour at $corner: the results record no side states"
+    }
+    set states [dict create]
+    foreach entry [dict get $results side_states] {
+        set arcindex [ocvolt::characterise::arc_index $cell [dict get $entry related_pin] [dict get $entry pin]]
+        set arc [lindex [dict get $cell arcs] $arcindex]
+        set whens [ocvolt::sidestates::whens $arc [ocvolt::sidestates::every_state $arc]]
+        dict set states $arcindex [lmap when [dict get $entry simulated] {
+            set state [lsearch -exact $whens $when]
+            if {$state < 0} {
+                ocvolt::fail "[dict get $cell name] $flavour at $corner: side state \"$when\" is not one of [dict get $arc related_pin]'s"
+            }
+            set state
+        }]
+    }
+    return $states
+}
+
+# a restore candidate at the screening points and at the points that failed, against the kit cell; at
+# a point that failed, each arc runs the states that the kit cell's table there was written from
 proc ocvolt::variants::candidate {base item kitfull failed workers} {
     variable screening_corners
     set cell [dict get $item cell]
-    set grid [dict get $item grid]
     set path [derived $base ocvolt_candidate_$base [dict get $item variantmodels]]
-    set plans [list $screening_corners [dict get $item points]]
-    set failedcorners {}
-    set failedpoints {}
+    set failedpoints [dict create]
+    set kitstates [dict create]
     foreach key $failed {
-        lassign $key corner arcindex row column
-        if {$corner ni $failedcorners} {
-            lappend failedcorners $corner
+        lassign $key corner arcindex slew load
+        if {![dict exists $kitstates $corner]} {
+            dict set kitstates $corner [simulated_states $cell kit $corner]
         }
-        if {[list $row $column] ni $failedpoints} {
-            lappend failedpoints [list $row $column]
+        if {![dict exists $kitstates $corner $arcindex]} {
+            ocvolt::fail "$base kit at $corner: the results record no side states of arc $arcindex"
+        }
+        foreach state [dict get $kitstates $corner $arcindex] {
+            set arcstate [list $arcindex $state]
+            set list [expr {[dict exists $failedpoints $corner $arcstate] ? [dict get $failedpoints $corner $arcstate] : {}}]
+            dict set failedpoints $corner $arcstate [linsert $list end [list $slew $load]]
         }
     }
-    set points [dict create]
-    dict for {arcstate list} [dict get $item points] {
-        dict set points $arcstate $failedpoints
-    }
-    lappend plans $failedcorners $points
+    set plans [list $screening_corners [dict get $item points] [dict keys $failedpoints] $failedpoints]
     set kit [dict get $item kitscreen]
-    dict for {key edges} $kitfull {
-        if {[lindex $key 0] in $failedcorners && [lrange $key 2 3] in $failedpoints} {
-            dict set kit $key $edges
-        }
+    foreach key $failed {
+        dict set kit $key [dict get $kitfull $key]
     }
     set jobs {}
     set groups {}
     foreach {plancorners planpoints} $plans {
-        set planjobs [ocvolt::characterise::jobs $cell $path candidate $plancorners $grid $planpoints 0]
+        set planjobs [ocvolt::characterise::jobs $cell $path candidate $plancorners $planpoints 0]
         lappend jobs {*}$planjobs
-        lappend groups [list $plancorners $planpoints $planjobs]
+        lappend groups [list $planpoints $planjobs]
     }
     set results [ocvolt::runner::run candidate $jobs $workers]
     set delays [dict create]
     foreach group $groups {
-        lassign $group plancorners planpoints planjobs
+        lassign $group planpoints planjobs
         set parsed [dict create]
         foreach job $planjobs {
             set parsed [dict merge $parsed [dict get [ocvolt::characterise::parse [dict get $results [dict get $job key]]] point]]
         }
-        set delays [dict merge $delays [delays $cell $parsed $plancorners $planpoints]]
+        set delays [dict merge $delays [delays $cell $parsed $planpoints]]
     }
     return [judge $kit $delays]
 }

@@ -1,9 +1,8 @@
 # made-up results of nor3_1 in the characterisation's format, for the Liberty writer's tests
 cell sky130_fd_sc_hd__nor3_1 base nor3_1 flavour kit corner tt_025C_1v80 vdd 1.8 temp 25
-index_1 {1e-11 1.5e-09}
-index_2 {5e-16 5.2e-14}
 timing {
   {related_pin A pin Y timing_sense negative_unate timing_type combinational when {}
+   index_1 {1e-11 1.5e-09} index_2 {5e-16 5.2e-14}
    cell_rise {{1.5e-10 4.1e-10} {3.2e-10 6.6e-10}}
    rise_transition {{9.0e-11 5.3e-10} {2.6e-10 6.9e-10}}
    cell_fall {{4.2e-11 1.9e-10} {1.1e-10 3.8e-10}}
@@ -12,6 +11,7 @@ timing {
    fall_energy {{-1.1e-15 -8.0e-16} {9.0e-16 1.2e-15}}
    missing {}}
   {related_pin B pin Y timing_sense negative_unate timing_type combinational when {}
+   index_1 {1e-11 1.5e-09} index_2 {5e-16 5.2e-14}
    cell_rise {{1.4e-10 4.0e-10} {3.0e-10 6.4e-10}}
    rise_transition {{8.8e-11 5.2e-10} {2.5e-10 6.8e-10}}
    cell_fall {{4.4e-11 1.95e-10} {1.15e-10 3.9e-10}}
@@ -20,6 +20,7 @@ timing {
    fall_energy {{-1.0e-15 -7.5e-16} {8.5e-16 1.1e-15}}
    missing {}}
   {related_pin C pin Y timing_sense negative_unate timing_type combinational when {}
+   index_1 {1e-11 1.5e-09} index_2 {5e-16 5.2e-14}
    cell_rise {{1.2e-10 3.8e-10} {2.8e-10 6.1e-10}}
    rise_transition {{8.5e-11 5.1e-10} {2.4e-10 6.6e-10}}
    cell_fall {{4.6e-11 2.0e-10} {1.2e-10 4.0e-10}}

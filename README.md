@@ -36,7 +36,7 @@ The kit flavour is left out only at the corners that signoff/kit_left_out lists,
 | `signoff`, `signoff-tt` | `signoff run signoff/sample.toml`, `signoff run signoff/sample-tt.toml` |
 | `corners` | `bin/ocvolt build corners`, its checks of the variants, the leakage and the mapping, and `signoff run signoff/corners.toml` |
 | `kit-medians` | writes the kit library of the corners build at every corner and runs `signoff`'s reference check on it, which gives the kit median of each corner, the left-out ones too |
-| `grids` | refines the grid of every cell under cells/ again from the kit's index into cells/grids, in the kit, lvt and claimed mvt flavours at the sample corners |
+| `grids` | refines the grids of the cells of every build again from the kit's index into cells/grids, a grid for each arc at each sample corner, shared by the kit, lvt and claimed mvt flavours |
 | `claims` | copies build/corners/variants/*.tcl to the committed claims under variants/ |
 | `clean` | removes build/ |
 
@@ -50,7 +50,7 @@ Every step reads and writes plain files in the folder of its build (BUILD below,
 |---|---|---|---|
 | extract | `ocvolt extract CELL` | the kit's .mag, Magic's sky130A tech | BUILD/netlists/sky130_fd_sc_hd__CELL.spice |
 | variants | `ocvolt variants CELL` | the kit netlist | BUILD/netlists/ocvolt_hd_lvt__CELL.spice, BUILD/netlists/ocvolt_hd_mvt__CELL.spice, BUILD/variants/CELL.tcl, BUILD/reports/variant_report.csv |
-| characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | cells/grids/CELL.tcl (the refined grid, made once and committed; `make grids` renews it), build/cache/KEY/, BUILD/results/FLAVOUR/CORNER/CELL.tcl |
+| characterise | `ocvolt characterise CELL` | netlists, deck templates, operating points | cells/grids/CELL.tcl (the refined grid of each arc at each corner, made once and committed; `make grids` renews it), build/cache/KEY/, BUILD/results/FLAVOUR/CORNER/CELL.tcl |
 | liberty | `ocvolt liberty` | results | BUILD/lib/CORNER/ocvolt_hd_FLAVOUR__CORNER.lib, BUILD/verilog/ |
 | report | `ocvolt report leakage` | results | BUILD/reports/leakage.csv (mean leakage and its parts) |
 | checks | `ocvolt check NAME` | the above | a PASS or FAIL line, and BUILD/reports/NAME.csv (leakage_check.csv for the leakage check; build/reports for grids and pending) |
@@ -62,7 +62,7 @@ Each check prints one closing line, `check NAME: PASS` or `check NAME: FAIL`, wi
 | check | fails when |
 |---|---|
 | variants | the build's recipe accepts the variant where the committed claim rejects it or the other way round (a build that takes the claims copies each claim as its recipe, so there the flag is not compared, and a rejecting claim fails where the build still holds an mvt netlist or results of the cell), the device flavours of the mvt netlist differ from the claim, the variant's worst delay is more than 1% above the kit cell's at a corner of the build, a state's leakage at ff_100C_1v95 differs from the claim by more than 5% or 10 pA (for a build without that corner, each claimed state is run there from a deck of its own), a claimed state has no result, or a claim, recipe, netlist or results file is missing or unreadable |
-| grids | a committed grid under cells/grids was not refined from the kit's index, or one of its passes ran other decks, netlists or models than the flow writes now (run `make grids`), or a grid file is unreadable |
+| grids | a committed grid under cells/grids was not refined from the kit's index of each arc and corner, one of its passes ran other decks, netlists or models than the flow writes now, its screens or its tables were judged by other code or limits than the flow's (run `make grids`), a cell of a build has no grid, or a grid file is unreadable |
 | leakage | a state's leakage in a written library differs from a direct ngspice run of that state, from a deck of its own with its output confirmed, by more than 5% or 10 pA, whichever is larger, or a state can't be run or is missing |
 | mapping | Yosys and ABC can't map designs/sample.v onto a library of the build, a cell of the result is not from that library, or no library is found |
 | pending | a row of signoff/pending names an accuracy figure, holds a wildcard, names a whole check or a whole corner, or has no reason; a row leaves a kit cell out at a corner that signoff/kit_left_out does not list; that list names tt_025C_1v80 or a median within the configuration's limit, or is unreadable; a build's configuration does not give, at every corner of the build, the library of each flavour that the build writes, the kit library only where the list does not name the corner (its reference check would otherwise compare nothing there); or a file is missing |
@@ -75,4 +75,4 @@ The command `signoff` judges what the project has built. It is a tool that the p
 
 The parts of the specification that are not built yet are listed in signoff/pending, a row each with its reason, and `.ci/run` prints that list. A missed figure is listed by name with its measured error. `ocvolt check pending` fails when a row names an accuracy figure, because a missed delay, slew or kit median can't be pending.
 
-Of the packages that the specification names, Python with numpy and matplotlib is not used yet, because the error histograms (plots/histograms.py) are not drawn yet, and nothing stands in for them. The temperature inversion study, the path correlation with OpenSTA's SPEF and SDF views and the release build are not built either. sky130_fd_sc_hd__fa_1 is described under cells/ and its two outputs and non-unate arcs are built and tested, but it is in no build yet (the pending list gives the reason). The kit flavour is left out of the libraries at ss_n40C_1v28 and ff_100C_1v95, where the kit's own tables lie more than 10% from the kit's models (signoff/kit_left_out gives the figures). The lvt and mvt libraries of those corners are written and judged by `signoff` against ngspice. In the corners build the lvt and mvt a222oi_1 are left out at ff_100C_1v95, where four of its fall_transition tables still miss interpolation between grid points after the refinement, and at ss_n40C_1v28, where the B1 and B2 fall_transition tables without `when` lie up to 11.1 ps below the slowest state's transition (the pending list gives the figures).
+Of the packages that the specification names, Python with numpy and matplotlib is not used yet, because the error histograms (plots/histograms.py) are not drawn yet, and nothing stands in for them. The temperature inversion study, the path correlation with OpenSTA's SPEF and SDF views and the release build are not built either. sky130_fd_sc_hd__fa_1 is described under cells/ and its two outputs and non-unate arcs are built and tested, but it is in no build yet (the pending list gives the reason). The kit flavour is left out of the libraries at ss_n40C_1v28 and ff_100C_1v95, where the kit's own tables lie more than 10% from the kit's models (signoff/kit_left_out gives the figures). The lvt and mvt libraries of those corners are written and judged by `signoff` against ngspice.
