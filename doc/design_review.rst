@@ -640,6 +640,11 @@ The findings below led to the grids per arc at each corner, the tables without `
      - Medium
      - Refinement runs at most five passes, a limit by count. Every grid met the rule after four.
      - ``make grids`` (doc/results.rst, Grids).
+   * - DR-94
+     - The two deck faults of signoff/sample.toml (the 125 C tables under the -40 C header, and the supply scaled in the deck only) chose nor3_1 by its netlist's subcircuit name, which every session now replaces with ``ocvolt_cell``, so the patched decks equalled the correct ones and ``signoff``'s faults check printed "no item of arcs went from pass to fail" for both on the first CI run of this change.
+     - High
+     - The patches choose the cell by its name.
+     - ``signoff run signoff/sample.toml``, whose faults check passes all four.
 
 Review of the grids per arc, by a reviewer with no part in the change
 ----------------------------------------------------------------------

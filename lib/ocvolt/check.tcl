@@ -587,8 +587,8 @@ proc ocvolt::check::grid_state {base} {
     return current
 }
 
-# two sets of grids (corner -> {related pin} -> index) with the same corners, arcs and values, in any order
-proc ocvolt::check::same_grids {first second} {
+# two sets of grids (corner -> {related pin} -> index) with the same corners and arcs, in any order
+proc ocvolt::check::same_arcs {first second} {
     if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
         return 0
     }
@@ -596,6 +596,16 @@ proc ocvolt::check::same_grids {first second} {
         if {[lsort [dict keys $pairs]] ne [lsort [dict keys [dict get $second $corner]]]} {
             return 0
         }
+    }
+    return 1
+}
+
+# the same corners, arcs and index values, in any order
+proc ocvolt::check::same_grids {first second} {
+    if {![same_arcs $first $second]} {
+        return 0
+    }
+    dict for {corner pairs} $first {
         dict for {pair index} $pairs {
             foreach key {index_1 index_2} {
                 set other [dict get $second $corner $pair $key]
@@ -616,13 +626,10 @@ proc ocvolt::check::same_grids {first second} {
 # every index value of a pass is one of the pass before or a midpoint of its intervals, as the
 # refinement adds them
 proc ocvolt::check::midpoints_added {before after} {
-    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
+    if {![same_arcs $before $after]} {
         return 0
     }
     dict for {corner pairs} $after {
-        if {[lsort [dict keys $pairs]] ne [lsort [dict keys [dict get $before $corner]]]} {
-            return 0
-        }
         dict for {pair index} $pairs {
             foreach key {index_1 index_2} {
                 set allowed [ocvolt::refine::interleave [dict get $before $corner $pair $key]]

@@ -183,6 +183,11 @@ proc ocvolt::variants::judge {kitdelays variantdelays} {
     set faster_slowdown -1e9
     set faster_slowdown_pct n/a
     set faster_speedup 1e9
+    dict for {key kitedges} $kitdelays {
+        if {![dict exists $variantdelays $key]} {
+            ocvolt::fail "the variant has no delay at [join $key { }], where the kit cell has one"
+        }
+    }
     dict for {key edges} $variantdelays {
         if {![dict exists $kitdelays $key]} {
             ocvolt::fail "the kit cell has no delay at [join $key { }], where the variant has one"
@@ -190,9 +195,6 @@ proc ocvolt::variants::judge {kitdelays variantdelays} {
     }
     dict for {key kitedges} $kitdelays {
         lassign $kitedges kitrise kitfall
-        if {![dict exists $variantdelays $key]} {
-            ocvolt::fail "the variant has no delay at [join $key { }], where the kit cell has one"
-        }
         lassign [dict get $variantdelays $key] rise fall
         set kitworst [expr {max($kitrise, $kitfall)}]
         set worst [expr {max($rise, $fall)}]
