@@ -377,8 +377,8 @@ A reader who had no part in the changes above (refinement in every flavour and a
    * - DR-43
      - The table without ``when`` took the slowest state at each point, with that state's transition. Where the fall delays of two states of a222oi_1 lay within noise of each other and crossed between points, the fall_transition table jumped from one state's transition to the other's, and after three passes of refinement lvt and mvt a222oi_1 still missed at ff_100C_1v95 in the fall_transition of B1, B2, C1 and C2, by up to 8.3% (21.8 ps), which would have left both flavours out there.
      - High
-     - The table without ``when`` holds one state for each edge, the one within 0.5% of the slowest at the most points, and another state only where it is slower by more than 0.5%. The refinement judges the table built the same way.
-     - Tests sidestates-written-states, sidestates-written-states-reversed and sidestates-written-states-tie in ``tests/sidestates.test``, and ``make grids``.
+     - The table without ``when`` held one state for each edge, the one within 0.5% of the slowest at the most points, and another state only where it was slower by more than 0.5%. That rule is superseded by the worst case at each point (DR-74).
+     - The tests of that rule were replaced by those that DR-74 gives.
    * - DR-44
      - Screening the side states state by state ran a first-estimate transient at nearly every screening point. A screening session of a222oi_1 (270 points, kit flavour, tt_025C_1v80) took 205 CPU s.
      - Low
@@ -387,8 +387,8 @@ A reader who had no part in the changes above (refinement in every flavour and a
    * - DR-45
      - After three passes of refinement the fall_transition tables of B1, B2, C1 and C2 to Y of lvt and mvt a222oi_1 at ff_100C_1v95 still miss bilinear interpolation between grid points, by up to 6.87% (20.4 ps), near 1.4 ns input slew and 3.7 fF, on a 13 x 24 grid. Refined again with the decks of DR-47, DR-48 and DR-52, they miss by up to 6.88% (20.41 ps) at the same place, on a 13 x 23 grid. The first refinement, with the slowest state at each point, missed there by up to 8.3%.
      - Medium
-     - None yet. Both flavours are left out at ff_100C_1v95 and listed in ``signoff/pending`` with the figure. The bend lies where a slow input ramp meets a small load, and halving the intervals did not reach it.
-     - ``make grids`` (cells/grids/a222oi_1.tcl records each miss).
+     - The miss was no bend but a jump between two states' transitions. With the table without ``when`` written as the worst case at each point (DR-74), ``make grids`` refined a222oi_1 with no miss left, and both flavours are written at ff_100C_1v95.
+     - ``make grids`` (cells/grids/a222oi_1.tcl records no miss), and ``signoff run signoff/corners.toml``.
    * - DR-46
      - The energy tables of a table without ``when`` came from the state written for each edge, so the rise and the fall could come from two states. ``signoff``'s arcs check on the run of commit 3ebd471 found the rise and fall energy of lvt a222oi_1 from A1 at tt_025C_1v80 at 10 ps and 0.5 fF to be 41.25 fJ, where the supplies gave 24.21 to 30.43 fJ in each of the nine states, outside its factor of 1.35.
      - Medium

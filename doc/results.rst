@@ -1,7 +1,7 @@
 Results
 =======
 
-The project has three builds (README, Use). The sample (nor3_1 and the support cells at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95 in the kit, lvt and mvt flavours) and sample-tt (a222oi_1, mux2i_2 and the support cells at tt_025C_1v80 in the kit and mvt flavours, the mvt netlists from the committed claims) run in CI. The corners build (every built cell at the three sample corners in three flavours, the variants derived afresh) is run by ``make corners``. The Sign-off and Budget sections give the runs of commit 25295d5 and of the review fixes after it: ``.ci/run`` on a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1``, and ``make corners`` and ``make kit-medians`` on the corners build, all on 2026-12-20 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c. The other sections come from ``.ci/run`` on a fresh clone of commit eada283, whose sample held all six cells at the three corners, as the corners build does now, and whose variant figures are those of its ``build/reports/variant_report.csv``. The corners build of this change derived the same variant for every cell, and its characterisation sessions were the cached sessions of that run, because the decks have not changed since commit c516817.
+The project has three builds (README, Use). The sample (nor3_1 and the support cells at tt_025C_1v80, ss_n40C_1v28 and ff_100C_1v95 in the kit, lvt and mvt flavours) and sample-tt (a222oi_1, mux2i_2 and the support cells at tt_025C_1v80 in the kit and mvt flavours, the mvt netlists from the committed claims) run in CI. The corners build (every built cell at the three sample corners in three flavours, the variants derived afresh) is run by ``make corners``. The Sign-off, Grids and Budget sections give the runs of commit 753abb9, which brought the grids per arc at each corner, the tables without ``when`` written as the worst case and one simulation per netlist: ``.ci/run`` on a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1``, ``make grids``, and ``make corners`` and ``make kit-medians`` on the corners build, all on 2026-12-21 with ngspice 45, Magic 8.3.629 and ``signoff`` 1.6c. The other sections come from ``.ci/run`` on a fresh clone of commit eada283, whose sample held all six cells at the three corners, as the corners build does now, and whose variant figures are those of its ``build/reports/variant_report.csv``. The corners build of 753abb9 derived the same variant for every cell, as ``ocvolt check variants`` on it shows.
 
 Sign-off
 --------
@@ -16,17 +16,17 @@ Sign-off
    * - signoff/sample.toml (CI)
      - SIGNOFF OPEN
      - lock, reference, logic (52 of 52), arcs (562 of 562), goals, faults (4 of 4)
-     - liberty, 104 of 112 items, the eight kit cells left out at ss_n40C_1v28 and ff_100C_1v95
+     - liberty, 104 of 112 items, the four kit cells left out at ss_n40C_1v28 and ff_100C_1v95
    * - signoff/sample-tt.toml (CI)
      - SIGNOFF PASS
      - lock, liberty (39 of 39), reference, logic (15 of 15), arcs (534 of 534), goals
      - none
    * - signoff/corners.toml (``make corners``)
      - SIGNOFF OPEN
-     - lock, reference, logic (70 of 70), arcs (1,512 of 1,512), goals
-     - liberty, 138 of 154 items, the twelve kit cells left out at ss_n40C_1v28 and ff_100C_1v95, and lvt and mvt a222oi_1 at both
+     - lock, reference, logic (78 of 78), arcs (2,131 of 2,131), goals
+     - liberty, 150 of 162 items, the six kit cells left out at ss_n40C_1v28 and ff_100C_1v95
 
-Every open item is a named row of ``signoff/pending``. The goal of each configuration bounds ``signoff``'s figure kit_median_error_tt_025C_1v80_extracted_pct, which is missing, and fails the goal, where the reference check compared nothing at the typical corner.
+Every open item is a named row of ``signoff/pending``. lvt and mvt a222oi_1 are written at ss_n40C_1v28 and ff_100C_1v95 now, and ``signoff``'s arcs check passes them there (design review DR-74 and DR-75). The goal of each configuration bounds ``signoff``'s figure kit_median_error_tt_025C_1v80_extracted_pct, which is missing, and fails the goal, where the reference check compared nothing at the typical corner.
 
 Median error of the kit cells' delays and slews against the kit's own tables, from ``signoff``'s reference check:
 
@@ -42,41 +42,41 @@ Median error of the kit cells' delays and slews against the kit's own tables, fr
      - Run
    * - tt_025C_1v80
      - nor3_1, inv_1, buf_1, nand2_1
-     - 9.22%
-     - 7,232
-     - buf_1, 9.93%
+     - 9.17%
+     - 4,108
+     - buf_1, 10%
      - written
-     - ``.ci/run`` of 25295d5, signoff/sample.toml
+     - ``.ci/run`` of 753abb9, signoff/sample.toml
    * - tt_025C_1v80
      - a222oi_1, mux2i_2, inv_1, buf_1, nand2_1
-     - 7.05%
-     - 29,408
-     - buf_1, 9.93%
+     - 7.55%
+     - 13,420
+     - mux2i_2, 10%
      - written
-     - ``.ci/run`` of 25295d5, signoff/sample-tt.toml
+     - ``.ci/run`` of 753abb9, signoff/sample-tt.toml
    * - tt_025C_1v80
      - all six
-     - 7.10%
-     - 33,440
-     - buf_1, 9.93%
+     - 7.58%
+     - 15,196
+     - mux2i_2, 10%
      - written
      - ``make kit-medians``
    * - ss_n40C_1v28
      - all six
      - 15.71%
-     - 28,980
-     - inv_1, 32.1%
+     - 10,584
+     - inv_1, 32%
      - left out
      - ``make kit-medians``
    * - ff_100C_1v95
      - all six
-     - 15.45%
-     - 33,440
+     - 13.36%
+     - 19,360
      - nor3_1, 23.2%
      - left out
      - ``make kit-medians``
 
-``make kit-medians`` writes the kit library of the corners build at every corner, runs ``signoff``'s reference check on a configuration that lists it everywhere (build/kit-medians.toml, generated from signoff/corners.toml), and writes the corners build's libraries again. ``signoff/kit_left_out`` takes the two left-out corners from that run, which replaces the 19.3% and 22.3% measured on the four small cells at commit 3ad8c2f. The sample's own median at tt_025C_1v80 is the highest of the three, because its cells are the small ones, and lies 0.78 points inside the 10% limit.
+``make kit-medians`` writes the kit library of the corners build at every corner, runs ``signoff``'s reference check on a configuration that lists it everywhere (build/kit-medians.toml, generated from signoff/corners.toml), and writes the corners build's libraries again. ``signoff/kit_left_out`` takes the two left-out corners from that run. With one grid a cell (commit 25295d5) the medians were 7.10% at tt_025C_1v80 (33,440 entries), 15.71% at ss_n40C_1v28 (28,980) and 15.45% at ff_100C_1v95 (33,440). The entries are fewer now because the grids hold fewer points, and ss_n40C_1v28 is compared over the kit's own slews up to 5 ns. The sample's own median at tt_025C_1v80 is the highest of the three, because its cells are the small ones, and lies 0.83 points inside the 10% limit.
 
 On the run of eada283, the tt_025C_1v80 median of the six cells was 7.10%, by cell 6.27% for a222oi_1, 9.72% for mux2i_2 (7,072 entries), 9.93% for buf_1, 9.68% for inv_1, 8.45% for nand2_1 and 9.62% for nor3_1. Each group of mux2i_2 is compared with the kit's table of its pin pair. Its tables without ``when`` lie 9.12% (A0) and 7.24% (A1) from the kit's, its fastest groups 7.95% to 12.94%, and the S to Y groups 8.69% under ``!A0&A1`` (negative) and 12.58% under ``A0&!A1`` (positive). The S to Y rise delays lie a median 11.1% below the kit's and the fall delays 0.2% above.
 
@@ -163,7 +163,7 @@ Each arc has its own grid at each sample corner, shared by the three flavours. `
      - 1,466
      - 113 CPU s
 
-The refinement took 8,005 CPU s in all, against 27,045 CPU s for the one-grid-a-cell refinement of c516817. A pass simulates only the points that no earlier pass simulated, so the later passes are short. The screen and the passes ran 18 flavour and process requests of a222oi_1 in 15 sessions, because its variant has the devices of its twin. Every grid met the rule of 2.5% or 1 ps after four passes, with no miss left. The points counts of a pass count a session that serves two flavours twice.
+The refinement took 8,005 CPU s in all, against 27,045 CPU s for the one-grid-a-cell refinement of c516817. A pass simulates only the points that no earlier pass simulated, so the later passes are short. The screen ran the 18 flavour and process requests of a222oi_1 and mux2i_2 in 15 sessions, because the variant of a222oi_1 has the devices of its twin. Every grid met the rule of 2.5% or 1 ps after four passes, with no miss left. The points counts of a pass count a session that serves two flavours twice.
 
 The index points of each grid, counted from the committed grid files, against the grid of c516817, which held one index for every arc and corner of a cell. The three flavours share each grid, so each flavour's tables hold these points.
 
@@ -428,7 +428,7 @@ Leakage
 Budget
 ------
 
-``.ci/run`` on a fresh clone of commit 25295d5, held to two cores, took 39 minutes 1 second and printed "sample budget: 63.1 CPU minutes", against 221.7 for the six-cell sample of c516817 on eight cores. By stage, as ``.ci/run`` printed them:
+``.ci/run`` on a fresh clone of commit 753abb9, held to two cores, took 23 minutes 52 seconds and printed "sample budget: 35.4 CPU minutes", against 61.7 for commit 4a7c768 with one grid a cell. By stage, as ``.ci/run`` printed them:
 
 .. list-table::
    :header-rows: 1
@@ -436,31 +436,73 @@ Budget
    * - Stage
      - Wall time
      - CPU
+     - With one grid a cell (4a7c768)
    * - test
-     - 284 s
-     - 293 CPU s
+     - 466 s
+     - 455 CPU s
+     - 330 CPU s
    * - sample
-     - 512 s
-     - 938 CPU s
+     - 300 s
+     - 544 CPU s
+     - 1,055 CPU s
    * - sample-tt
-     - 906 s
-     - 1,725 CPU s
+     - 366 s
+     - 692 CPU s
+     - 1,636 CPU s
    * - check-grids
-     - 342 s
-     - 338 CPU s
+     - 97 s
+     - 97 CPU s
+     - 319 CPU s
    * - check-variants, check-leakage, check-mapping and check-pending
-     - 13 s
-     - 15 CPU s
+     - 10 s
+     - 12 CPU s
+     - 12 CPU s
    * - signoff (signoff/sample.toml, the four faults among it)
-     - 247 s
-     - 411 CPU s
+     - 157 s
+     - 256 CPU s
+     - 304 CPU s
    * - signoff-tt (signoff/sample-tt.toml)
-     - 36 s
-     - 66 CPU s
+     - 35 s
+     - 64 CPU s
+     - 47 CPU s
 
-The runner's own lines give the sessions of each build. The sample spent 45 CPU s on 40 variant screening sessions, 688 CPU s on its 36 characterisation sessions (kit, lvt and the first mvt candidate at three corners), 20 CPU s on the candidates of the restore loop and 133 CPU s on the three sessions of the accepted nor3_1 variant, 886 CPU s of ngspice in all. sample-tt ran four sessions in 1,695 CPU s, the kit and mvt a222oi_1 and mux2i_2 at tt_025C_1v80, and took its support cells and the side states of both larger cells from the cache and the grids' recorded screens. The sample-tt line is about twice the 15 CPU minutes that the plan estimated, because the two a222oi_1 sessions of 5,382 and 5,980 points took about 600 CPU s each. The serial stages (tests, check-grids, the project's checks and the two ``signoff`` runs) took 922 s, and the two builds 1,418 s on two cores, so the whole run ended 21 minutes inside the hour.
+By cell, as the runner printed the sessions of the two builds in that run:
 
-fa_1 is not in either build. Its table points took 0.45 CPU s each (A to SUM at tt_025C_1v80, 22.0 CPU s for the 49 points of its kit index, with the present decks), so its 18 series of side states at tt_025C_1v80 in the kit and mvt flavours would add about 13 CPU minutes on its kit index alone, before refinement, to the 63.1 of this run.
+.. list-table::
+   :header-rows: 1
+
+   * - Build
+     - Cell
+     - Variant screening and candidates
+     - Characterisation
+   * - sample
+     - nor3_1
+     - 47 CPU s (14 screening and 9 candidate sessions)
+     - 237 CPU s (9 sessions, 3,858 points)
+   * - sample
+     - nand2_1
+     - 11 CPU s (10 sessions)
+     - 136 CPU s (9 sessions, 2,715 points)
+   * - sample
+     - inv_1
+     - 3 CPU s (6 sessions)
+     - 46 CPU s (9 sessions, 1,767 points)
+   * - sample
+     - buf_1
+     - 7 CPU s (10 sessions)
+     - 19 CPU s (6 sessions, 396 points)
+   * - sample-tt
+     - a222oi_1
+     - none (from the claim)
+     - 430 CPU s (2 sessions, 4,264 points)
+   * - sample-tt
+     - mux2i_2
+     - none (from the claim)
+     - 241 CPU s (2 sessions, 1,540 points)
+
+buf_1 runs six characterisation sessions for its nine libraries, because its variant has the devices of its twin. sample-tt took its support cells from the sample's sessions and its side states from the grids' recorded screens. The tests grew by 112 cases with this change. The serial stages took 765 s, and the two builds 666 s on two cores.
+
+fa_1 is not in either build. Its table points took 0.45 CPU s each with the decks of c516817 (A to SUM at tt_025C_1v80, 22.0 CPU s for the 49 points of its kit index), so its 18 series of side states at tt_025C_1v80 in the kit and mvt flavours would add about 13 CPU minutes on its kit index alone, before refinement, to the 35.4 of this run.
 
 The eada283 run on eight cores, with all six cells at three corners in one build, took 51 minutes 47 seconds and printed "sample budget: 215.0 CPU minutes". As the runner printed them in that sample build:
 
