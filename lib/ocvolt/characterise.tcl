@@ -460,7 +460,7 @@ proc ocvolt::characterise::run {bases flavours corners {workers 0}} {
             foreach corner $corners {
                 set arcindex 0
                 foreach choice [dict get $screens $base $flavour selection $corner] arcgrid [dict get $grids $base $corner] {
-                    foreach state [lsort -integer -unique [concat [dict get $choice slowest] [dict get $choice fastest]]] {
+                    foreach state [ocvolt::sidestates::run_states $choice] {
                         dict set points $corner [list $arcindex $state] [grid_points $arcgrid]
                     }
                     incr arcindex
@@ -474,10 +474,16 @@ proc ocvolt::characterise::run {bases flavours corners {workers 0}} {
     }
     set results [ocvolt::runner::run characterise $all $workers]
     set written {}
+    set parsedby [dict create]
     foreach owner $owners {
         lassign $owner base flavour key process
         set cell [ocvolt::cell::load $base]
-        set parsed [parse [dict get $results $key]]
+
+        # flavours with equal device models share one session
+        if {![dict exists $parsedby $key]} {
+            dict set parsedby $key [parse [dict get $results $key]]
+        }
+        set parsed [dict get $parsedby $key]
         foreach corner $corners {
             if {[dict get [ocvolt::corners::get $corner] process] ne $process} continue
             set assembled [assemble $cell $flavour $corner [dict get $grids $base $corner] $parsed [file join build cache $key] \

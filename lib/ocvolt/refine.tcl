@@ -122,7 +122,7 @@ proc ocvolt::refine::grids {bases {workers 0} {renew 0}} {
         if {!$renew && [file exists [grid_file $base]]} continue
         set cell [ocvolt::cell::load $base]
         dict set active $base [dict create grids [kit_start $cell [corners]] passes {} misses {} worst {} \
-            store {} done {} cpu {}]
+            store {} done {}]
     }
 
     # side states, screened once on the kit's index for every pass
@@ -257,7 +257,8 @@ proc ocvolt::refine::rule {} {
     variable passes
     variable judged
     set writer [ocvolt::characterise::code_digest {} {written arc_tables simulated assemble} ocvolt::characterise]
-    return [ocvolt::characterise::code_digest [list $fraction $floor $passes $judged $writer] \
+    set states [ocvolt::characterise::code_digest {} run_states ocvolt::sidestates]
+    return [ocvolt::characterise::code_digest [list $fraction $floor $passes $judged $writer $states] \
         {grids plan layout layout_points interleave values additions misses centre_axis} ocvolt::refine]
 }
 
@@ -387,7 +388,7 @@ proc ocvolt::refine::plan {base grids screens done} {
                     set new [lmap key $judged {expr {$key in $before ? [continue] : $key}}]
                     dict set done $flavour $corner $pair [lsort -unique [concat $before $judged]]
                     if {[llength $new]} {
-                        foreach state [lsort -integer -unique [concat [dict get $choice slowest] [dict get $choice fastest]]] {
+                        foreach state [ocvolt::sidestates::run_states $choice] {
                             dict set points $corner [list $arcindex $state] $new
                             incr count [llength $new]
                         }
@@ -418,7 +419,7 @@ proc ocvolt::refine::values {plan store} {
                 set related [dict get $arc related_pin]
                 set pin [dict get $arc pin]
                 set points [layout_points [dict get $plan layouts $corner [list $related $pin]]]
-                set run [lsort -integer -unique [concat [dict get $choice slowest] [dict get $choice fastest]]]
+                set run [ocvolt::sidestates::run_states $choice]
                 set found [dict create]
                 dict for {place key} $points {
                     foreach state $run {

@@ -2,6 +2,7 @@ package provide ocvolt::sidestates 1.0
 package require ocvolt::corners
 package require ocvolt::cell
 package require ocvolt::characterise
+package require ocvolt::refine
 
 namespace eval ocvolt::sidestates {
     variable tie_fraction 0.005
@@ -34,15 +35,11 @@ proc ocvolt::sidestates::screening_points {grid} {
 # refinement leaves in place, so that the refinement and the characterisation screen with the same decks
 proc ocvolt::sidestates::screen_jobs {cell netlistfile corners} {
     set points [dict create]
+    set kit [ocvolt::refine::kit_start $cell $corners]
     foreach corner $corners {
-        set kit [ocvolt::corners::kit_grids [dict get $cell name] $corner]
         set arcindex 0
         foreach arc [dict get $cell arcs] {
-            set pair [list [dict get $arc related_pin] [dict get $arc pin]]
-            if {![dict exists $kit $pair]} {
-                ocvolt::fail "the kit's [dict get $cell name] has no table of $pair at $corner"
-            }
-            set chosen [screening_points [dict get $kit $pair]]
+            set chosen [screening_points [dict get $kit $corner [list [dict get $arc related_pin] [dict get $arc pin]]]]
             for {set state 0} {$state < [llength [dict get $arc side_states]]} {incr state} {
                 dict set points $corner [list $arcindex $state] $chosen
             }
@@ -180,6 +177,11 @@ proc ocvolt::sidestates::screen_delays {cell corner parsed} {
 # every side state of an arc
 proc ocvolt::sidestates::every_state {arc} {
     return [lsearch -all [lrepeat [llength [dict get $arc side_states]] 0] 0]
+}
+
+# the states that an arc's choice runs: its slowest and its fastest
+proc ocvolt::sidestates::run_states {choice} {
+    return [lsort -integer -unique [concat [dict get $choice slowest] [dict get $choice fastest]]]
 }
 
 # the states of each arc at a corner: the slowest states of its screen, and the fastest of each edge,

@@ -81,11 +81,11 @@ proc ocvolt::variants::claimed {bases} {
 proc ocvolt::variants::screening_points {cell screen} {
     variable screening_corners
     set points [dict create]
+    set kit [ocvolt::refine::kit_start $cell $screening_corners]
     foreach corner $screening_corners {
-        set kit [ocvolt::corners::kit_grids [dict get $cell name] $corner]
         set arcindex 0
         foreach arc [dict get $cell arcs] choice [dict get $screen selection $corner] {
-            set chosen [ocvolt::sidestates::screening_points [dict get $kit [list [dict get $arc related_pin] [dict get $arc pin]]]]
+            set chosen [ocvolt::sidestates::screening_points [dict get $kit $corner [list [dict get $arc related_pin] [dict get $arc pin]]]]
             foreach state [dict get $choice slowest] {
                 dict set points $corner [list $arcindex $state] $chosen
             }
