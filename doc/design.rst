@@ -31,7 +31,7 @@ The charge of an edge is integrated from the start of the input ramp to the late
 Leakage
 -------
 
-Each input vector is a DC operating point with ``gmin=1e-15`` and ``abstol=1e-16``. Its power is the sum over every source (VPWR, VPB, VGND, VNB and the inputs) of voltage times the current it delivers. Gate current is the sum of each device's ``igs``, ``igd``, ``igcs``, ``igcd`` and ``igb``, junction current the sum of the magnitudes of ``ibd`` and ``ibs``, and subthreshold current the supply current (power over the supply) less those two. The currents of the four pg_pins and the inputs must sum to zero within 1% of the supply current or 1 pA, or the state fails and the cell is left out.
+Each input vector is a DC operating point with ``gmin=1e-15`` and ``abstol=1e-16``. Its power is the sum over every source (VPWR, VPB, VGND, VNB and the inputs) of voltage times the current it delivers. Gate current is the sum of each device's ``igs``, ``igd``, ``igcs``, ``igcd`` and ``igb``, junction current the sum of the magnitudes of ``ibd`` and ``ibs``, and subthreshold current the supply current (power over the supply) less those two, so it also holds the devices' gate-induced drain leakage (igidl and igisl), which is in neither ibd nor ibs. The currents of the four pg_pins and the inputs must sum to zero within 1% of the supply current or 1 pA, or the state fails and the cell is left out.
 
 Grid
 ----

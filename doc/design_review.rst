@@ -720,3 +720,21 @@ A reviewer who had no part in the change read the issue, the architecture's Char
      - Low
      - Grids are compared by value, corner by corner and arc by arc.
      - Tests check-grids-other-order, check-grids-other-order-corners and check-same-grids-by-value in ``tests/check.test``.
+
+Leakage parts
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-95
+     - The subthreshold part also holds the devices' gate-induced drain leakage, which is in neither ibd nor ibs, and the documents did not say so.
+     - Low
+     - The documents say so.
+     - None, as only documents changed.

@@ -357,7 +357,7 @@ The variants of nor3_1, inv_1 and nand2_1 leak within 3% of their twins, because
 Leakage
 -------
 
-``build/reports/leakage.csv`` gives, for each cell, flavour and corner, the mean over every input vector of the total current (the power of every source over the supply), its subthreshold, gate and junction parts, and the variant's mean against the kit cell and the twin. The kit's device models do not model gate tunnelling (igcmod and igbmod are 0), so gate current reads zero on sky130.
+``build/reports/leakage.csv`` gives, for each cell, flavour and corner, the mean over every input vector of the total current (the power of every source over the supply), its subthreshold (gate-induced drain leakage included), gate and junction parts, and the variant's mean against the kit cell and the twin. The kit's device models do not model gate tunnelling (igcmod and igbmod are 0), so gate current reads zero on sky130.
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +366,7 @@ Leakage
      - Corner
      - Flavour
      - Total
-     - Subthreshold
+     - Subthreshold and GIDL
      - Junction
    * - nor3_1
      - ff_100C_1v95
